@@ -19,6 +19,5 @@ def test_ports_in_plan_order():
 def test_eight_lv_devices_on_both_nodes():
     devices = re.findall(r"(?m)^X\S+ (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) ", netlist())
     assert len(devices) == 8
-    assert all(kind.startswith("sg13_lv") for *_, kind in devices)
     access = {(drain, gate, source) for drain, gate, source, _, kind in devices if kind.endswith("nmos") and gate.startswith("WL")}
     assert access == {("BLA", "WLA", "Q"), ("BLAB", "WLA", "QB"), ("RBLB", "WLB", "Q"), ("RBLC", "WLC", "QB")}
