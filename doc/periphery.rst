@@ -1,0 +1,229 @@
+Row decoder, wordline driver and write driver
+=============================================
+
+Each port has one row decoder (``weiro_decoder``) that turns a 4-bit address and the
+port's wordline phase into one of 16 wordlines. Port A also has one write driver
+(``weiro_wdrv``) per column, which pulls one port-A bitline to VSS in the write phase and
+brings BLAB back to VBL in the restore phase. All three blocks are sg13_lv transistors.
+
+Wordline driver
+---------------
+
+``weiro_wldrv`` is an inverter, WL = NOT SELN, with a 2.0/0.13 um PMOS in two fingers and a
+1.0/0.13 um NMOS. The rising edge starts the access, so only the PMOS is sized for speed.
+Its load is a port-A row, which is the heaviest: 32 access gates of 0.3/0.13 um and 11 fF
+of wire. The same cell drives the dummy wordlines and the sense enables. The macro holds
+51 of them, so it stays at two devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - SELN
+     - in
+     - row select, active low, from the row NAND2
+   * - WL
+     - out
+     - wordline
+   * - VDD, VSS
+     - supply
+     -
+
+Row decoder
+-----------
+
+The decoder is hand-written SPICE in ``spice/weiro_decoder.spice``. The address
+complements are made inside by four inverters. Two 2-to-4 predecoders (A3 A2 and A1 A0)
+each use four NAND3 gates with EN as the third input, followed by an inverter that drives
+the predecode line. EN sits at the top of the NAND3 stack because it arrives last and
+times every row. Each of the 16 rows is a NAND2 of one line from each predecoder driving a
+``weiro_wldrv``. Since both predecoders are gated by EN, no wordline can rise outside the
+port's wordline phase, whatever the address does.
+
+Row k is selected by A3..A0 = k, with A3 A2 choosing the group of four rows.
+
+The replica row tracks a real row. It is a NAND3 with REN and two inputs tied high, the
+same line inverter and line wire, and a NAND2 with one input tied high. The replica
+predecode line carries the gates of three more NAND2 inputs, and REN carries the gates of
+the seven other NAND3 inputs that EN drives, so REN and EN see the same load and the
+same slope from equal drivers. The replica NAND2 drives two ``weiro_wldrv``, one for DWL
+and one for SEN.
+
+The wire loads are kit ``cparasitic`` instances inside the decoder: 11 fF on every
+wordline, on DWL and on SEN, and 8.3 fF on every predecode line (16 rows of 2.6 um at
+0.2 fF/um). The gates of the cells, dummies and sense amplifiers belong to the array and
+are not in this file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A3, A2, A1, A0
+     - in
+     - row address, from kit buffers
+   * - EN
+     - in
+     - the port's wordline phase
+   * - REN
+     - in
+     - the port's read phase, fires the replica row
+   * - WL0 ... WL15
+     - out
+     - wordlines
+   * - DWL
+     - out
+     - dummy wordline, 16 dummies
+   * - SEN
+     - out
+     - sense enable, 16 sense amplifiers
+   * - VDD, VSS
+     - supply
+     -
+
+The decoder has 152 transistors of its own and 18 wordline drivers, 188 in all.
+
+Write driver
+------------
+
+``weiro_wdrv`` has four functions, each in its own group of devices.
+
+- Write (WEN high). Two NMOS stacks of 2.0/0.13 um pull BLA to VSS for D = 0 and BLAB
+  to VSS for D = 1. WEN is next to the bitline because D settles first. A small inverter
+  makes the data complement.
+- Hold. A push-pull pair on VBN and VBP (1.6/0.5 um each, the same devices as the sense
+  amplifier's hold) keeps BLAB at VBL with about 1 uA. The pair's sources meet at their
+  own node, and a PMOS switch gated by RDA connects that node to BLAB. While RDA is high
+  the switch is off and BLAB floats, while the pair keeps its node near VBL.
+- Restore (EQ high). A follower pair on VBN and VBP with the W/L of the bias replica
+  (16/0.2 um in four fingers) is connected to BLAB. A PMOS switch on EQB ties the NMOS
+  follower's drain to VDD, and an NMOS switch on EQ ties the PMOS follower's drain to VSS.
+  Because the pair copies the replica in ``weiro_blbias``, it comes to rest at the bias
+  generator's VBL.
+- Standby. With VBN at VSS and VBP at VDD both pairs are off and BLAB floats.
+
+BLA is held and restored by the port-A sense amplifier, not here. The driver has 15
+transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - BLA, BLAB
+     - inout
+     - port-A bitline pair
+   * - D
+     - in
+     - write data, from a kit buffer
+   * - WEN
+     - in
+     - write phase of a writing port A, from a kit buffer
+   * - RDA
+     - in
+     - port-A read phase, BLAB floats
+   * - EQ
+     - in
+     - restore phase
+   * - VBN, VBP
+     - in
+     - from ``weiro_blbias``
+   * - VDD, VSS
+     - supply
+     -
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Prints
+     - Circuit
+   * - decoder
+     - dec_wl_ns, dec_skew_ns, dec_glitch_mv, dec_sen_skew_ns, dec_drv_ns
+     - decoder with a port-A row's gate load on every wordline and on DWL, 16 sense-enable gates (1 um NMOS and 1 um PMOS each) on SEN
+   * - write
+     - write_flip_ns, restore_mv
+     - write driver, wordline driver, 16 cells on one bitline pair, port-A sense amplifier on BLA with its dummy and latch inverter, bias generator
+
+The decoder bench visits all 16 rows in 4 ns cycles, mostly with complementary address
+steps (0, 15, 5, 10, ...). Addresses and phases come from PWL sources with 50 ps edges
+through kit buffers. EN falls at the same edge that launches the next address, as at the
+end of a write phase, which is the race that could glitch a row. dec_wl_ns is the worst
+delay from EN to a wordline at VDD/2. dec_skew_ns is DWL minus the slowest wordline and is
+positive when DWL is later. dec_glitch_mv is the largest excursion on any wordline outside
+its own phase. dec_sen_skew_ns and dec_drv_ns (SELN to WL, the driver alone) are reported
+for the sense and timing budgets.
+
+The write bench writes a 0 and then a 1 into one cell with the 15 others holding
+alternating data, from a cell that stores 1. write_flip_ns runs from the write phase's
+source edge to the cell's Q at VDD/2, worse of both data. restore_mv is the largest
+distance of BLA or BLAB from the bias generator's VBL node at the end of a 0.7 ns restore
+phase, after each write.
+
+Results
+-------
+
+Schematic, measured with the benches above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - decoder, dec_wl_ns
+     - 0.221 ns
+     - 0.351 ns
+     - 0.158 ns
+   * - decoder, dec_skew_ns
+     - 0.007 ns
+     - 0.010 ns
+     - 0.007 ns
+   * - decoder, dec_glitch_mv
+     - 0.97 mV
+     - 0.76 mV
+     - 1.32 mV
+   * - decoder, dec_sen_skew_ns
+     - 0.058 ns
+     - 0.081 ns
+     - 0.046 ns
+   * - decoder, dec_drv_ns
+     - 0.061 ns
+     - 0.093 ns
+     - 0.043 ns
+   * - write, write_flip_ns
+     - 0.282 ns
+     - 0.478 ns
+     - 0.225 ns
+   * - write, restore_mv
+     - 4.7 mV
+     - 7.4 mV
+     - 3.4 mV
+
+SEN rises 46 to 81 ps after the slowest wordline because its load is about twice a row's.
+The sense amplifier starts slightly after the cell and the dummy, which is the safe order.
+
+Open points
+-----------
+
+- In the write phase the port-A sense amplifier sources a DC current into BL while the
+  write stack pulls it down, so BLA stays at about 0.10 V at ss_cold (write bench). With
+  1.0/0.13 um stacks BLA stopped at 0.21 V and the cell did not flip at ss_cold, so the
+  stacks are now 2.0/0.13 um. The amplifier's idle state should leave only its hold on BL.
+- The hold pair rests about 15 mV above the bias generator's VBL at tt (0.595 V against
+  0.581 V in the write bench's operating point), while the restore pair rests close to
+  it, because the bias replica uses the 16/0.2 um devices. A line that is only held
+  drifts between these two levels.
+- The decoder bench loads every wordline with 32 access gates of 0.3/0.13 um. The bitcell
+  now has 0.15/0.13 um access devices, so the decoder figures are pessimistic and the
+  driver could shrink once the cell is final.
+- The decoder bench loads DWL like a port-A row. The load of the final ``weiro_dummy``
+  should replace it once its gate area is fixed.

@@ -1,0 +1,193 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=ENB}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {enable inverter} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=ENB}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=EN}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
+T {enable inverter} 440 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MRS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=ENB}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=RT}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=VDD}
+T {reference switch} 840 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RREF w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=RT}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=NB}
+T {sets the reference current for replicas and amplifiers} 1240 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNBD l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l15 lab=NB}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l16 lab=NB}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l18 lab=VSS}
+T {reference diode} 40 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNBO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l19 lab=NB}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l20 lab=ENB}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l21 lab=VSS}
+C {devices/lab_pin.sym} 420 200 0 0 {name=l22 lab=VSS}
+T {holds the mirrors off} 440 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNPB l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l23 lab=PB}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l24 lab=NB}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l26 lab=VSS}
+T {feeds the PMOS reference} 840 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPBD l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l28 lab=PB}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l29 lab=PB}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l30 lab=VDD}
+T {PMOS reference diode} 1240 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPBO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l31 lab=VDD}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l32 lab=EN}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l33 lab=PB}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l34 lab=VDD}
+T {holds the mirrors off} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MNSK l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l35 lab=SN}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l36 lab=NB}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l37 lab=VSS}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l38 lab=VSS}
+T {replica current sink} 440 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNRP l=0.2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l40 lab=VBN}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l41 lab=SN}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l42 lab=VSS}
+T {replica of the sense common-gate NMOS} 840 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MPSC l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l44 lab=PB}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l45 lab=SP}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l46 lab=VDD}
+T {replica current source} 1240 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPRP l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l47 lab=SP}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l48 lab=VBP}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l49 lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l50 lab=SP}
+T {replica of the sense common-gate PMOS, own n-well} 40 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MTN l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l51 lab=TN}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l52 lab=NB}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l54 lab=VSS}
+T {VBN amplifier tail} 440 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MAN1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l55 lab=AP}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l56 lab=VBL}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l57 lab=TN}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l58 lab=VSS}
+T {VBN amplifier pair, weak inversion for the low input level} 840 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MAN2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l59 lab=VBNA}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l60 lab=SN}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l61 lab=TN}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l62 lab=VSS}
+T {VBN amplifier pair} 1240 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MMP1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l64 lab=AP}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l65 lab=AP}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l66 lab=VDD}
+T {VBN amplifier load} 40 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MMP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l68 lab=AP}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l69 lab=VBNA}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l70 lab=VDD}
+T {VBN amplifier load} 440 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MTP l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l71 lab=VDD}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l72 lab=PB}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l73 lab=TP}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l74 lab=VDD}
+T {VBP amplifier tail} 840 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MAP1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l75 lab=TP}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l76 lab=VBL}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l77 lab=AN}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l78 lab=TP}
+T {VBP amplifier pair, own n-well} 1240 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MAP2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l79 lab=TP}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l80 lab=SP}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l81 lab=VBPA}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l82 lab=TP}
+T {VBP amplifier pair} 40 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MMN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l83 lab=AN}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l84 lab=AN}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l86 lab=VSS}
+T {VBP amplifier load} 440 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MMN2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l87 lab=VBPA}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l88 lab=AN}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l90 lab=VSS}
+T {VBP amplifier load, lets VBP reach near VSS} 840 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RZN w=0.5u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 970 0 0 {name=l91 lab=VBNA}
+C {devices/lab_pin.sym} 1200 1030 0 0 {name=l92 lab=VBN}
+T {isolates the amplifier from the line load} 1240 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RZP w=0.5u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l93 lab=VBPA}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l94 lab=VBP}
+T {isolates the amplifier from the line load} 40 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MCN l=5u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l96 lab=VBN}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l97 lab=VSS}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l98 lab=VSS}
+T {VBN decoupling, MOS capacitor} 440 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MCP l=5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l99 lab=VDD}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l100 lab=VBP}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l102 lab=VDD}
+T {VBP decoupling, MOS capacitor to VDD} 840 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MNOF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l103 lab=VBN}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l104 lab=ENB}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l105 lab=VSS}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l106 lab=VSS}
+T {VBN to VSS in standby} 1240 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPOF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l107 lab=VDD}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l108 lab=EN}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l109 lab=VBP}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l110 lab=VDD}
+T {VBP to VDD in standby} 40 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MDS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l111 lab=VDD}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l112 lab=ENB}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l113 lab=DT}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l114 lab=VDD}
+T {divider switch} 440 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1400 0 0 {name=RD1 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {devices/lab_pin.sym} 800 1370 0 0 {name=l115 lab=DT}
+C {devices/lab_pin.sym} 800 1430 0 0 {name=l116 lab=VBL}
+T {VBL divider, a little above VDD/2} 840 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RD2 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {devices/lab_pin.sym} 1200 1370 0 0 {name=l117 lab=VBL}
+C {devices/lab_pin.sym} 1200 1430 0 0 {name=l118 lab=VSS}
+T {VBL divider} 1240 1380 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=EN}
+C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=VBN}
+C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=VBP}
+C {devices/iopin.sym} -400 -240 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -400 -220 0 0 {name=p5 lab=VSS}
