@@ -21,3 +21,14 @@ def test_eight_lv_devices_on_both_nodes():
     assert len(devices) == 8
     access = {(drain, gate, source) for drain, gate, source, _, kind in devices if kind.endswith("nmos") and gate.startswith("WL")}
     assert access == {("BLA", "WLA", "Q"), ("BLAB", "WLA", "QB"), ("RBLB", "WLB", "Q"), ("RBLC", "WLC", "QB")}
+
+
+def test_dummy_ports_and_devices():
+    subprocess.run(["make", "-C", str(ROOT), "build/xschem/weiro_dummy.spice"], check=True, capture_output=True)
+    text = (ROOT / "build/xschem/weiro_dummy.spice").read_text()
+    head = re.search(r"(?m)^\*\*\.subckt (\S+) (.*)$", text)
+    assert head[1] == "weiro_dummy"
+    assert head[2].split() == "REF DWL VDD VSS".split()
+    devices = re.findall(r"(?m)^X\S+ (\S+) (\S+) (\S+) (\S+) (sg13_[a-z]+_[np]mos) ", text)
+    assert devices and {kind for *_, kind in devices} == {"sg13_lv_nmos"}
+    assert {gate for _, gate, *_ in devices} == {"DWL", "VDD"}
