@@ -106,9 +106,11 @@ xloadc15 C_DOUT15 VSS cparasitic C=20f
 .save v(xmacro.xarray.rblc5) v(xmacro.xarray.rblc6) v(xmacro.xarray.rblc7) v(xmacro.xarray.rblc8) v(xmacro.xarray.rblc9) v(xmacro.xarray.rblc10) v(xmacro.xarray.rblc11) v(xmacro.xarray.rblc12)
 .save v(xmacro.xarray.rblc13) v(xmacro.xarray.rblc14) v(xmacro.xarray.rblc15)
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-3 klu
 .control
-tran 20p 350n
+* XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
+set xtrtol=7
+tran 100p 350n
 write pattern.raw
 .endc
 .end

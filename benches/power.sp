@@ -81,9 +81,11 @@ xloadc14 C_DOUT14 VSS cparasitic C=20f
 xloadc15 C_DOUT15 VSS cparasitic C=20f
 
 .save i(vdd) v(CLK) v(READY)
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-3 klu
 .control
-tran 20p 80n
+* XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
+set xtrtol=7
+tran 100p 80n
 meas tran ivdd avg i(vdd) from=30n to=80n
 let idd_ma = -ivdd * 1e3
 echo "idd_ma = $&idd_ma"

@@ -1,4 +1,37 @@
 Design notes
 ============
 
-No design failure has been recorded yet. The bitcell schematic is a first cut and has not been simulated.
+Each design failure met while building Weiro is kept here with its cause and its fix. Figures are from the schematic unless a note says otherwise.
+
+Bitcell
+-------
+
+- The first cut (r = 2) read 140 mV of RNM at tt with every line held, against 207 mV from the closed form. The closed form leaves out the second node's readers and the body effect and reads 40 to 100 mV high, most at the hot corners. We set r from the ``rnm`` bench instead and ended at r = 6.7 (pull-downs 1.0/0.13 um), keeping pull-up over access at 0.46 for the write margin.
+- At r = 5.3 the read margin was 142 mV at fs_hot with the real blocks and BLAB released. The pull-downs went from 0.8 um to 1.0 um, which gave 159.8 mV.
+- A wide long-channel dummy (0.6/1.0 um) drew 38 uA at tt and 33 uA at ss_cold against window centres of 15 and 9 uA, because the cell's narrow short devices slow down far more at ss_cold. The dummy is now built from minimum-width devices that track the cell.
+- The first write-margin search judged the cell while its wordline was still high and saw an intermediate state. A write is now judged after the wordline falls.
+
+Sense amplifier and bias
+------------------------
+
+- A PMOS enable switch between the reference diode and its common-gate device had about 0.6 V of gate drive at ss_cold. It dropped 0.21 V and pushed the device into triode, so OUT was high with no bitline current. The switches moved to the mirror sources, where the gate drive is full.
+- An output pull-up mirrored from the diode node made the trip point follow the bitline voltage (crossing near 10 uA instead of at the dummy current). The pull-up is now driven from the bitline-side drain node.
+- The OUT park device, gated only by the inverted sense enable, fought the equalizer during the restore phase, so OUT settled at 0.37 V and the bitline 90 mV low. A series device gated by the inverted EQ was added.
+- Raising VBL to help the PMOS half cut the NMOS half's headroom to 3 mV at ss_cold. The divider now puts VBL a little below VDD/2.
+- Standby release took 1143 ns at ss_cold, slew-limited into about 4.4 pF of decoupling and gate load. The bias amplifiers' tail currents were doubled, which gave 802 ns.
+- The ngspice ternary operator on vectors returned the wrong branch in the startup bench. It was replaced by an ``if`` block.
+
+Write driver, wordline driver and decoder
+-----------------------------------------
+
+- An NMOS switch on EQ at the VDD side of the BLAB restore follower left the follower in triode, and the restore settled about 50 mV low. It is now a PMOS switch on the inverted EQ.
+- Restore switches on the source side injected charge at the fall of EQ and pulled the floating BLAB down by about 0.28 V during the read phase. The switches moved to the drain side.
+- A 24/0.5 um restore pair was slower than a 16/0.5 um one because of its own gate load on BLAB, and a 0.13 um pair rested 40 to 70 mV off VBL because its thresholds differ from the bias replica's. The restore pair now copies the replica's devices.
+- 1.0 um write stacks did not flip the cell at ss_cold, because the idle sense amplifier pushed current into BLA during the write phase. The stacks went to 2.0 um. The cause in the sense amplifier is listed as pending.
+- A measure named ``dwl`` in the decoder bench hid the node DWL, since ngspice names are case-insensitive. The measures were renamed.
+
+Whole macro
+-----------
+
+- With any XSPICE device in the circuit, ngspice lowers the transient truncation tolerance ``trtol`` from 7 to 1 for the whole circuit, which multiplies the time points of every analog edge. The macro benches set ``xtrtol`` back to 7 before the transient.
+- The control logic's outputs leave the co-simulation bridges at 0 V in the operating point, so an active-high bias enable would have started every run with the bias off and needed up to 1 us to settle. The control logic drives BIAS_OFF instead, and its bridge reads an unknown level as 0, so the operating point holds a settled bias.
