@@ -30,12 +30,12 @@ alter itest dc = $idummy
 op
 
 * STACK MARGINS, VDS MINUS VDSAT
-let mlpb = (v(xsense.sb) - v(xsense.dn) - @n.xsense.xmlpb.nsg13_lv_pmos[vdss]) * 1000
+let mlpb = (v(xsense.sp) - v(xsense.dn) - @n.xsense.xmlpb.nsg13_lv_pmos[vdss]) * 1000
 let mnb = (v(xsense.dn) - v(bl) - @n.xsense.xmnb.nsg13_lv_nmos[vdss]) * 1000
 let mpb = (v(bl) - v(xsense.dp) - @n.xsense.xmpb.nsg13_lv_pmos[vdss]) * 1000
-let mlnb = (v(xsense.dp) - @n.xsense.xmlnb.nsg13_lv_nmos[vdss]) * 1000
+let mlnb = (v(xsense.dp) - v(xsense.sn) - @n.xsense.xmlnb.nsg13_lv_nmos[vdss]) * 1000
 let mnr = (v(xsense.dnr) - v(ref) - @n.xsense.xmnr.nsg13_lv_nmos[vdss]) * 1000
-let mpr = (v(ref) - v(xsense.yr) - @n.xsense.xmpr.nsg13_lv_pmos[vdss]) * 1000
+let mpr = (v(ref) - v(xsense.dpr) - @n.xsense.xmpr.nsg13_lv_pmos[vdss]) * 1000
 let vbn_rail = (v(vdd) - v(vbn)) * 1000
 let vbp_rail = v(vbp) * 1000
 let bl = v(bl)

@@ -15,17 +15,26 @@ with its gate on VBN and a PMOS (MPB, MPR) with its gate on VBP. The PMOS device
 their own n-wells tied to their sources, which removes their body effect from the gate
 budget. All four run in weak inversion at W/L = 16/0.2 um.
 
-The reference side carries the diodes. MLPR takes the current of MNR and MLNR takes the
-current of MPR, and the bitline side gets the same two currents as current-source loads
-(MLPB, MLNB). No diode-connected device sits in the bitline's stack. When BL sinks more
-current than REF, MNB asks for more than MLPB gives and DN falls, while MPB passes less
-than MLNB takes and DP falls. Both drain nodes swing nearly rail to BL level, so they
-drive a push-pull output pair (MPO on DN, MNO on DP) directly, and OUT goes high for a
-stored 0.
+The reference side carries the diodes (MLPR, MLNR), and the bitline side gets the same
+two currents as current-source loads (MLPB, MLNB). No diode-connected device sits in the
+bitline's stack. When BL sinks more current than REF, MNB asks for more than MLPB gives
+and DN falls, while MPB passes less than MLNB takes and DP falls. DN drives the output
+pull-up MPO and DP the pull-down MNO, so OUT goes high for a stored 0.
+
+A stored 0 sinks far more current than the load MLPB returns (I0 is 49 to 62 uA at tt
+with port B also reading, in the offset bench). Once DN has fallen far enough to turn
+MPO on and OUT is high, the clamp MCL (an NMOS from VDD with its gate on OUT and its
+source on DN) supplies the rest into DN. MNB then stays in saturation and carries the
+whole cell current, so BL stops moving. The clamp cannot conduct before OUT has risen
+well above the latch threshold, so the decision is made by the mirrors alone.
+
+The two halves of each mirror share one source switch (MSP on the PMOS side, MSN on the
+NMOS side), so the drop across a switch is common to the diode and its copy. MPO is
+supplied from the same switched node.
 
 We put the area where matching counts. The trip current is set by the two mirrors and the
 dummy, while a threshold error of a common-gate device only moves the line voltage. The
-loads are therefore large (24/0.3 um PMOS, 12/0.5 um NMOS) and the common-gate devices
+loads are therefore large (24/0.3 um PMOS, 24/0.5 um NMOS) and the common-gate devices
 are short.
 
 .. list-table::
@@ -59,30 +68,42 @@ are short.
 Phases
 ~~~~~~
 
-- Read (SEN high). MSP and MSPB connect the PMOS mirror to VDD at its sources, where
-  their gate drive is full, and MSN closes the NMOS diode branch. MPO is supplied through
-  MSPB, so it cannot conduct outside this phase.
+- Read (SEN high). MSP and MSN close, the mirrors and the output stage are on.
 - Restore (EQ high). MRP pulls DN to VDD and MRN pulls DP to VSS, so MNB and MPB become a
   push-pull follower pair at full width and return BL to VBL after a write. MEQ ties OUT
-  to the restored BL, which sits within a few tens of millivolts of the latch threshold.
-- Idle (SEN and EQ low). The mirrors are off, MQN and MQNE park OUT at VSS, and the small
-  hold pairs (MHN/MHP on BL, MHNR/MHPR on REF) keep both lines at VBL. The reference
-  line has its own hold so that the hold currents cancel at the trip point.
+  to the restored BL. Both mirror switches are open, so MPO and MNO are off.
+- Idle (SEN and EQ low). DN and DP have no path to either rail, so MNB and MPB carry no
+  current and only the hold pair (MHN, MHP) stays on BL. MQN parks OUT at VSS.
 - Standby (VBN at VSS, VBP at VDD). Every common-gate device and hold is off.
 
-The cell has 26 transistors. Two inverters (SENB, EQB) are local because the interface
+The hold devices are long and narrow (0.15/2 um). A hold is a follower, so its current
+grows steeply when a write driver pulls BL toward VSS. A 1.6/0.5 um hold
+pushed about 210 uA into a BL at VSS (senseread, tt, schematic), and the long device
+limits this to about 6 uA. Its current at VBL is far below the 1 uA of the plan and has
+not been measured yet. A weak hold is acceptable because every read phase follows a
+restore phase, but its margin against the leakage of 16 unselected cells at ff_hot still
+needs a run.
+
+MQN is long as well, so MEQ overrides it in the restore phase and OUT ends the restore
+phase about 30 mV below BL at tt.
+
+The reference line has no hold of its own. It floats outside the read phase and is
+brought back by MNR and MPR through the reference diodes as soon as SEN rises.
+
+The cell has 23 transistors. Two inverters (SENB, EQB) are local because the interface
 carries only SEN and EQ.
 
 Bias generator
 --------------
 
 A kit ``rppd`` resistor on an NMOS diode sets the reference current, which follows
-VDD less one threshold, so the sense current is largest at ff_hot where the cell current is. VBL comes from an ``rppd`` divider a little below VDD/2, which balances the
-headroom of the NMOS and PMOS halves of the stack. Two replicas of the common-gate
-devices, each fed by a mirrored current, are driven as source followers. A five-device
-amplifier with an NMOS input pair sets VBN so that the NMOS replica's source sits at VBL,
-and one with a PMOS input pair sets VBP for the PMOS replica. The PMOS amplifier's NMOS
-load lets VBP come within about 60 mV of VSS at ss_cold.
+VDD less one threshold, so the sense current is largest at ff_hot where the cell current
+is. VBL comes from an ``rppd`` divider at 0.506 VDD (41 um over 40 um), which shares the
+headroom of the NMOS and PMOS halves of the stack at ss_cold. Two replicas of the
+common-gate devices, each fed by a mirrored current, are driven as source followers. A
+five-device amplifier with an NMOS input pair sets VBN so that the NMOS replica's source
+sits at VBL, and one with a PMOS input pair sets VBP for the PMOS replica. The PMOS
+amplifier's NMOS load lets VBP come within about 70 mV of VSS at ss_cold.
 
 Each amplifier drives its line through a 5 um ``rppd`` resistor, and the line's own gate
 load plus a MOS capacitor (NMOS to VSS on VBN, PMOS to VDD on VBP) forms the dominant
@@ -104,6 +125,9 @@ Benches
    * - senseop
      - senseop_min_margin_mv and Vds - Vdsat of each stack device, VBN and VBP against the rails
      - amplifier balanced at its dummy current, read phase
+   * - senseread
+     - sense_swing_mv, sense_delay_ns, sense_idle_ua
+     - bias, two columns of 16 bitcells with 8.3 fF of wire on each line, one reading a stored 0 and one a stored 1, port-A and port-B amplifiers with their dummies and ``sg13g2_dlhq_1`` latches, a 0.8 ns restore phase and a 4 ns read phase through kit buffers, and an idle amplifier whose BL is held at VSS
    * - stability
      - phase_margin_deg, worst of both lines in three states
      - bias, four amplifiers with dummies, the rest lumped as 3.8 pF on each line, Middlebrook current injection
@@ -111,8 +135,15 @@ Benches
      - settle_ns, worse of supply ramp and standby release
      - bias, two amplifiers in idle, the rest lumped
 
-The offset bench finds the latch threshold from a DC sweep of a ``sg13g2_dlhq_1`` (the D
-input where its input inverter's output equals its input).
+The offset and senseread benches find the latch threshold from a DC sweep of a
+``sg13g2_dlhq_1`` (the D input where its input inverter's output equals its input).
+
+In senseread, sense_swing_mv is the peak-to-peak voltage of the port-A bitline from SEN
+rising to SEN falling, worse of both data. sense_delay_ns runs from SEN rising to OUT
+passing the latch threshold by 0.15 V in the direction of the data, worse of both data.
+An OUT that is already past that level for the whole read phase counts as zero.
+sense_idle_ua is the current that the idle amplifier drives into a BL held at VSS, which
+is what a write driver must sink. The bench fails if any latch holds the wrong data.
 
 Results
 -------
@@ -127,97 +158,125 @@ as they stand in the tree.
      - tt
      - ss_cold
      - ff_hot
-     - sf_cold
-   * - offset, offset_pct, 3 sigma of 30 samples
-     - -24.2 %
-     - -32.7 %
-     -
-     - -30.9 %
-   * - offset, offset_pct, nominal
-     - -9.8 %
-     - -12.5 %
-     -
-     -
-   * - offset, sigma of amp_offset_ua
-     - 0.63 uA
-     - 0.58 uA
-     -
-     - 0.64 uA
-   * - offset, sigma of trip_ua
-     - 1.15 uA
-     - 1.10 uA
-     -
-     - 1.19 uA
-   * - offset, i0_ua (port B also reading), nominal
-     - 52.8 uA
-     - 30.2 uA
-     -
-     -
-   * - offset, i1_ua, nominal
-     - 2.6 uA
-     - 0.04 uA
-     -
-     -
+   * - senseread, sense_swing_mv
+     - 57.9 mV (stored 0)
+     - 86.6 mV (stored 0)
+     - 80.5 mV (stored 1)
+   * - senseread, sense_delay_ns
+     - 0.65 ns (stored 0)
+     - 1.33 ns (stored 0)
+     - 0.48 ns (stored 0)
+   * - senseread, sense_idle_ua
+     - 6.5 uA
+     - 6.3 uA
+     - 6.6 uA
+   * - senseread, OUT as SEN rises
+     - 0.38 V
+     - 0.28 V
+     - 0.45 V
+   * - senseread, latch_threshold_v
+     - 0.607 V
+     - 0.543 V
+     - 0.665 V
    * - senseop, senseop_min_margin_mv
-     - 105 mV (MLNB)
-     - 45 mV (MNB)
-     - 18 mV (MLNB)
-     -
+     - 137 mV (MLNB)
+     - 42 mV (MPB)
+     - 28 mV (MLNB)
    * - senseop, vbn_below_vdd_mv
-     - 272 mV
-     - 125 mV
-     - 414 mV
-     -
+     - 249 mV
+     - 109 mV
+     - 388 mV
    * - senseop, vbp_above_vss_mv
-     - 182 mV
-     - 59 mV
-     - 315 mV
-     -
+     - 203 mV
+     - 73 mV
+     - 339 mV
    * - stability, phase_margin_deg
-     - 133
-     - 170
-     - 98
-     -
+     - 129
+     - 169
+     - 97
    * - startup, settle_ns
-     - 329
-     - 802
-     - 155
+     - 375
+     - 967
+     - 368
+   * - offset, offset_pct, 3 sigma of 30 samples
+     - -34.9 % to +9.5 %
+     - -46.3 % to +19.6 %
+     -
+   * - offset, offset_pct, 3 sigma of 30 samples at sf_cold
+     - -37.0 % to +26.7 %
+     -
+     -
+   * - offset, sigma of trip_ua, 30 samples
+     - 1.13 uA
+     - 0.97 uA
+     -
+   * - offset, sigma of amp_offset_ua, 30 samples
+     - 0.61 uA
+     - 0.46 uA
+     -
+   * - offset, sigma of i0_ua, 30 samples
+     - 3.1 uA
+     - 2.8 uA
      -
 
-Most of the spread in offset_pct comes from the cell's own I0 (sigma about 3 uA), which
-moves the window centre of each sample. The trip current alone has a sigma of 1.1 uA at
-ss_cold, of which the amplifier gives 0.58 uA and the dummy 0.86 uA.
+The port-B bitline in senseread moves by the same amount as port A's (within 0.5 mV at
+every corner). The ss_cold startup figure is set by the standby release, where the weak
+hold takes longest to bring the idle lines into the 5 mV band.
 
-A read transient of two lines at tt on the schematic (one stored 0 and one stored 1,
-port B also reading, 0.8 ns restore, then the read phase through kit buffers, latch and
-2 fF on OUT) gives the following. Both latches captured the right data. It is not yet a
-committed bench.
+The bias replicas do not rest at VBL. An operating point of the bias with one idle
+amplifier (schematic) gives the following offsets from VBL.
 
 .. list-table::
    :header-rows: 1
 
-   * - Stored value
-     - SEN to OUT past the threshold by 0.15 V
-     - BL swing in the read phase
-   * - 0
-     - 0.63 ns
-     - 215 mV
-   * - 1
-     - 0.08 ns
-     - 46 mV
+   * - Node
+     - tt
+     - ss_cold
+     - ff_hot
+   * - NMOS replica source (SN)
+     - -28 mV
+     - -37 mV
+     - -22 mV
+   * - PMOS replica source (SP)
+     - +8 mV
+     - +16 mV
+     - +2 mV
+   * - idle BL, held by MHN and MHP
+     - +39 mV
+     - +27 mV
+     - +44 mV
+   * - supply current of bias and one amplifier
+     - 89 uA
+     - 58 uA
+     - 124 uA
 
 Open points
 -----------
 
-- Bitline swing. A stored 0 sinks more than the mirrored load can return (I0 is 53 uA at
-  tt), so BL falls about 215 mV during the read phase in the read transient below,
-  against 150 mV. A larger
-  sense current or a clamp on BL is needed, and the dummy must stay centred with it.
-- Stack headroom. MNB keeps 45 mV at ss_cold and MLNB 18 mV at ff_hot, against 50 mV.
-  MLNB runs at the same drain voltage as its diode MLNR, so its low margin at ff_hot does
-  not unbalance the mirror, but the figure is short of the rule.
+- Stack headroom. At the trip point DP sits at the gate voltage of the NMOS diode, so MPB
+  keeps 42 mV at ss_cold and MLNB 28 mV at ff_hot (senseop), against 50 mV. A wider NMOS
+  diode helps MPB at ss_cold and hurts MLNB at ff_hot, so the diode level has to track
+  the corner, for example through a replica of the NMOS load in the bias.
+- Bias replica offset. The two loop amplifiers leave SN 22 to 37 mV below VBL and SP up to
+  16 mV above it, and the idle hold rests another 27 to 44 mV higher because its long
+  device has a different threshold. Both amplifiers need more gain (longer loads) or a
+  folded stage before VBL can be trusted to 10 mV.
+- Stored 1 at the output. DP rises only slowly for a stored 1, because DN rails first and
+  BL then takes up most of the signal. OUT for a stored 1 therefore comes mainly from
+  its level below the latch threshold as SEN rises (0.28 V against 0.54 V at ss_cold),
+  after a downward kick of 0.2 to 0.4 V at the start of the read phase, not from MNO. The latches captured the right data at
+  every corner, but the stored-1 margin is not yet a driven one.
+- Offset. The 3-sigma trip error is -34.9 % at tt and -46.3 % at ss_cold, against 40 %.
+  The amplifier's own spread is small (sigma of amp_offset_ua 0.46 uA at ss_cold), but the
+  mean trip sits about 13 % below the window centre at both corners, because the dummy
+  sinks about 14 uA at ss_cold against a window centre of about 16 uA. Centring the
+  dummy current would bring both corners to about 33 %. At sf_cold the figure is -37.0 %. Most of the remaining spread is
+  the cell's own I0.
+- The restore level follows SN, so BLA ends a 0.7 ns restore 32 mV from VBL in the write
+  bench at ss_cold (schematic, restore_mv), against 10 mV. This clears once the replica
+  offset above is fixed.
+- The bias loop draws about 89 uA at tt (reference, replicas, two amplifiers and the
+  divider), above the 80 uA in the supply budget.
 - The ``rppd`` models warn that their terminal voltages exceed the model's ``vmax``
   against a body at VSS. The values are not affected in these runs, but the body
   connection should be checked in layout.
-- The bias loop draws about 90 uA at tt (reference, replicas, two amplifiers and the
-  divider), above the 80 uA in the supply budget.

@@ -2,6 +2,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -11,7 +13,16 @@ def netlist(cell):
 
 
 def devices(text):
-    return re.findall(r"(?m)^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) ", text)
+    found = {}
+    for name, drain, gate, source, bulk, kind in re.findall(
+            r"(?m)^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) ", text):
+        found[name] = {"drain": drain, "gate": gate, "source": source, "bulk": bulk, "kind": kind}
+    return found
+
+
+@pytest.fixture(scope="module")
+def sense():
+    return devices(netlist("weiro_sense"))
 
 
 def test_sense_ports_in_plan_order():
@@ -26,18 +37,39 @@ def test_blbias_ports_in_plan_order():
     assert head[2].split() == "EN VBN VBP VDD VSS".split()
 
 
-def test_sense_stays_lean():
-    assert len(devices(netlist("weiro_sense"))) <= 26
+def test_sense_stays_lean(sense):
+    assert 18 <= len(sense) <= 23
 
 
-def test_common_gate_pmos_in_own_well():
-    found = {name: (source, bulk) for name, drain, gate, source, bulk, kind in devices(netlist("weiro_sense"))
-             if kind == "sg13_lv_pmos" and gate == "VBP"}
-    assert set(found) == {"MPB", "MPR", "MHP", "MHPR"}
-    assert all(source == bulk for source, bulk in found.values())
+def test_common_gate_pmos_in_own_well(sense):
+    found = {name: dev for name, dev in sense.items() if dev["kind"] == "sg13_lv_pmos" and dev["gate"] == "VBP"}
+    assert set(found) == {"MPB", "MPR", "MHP"}
+    assert all(dev["source"] == dev["bulk"] for dev in found.values())
 
 
-def test_bitline_stack_has_no_diode():
-    for name, drain, gate, source, bulk, kind in devices(netlist("weiro_sense")):
-        if "BL" in (drain, source) or drain in ("DN", "DP"):
-            assert gate != drain, name
+def test_bitline_stack_has_no_diode(sense):
+    for name, dev in sense.items():
+        if "BL" in (dev["drain"], dev["source"]) or dev["drain"] in ("DN", "DP"):
+            assert dev["gate"] != dev["drain"], name
+
+
+def test_only_switched_paths_feed_the_stack(sense):
+    # Outside the read phase DN and DP must have no path to a rail except through the restore devices.
+    for name, dev in sense.items():
+        for node in ("DN", "DP"):
+            if node in (dev["drain"], dev["source"]) and name not in ("MNB", "MPB", "MCL"):
+                other = dev["source"] if dev["drain"] == node else dev["drain"]
+                if other in ("VDD", "VSS"):
+                    assert dev["gate"] in ("EQ", "EQB"), name
+    assert sense["MSP"]["gate"] == "SENB" and sense["MSN"]["gate"] == "SEN"
+    assert sense["MLPB"]["source"] == sense["MLPR"]["source"] == "SP"
+    assert sense["MLNB"]["source"] == sense["MLNR"]["source"] == "SN"
+
+
+def test_clamp_follows_out(sense):
+    clamp = sense["MCL"]
+    assert (clamp["drain"], clamp["gate"], clamp["source"]) == ("VDD", "OUT", "DN")
+
+
+def test_devices_rejects_garbled_lines():
+    assert devices("XMNB DN VBN BL sg13_lv_nmos w=1u\nM1 a b c d nmos\n") == {}

@@ -181,8 +181,8 @@ T {divider switch} 440 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 1400 0 0 {name=RD1 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 800 1370 0 0 {name=l115 lab=DT}
 C {devices/lab_pin.sym} 800 1430 0 0 {name=l116 lab=VBL}
-T {VBL divider, a little above VDD/2} 840 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RD2 w=0.5u l=38u model=rppd body=VSS spiceprefix=X b=3 m=1}
+T {VBL divider, a little above VDD/2 to share the stack headroom at ss_cold} 840 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RD2 w=0.5u l=41u model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 1200 1370 0 0 {name=l117 lab=VBL}
 C {devices/lab_pin.sym} 1200 1430 0 0 {name=l118 lab=VSS}
 T {VBL divider} 1240 1380 0 0 0.2 0.2 {}

@@ -21,145 +21,127 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=DNR}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=VBN}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=REF}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
-T {reference common-gate NMOS, matches MNB} 840 -20 0 0 0.2 0.2 {}
+T {matches MNB} 840 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=REF}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBP}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=YR}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=DPR}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=REF}
-T {reference common-gate PMOS, matches MPB} 1240 -20 0 0 0.2 0.2 {}
+T {matches MPB} 1240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MLPR l=0.3u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l17 lab=SR}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l17 lab=SP}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=DNR}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l19 lab=DNR}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l20 lab=VDD}
-T {reference diode, area for matching, short enough for the read slot} 40 180 0 0 0.2 0.2 {}
+T {reference diode, area for matching} 40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MLPB l=0.3u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 170 0 0 {name=l21 lab=SB}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l21 lab=SP}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=DNR}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l23 lab=DN}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l24 lab=VDD}
-T {bitline current-source load mirrored from MLPR} 440 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MLNR l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {current-source load, no diode in the bitline stack} 440 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MLNR l=0.5u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l25 lab=DPR}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=DPR}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l27 lab=SN}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l28 lab=VSS}
 T {reference diode, area for matching} 840 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MLNB l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MLNB l=0.5u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l29 lab=DP}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=DPR}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=SN}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l32 lab=VSS}
-T {bitline current-source load mirrored from MLNR} 1240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MSP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {current-source load} 1240 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MSP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=SENB}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l35 lab=SR}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l35 lab=SP}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l36 lab=VDD}
-T {reference enable at the source, where its gate drive is full} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MSPB l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=SENB}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l39 lab=SB}
-C {devices/lab_pin.sym} 420 400 0 0 {name=l40 lab=VDD}
-T {matches MSP so that the mirror sees equal sources} 440 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MSN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l41 lab=YR}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=SEN}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l43 lab=DPR}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l44 lab=VSS}
-T {reference enable, wide so it costs little headroom} 840 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MPO l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l45 lab=SB}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=DN}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l47 lab=OUT}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l48 lab=VDD}
-T {output pull-up, supplied through MSPB so that it is off outside the read phase} 1240 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNO l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l49 lab=OUT}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=DP}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l51 lab=VSS}
+T {one source switch for both mirror halves, so its drop cancels} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MSN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l37 lab=SN}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=SEN}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l40 lab=VSS}
+T {one source switch for both mirror halves} 440 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPO l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l41 lab=SP}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=DN}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l43 lab=OUT}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l44 lab=VDD}
+T {output pull-up, off with the mirror outside the read phase} 840 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNO l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l45 lab=OUT}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=DP}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l48 lab=VSS}
+T {output pull-down} 1240 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MCL l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=OUT}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l51 lab=DN}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l52 lab=VSS}
-T {output pull-down} 40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MQN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clamp, feeds DN the cell current beyond the load once OUT is high, so BL stays put} 40 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MEQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l53 lab=OUT}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=SENB}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l55 lab=QP}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=EQ}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l55 lab=BL}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l56 lab=VSS}
-T {parks OUT at VSS outside the read and restore phases} 440 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MQNE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 570 0 0 {name=l57 lab=QP}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=EQB}
+T {equalizes OUT to the restored bitline} 440 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MQN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l57 lab=OUT}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=SENB}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l60 lab=VSS}
-T {opens the park in the restore phase} 840 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MEQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 570 0 0 {name=l61 lab=OUT}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=EQ}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l63 lab=BL}
-C {devices/lab_pin.sym} 1220 600 0 0 {name=l64 lab=VSS}
-T {equalizes OUT to the restored bitline, near the latch threshold} 1240 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l65 lab=VDD}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=EQB}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l67 lab=DN}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l68 lab=VDD}
-T {restore, MNB becomes a follower from VDD} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 770 0 0 {name=l69 lab=DP}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l70 lab=EQ}
-C {devices/lab_pin.sym} 420 830 0 0 {name=l71 lab=VSS}
+T {parks OUT at VSS, long so that MEQ wins in the restore phase and OUT sits a little below BL} 840 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=EQB}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l63 lab=DN}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l64 lab=VDD}
+T {restore, MNB becomes a follower from VDD} 1240 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l65 lab=DP}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=EQ}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l68 lab=VSS}
+T {restore, MPB becomes a follower to VSS} 40 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MHN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l70 lab=VBN}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l71 lab=BL}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l72 lab=VSS}
-T {restore, MPB becomes a follower to VSS} 440 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MHN l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 770 0 0 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l74 lab=VBN}
-C {devices/lab_pin.sym} 820 830 0 0 {name=l75 lab=BL}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l76 lab=VSS}
-T {bitline hold, about 1 uA at tt} 840 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MHP l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 0 {name=l77 lab=BL}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l78 lab=VBP}
-C {devices/lab_pin.sym} 1220 830 0 0 {name=l79 lab=VSS}
-C {devices/lab_pin.sym} 1220 800 0 0 {name=l80 lab=BL}
-T {bitline hold, own n-well like MPB} 1240 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MHNR l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 0 {name=l81 lab=VDD}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 lab=VBN}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l83 lab=REF}
+T {bitline hold, long and narrow so that a BL pulled to VSS draws only about 6 uA} 440 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MHP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l73 lab=BL}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l74 lab=VBP}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l76 lab=BL}
+T {bitline hold, own n-well like MPB} 840 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l78 lab=SEN}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l79 lab=SENB}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l80 lab=VDD}
+T {enable inverter} 1240 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l81 lab=SENB}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 lab=SEN}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l84 lab=VSS}
-T {reference hold, matches the bitline hold} 40 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MHPR l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 970 0 0 {name=l85 lab=REF}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l86 lab=VBP}
-C {devices/lab_pin.sym} 420 1030 0 0 {name=l87 lab=VSS}
-C {devices/lab_pin.sym} 420 1000 0 0 {name=l88 lab=REF}
-T {reference hold, matches the bitline hold} 440 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 970 0 0 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l90 lab=SEN}
-C {devices/lab_pin.sym} 820 1030 0 0 {name=l91 lab=SENB}
-C {devices/lab_pin.sym} 820 1000 0 0 {name=l92 lab=VDD}
-T {enable inverter} 840 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 970 0 0 {name=l93 lab=SENB}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l94 lab=SEN}
-C {devices/lab_pin.sym} 1220 1030 0 0 {name=l95 lab=VSS}
-C {devices/lab_pin.sym} 1220 1000 0 0 {name=l96 lab=VSS}
-T {enable inverter} 1240 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 lab=VDD}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=EQ}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 lab=EQB}
-C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 lab=VDD}
-T {restore inverter} 40 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 0 {name=l101 lab=EQB}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=EQ}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 lab=VSS}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l104 lab=VSS}
-T {restore inverter} 440 1180 0 0 0.2 0.2 {}
+T {enable inverter} 40 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l86 lab=EQ}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l87 lab=EQB}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l88 lab=VDD}
+T {restore inverter} 440 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l89 lab=EQB}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l90 lab=EQ}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l92 lab=VSS}
+T {restore inverter} 840 980 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=BL}
 C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=REF}
 C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=OUT}
