@@ -22,31 +22,31 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=WEN}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=XA}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
 T {WEN next to the bitline, D settles first} 840 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNDA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNDA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=XA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=DB}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
-T {2u, must beat the current that the sense amplifier drives into BLA at ss_cold} 1240 -20 0 0 0.2 0.2 {}
+T {1u, flips the cell well inside the write phase at ss_cold against the 6 uA idle hold} 1240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNWB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l17 lab=BLAB}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l18 lab=WEN}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l19 lab=XB}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l20 lab=VSS}
 T {mirror of the BLA stack} 40 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MNDB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MNDB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l21 lab=XB}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l22 lab=D}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l24 lab=VSS}
 T {as MNDA} 440 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 150 0 0 {name=MNH l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 150 0 0 {name=MNH l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 120 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l26 lab=VBN}
 C {devices/lab_pin.sym} 820 180 0 0 {name=l27 lab=H}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l28 lab=VSS}
-T {hold pair, the sense amplifier's hold devices, about 1 uA} 840 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MPH l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {hold pair, long and narrow like the sense amplifier's hold, well under 1 uA at VBL} 840 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MPH l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l29 lab=H}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=l30 lab=VBP}
 C {devices/lab_pin.sym} 1220 180 0 0 {name=l31 lab=VSS}
