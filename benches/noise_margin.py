@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
 """Static read and write noise margins of weiro_bitcell with series noise sources in its own loop."""
 
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-STEPS = 12  # bisection steps, 0.9 V / 2^12 is below 0.3 mV
-LOW = -0.3  # search range of the noise voltage, V
-HIGH = 0.6
-SETTLE_NS = 20
+STEPS = 11  # bisection steps, 0.6 V / 2^11 is below 0.3 mV
+LOW = -0.15  # search range of the noise voltage, V
+HIGH = 0.45
 WRITE_END_NS = 10  # a write is judged after its wordline has fallen
+SETTLE_NS = {"rnm": 12, "wnm": WRITE_END_NS + 4}
 
 
 class BenchError(Exception):
@@ -97,23 +98,37 @@ def deck(header, netlist, subckt, mode, data, vnq, vnqb):
         f".ic v(xcell.Q)={q} v(xcell.QB)={qb}",
         ".options method=gear reltol=1e-4",
         ".control",
-        f"tran 10p {SETTLE_NS}n",
+        f"tran 10p {SETTLE_NS[mode]}n",
         "let state = v(xcell.Q)[length(v(xcell.Q)) - 1] - v(xcell.QB)[length(v(xcell.QB)) - 1]",
+        "let end_ns = 1e9 * time[length(time) - 1]",
         "echo \"final_state = $&state\"",
+        "echo \"end_ns = $&end_ns\"",
         ".endc",
         ".end",
         "",
     ])
 
 
-def parse_state(log):
-    """Sign of Q - QB at the end of the run, or an error if the run failed."""
+def number(log, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+    if len(found) != 1:
+        raise BenchError(f"no {name} in the log")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"garbled {name} in the log") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is {value}")
+    return value
+
+
+def parse_state(log, end_ns):
+    """Sign of Q - QB at the end of the run, or an error if the run failed or stopped early."""
     if re.search(r"(?i)timestep too small|singular matrix|error", log):
         raise BenchError("simulation failed")
-    found = re.findall(r"(?m)^final_state = (\S+)\s*$", log)
-    if len(found) != 1:
-        raise BenchError("no final state in the log")
-    value = float(found[0])
+    if number(log, "end_ns") < end_ns - 0.01:
+        raise BenchError("transient stopped early")
+    value = number(log, "final_state")
     if abs(value) < 0.2:
         raise BenchError(f"cell not settled, Q - QB = {value:.3f} V")
     return 1 if value > 0 else 0
@@ -159,7 +174,7 @@ def ngspice_runner(header, netlist, folder):
         path.with_suffix(".log").write_text(log)
         if result.returncode != 0:
             raise BenchError(f"ngspice exited with {result.returncode} on {path.name}")
-        return parse_state(log)
+        return parse_state(log, SETTLE_NS[mode])
 
     return run
 

@@ -67,9 +67,9 @@ RNM_H = 318 mV and WNM_L = 131 mV at 1.2 V.
 Read currents
 -------------
 
-Measured in the ``rnm_cell_current`` bench with r = 5.3 (schematic, every line held at VDD/2 by a source, read
-wordlines at VDD). I0 is the current that a stored 0 sinks from port B's line, with port B alone or
-with port A reading the same node. I1 is the current that a stored 1 sources into port B's line.
+Measured in the ``rnm_cell_current`` bench on the final cell (schematic, every line held at VDD/2 by a
+source, read wordlines at VDD). I0 is the current that a stored 0 sinks from port B's line, with port B
+alone or with port A reading the same node. I1 is the current that a stored 1 sources into port B's line.
 
 .. list-table::
    :header-rows: 1
@@ -81,48 +81,70 @@ with port A reading the same node. I1 is the current that a stored 1 sources int
      - Half-window (uA)
      - 0 node, two readers (mV)
    * - tt
-     - 61.6
-     - 52.8
+     - 63.6
+     - 56.3
      - 1.96
-     - 27.4
-     - 109
+     - 29.2
+     - 89
    * - ss_cold
-     - 35.7
-     - 30.4
+     - 37.1
+     - 32.7
      - 0.02
-     - 15.2
-     - 77
+     - 16.3
+     - 62
    * - ff_hot
-     - 84.6
-     - 71.5
+     - 87.3
+     - 76.4
      - 10.3
-     - 40.9
-     - 151
+     - 43.4
+     - 124
    * - fs_hot
-     - 49.0
-     - 40.9
+     - 50.9
+     - 44.0
      - 2.33
-     - 21.6
-     - 111
+     - 23.2
+     - 91
    * - sf_cold
-     - 41.2
-     - 34.9
+     - 42.7
+     - 37.5
      - 0.09
-     - 17.5
-     - 84
+     - 18.8
+     - 68
 
-The half-window is (I0 + I1)/2 with two readers on the 0 node. A second reader lowers I0 to 0.85 of
-its single-port value. I1 is small because the access device of a stored 1 sees only VDD/2 of gate
-drive with its source at VBL, so the window rests almost entirely on I0.
+The half-window is (I0 + I1)/2 with two readers on the 0 node, and it is smallest at ss_cold. A second
+reader lowers I0 to 0.87 to 0.89 of its single-port value. I1 is small because the access device of a
+stored 1 sees only VDD/2 of gate drive with its source at VBL, so the window rests almost entirely on I0.
+The wider pull-downs hold the 0 node lower than at r = 5.3 (89 mV against 109 mV at tt), which raised I0
+with two readers by 7% at tt.
 
 Dummy
 -----
 
-weiro_dummy is two access-type devices in series, gated by DWL, above one pull-down-type device whose
-gate is tied to VDD. All three are 0.15 um wide like the cell's devices, because wide long-channel
-devices did not track the cell over corners (a 0.6/1.0 um pair drew 38 uA at tt and 33 uA at ss_cold,
-against a centre of 15 and 9 uA). The pull-down-type device is 0.26 um long to bring the current to the
-centre (I0 - I1)/2.
+weiro_dummy is a stack of nine access-type devices with their gates at VDD, above one switch gated by
+DWL. Every stack device has three 0.15 um fingers, so each finger has the cell's width and length and
+the current follows the cell's narrow short devices, while the 27 fingers give the area for matching.
+The lowest stack device is 0.17 um long, which splits the centring error evenly between tt and ss_cold.
+The switch sits at the VSS end, deep in triode, so its own mismatch barely moves the current. It has two
+fingers, which is the load of one port-A cell on the wordline, so DWL carries a row's load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um), fingers
+     - Reason
+   * - MDA1 to MDA8
+     - 0.45/0.13, 3
+     - cell-size fingers for tracking, area for matching
+   * - MDA9
+     - 0.45/0.17, 3
+     - centres the current between tt and ss_cold
+   * - MDS
+     - 0.30/0.13, 2
+     - switch in triode, a port-A row load on DWL
+
+The dummy is centred on (I0 - I1)/2 with two readers on the 0 node. The currents come from the
+``rnm_cell_current`` bench (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -132,30 +154,41 @@ centre (I0 - I1)/2.
      - Centre (uA)
      - Error, % of half-window
    * - tt
-     - 24.8
-     - 25.4
-     - -2.4
-   * - ss_cold
-     - 14.4
-     - 15.2
-     - -5.2
-   * - ff_hot
-     - 32.9
-     - 30.6
+     - 28.9
+     - 27.2
      - 5.8
+   * - ss_cold
+     - 15.4
+     - 16.3
+     - -5.5
+   * - ff_hot
+     - 39.1
+     - 33.1
+     - 14.0
    * - fs_hot
-     - 18.7
-     - 19.3
-     - -2.7
+     - 21.5
+     - 20.9
+     - 2.9
    * - sf_cold
-     - 16.8
-     - 17.4
-     - -3.4
+     - 18.0
+     - 18.7
+     - -3.5
 
-These are from the ``rnm_cell_current`` bench (schematic) with r = 5.3, before the pull-downs went to
-1.0 um. The currents of the final cell are still to be measured, and the dummy recentred on them. The dummy's devices are small, so its own
-mismatch is not small against the amplifier's. It must be checked in the offset bench, and it may need
-more devices in series and in parallel there.
+A stack of NMOS devices cannot follow I1, which reaches 10 uA at ff_hot, so the error is largest there.
+The half-window is also largest there, and the error stays within the offset budget. From ss_cold to tt the
+stack's current rises by about 11% of the half-window more than the centre does, and the length of MDA9
+only sets where that spread sits.
+
+The dummy's own mismatch counts against the sense offset. Thirty mismatch samples of the dummy alone
+(operating point, REF at VDD/2, DWL at VDD, schematic) give a sigma of 0.42 uA at tt and 0.33 uA at
+ss_cold. The earlier three-device dummy gave 0.99 uA at tt. Against an amplifier trip sigma of 1.1 uA
+the dummy raises the combined sigma by 7% at tt and 4% at ss_cold, so at ss_cold three sigma of
+amplifier and dummy is about 21% of the half-window, and the centring error of -5.5% brings the worst side to about 27%,
+within the 40% of the specification. The ``offset`` bench checks this with the real amplifier.
+
+Note that the stack's inner nodes rise toward VBL while DWL is low and are discharged through REF when
+it rises, which adds a short current pulse toward a read of 1 at the start of the read phase. The
+``offset`` and ``pattern`` benches cover it.
 
 Noise margins
 -------------
@@ -163,9 +196,11 @@ Noise margins
 The ``rnm`` and ``wnm`` benches (``benches/noise_margin.py``) follow the static noise source method of
 the same memorandum (section 3.2.3.1). The script takes weiro_bitcell from ``$SIGNOFF_NETLIST`` and
 writes a copy with a voltage source between each storage node and the two gates that it drives, so
-every size tracks the real cell. It bisects the noise voltage in twelve steps between -0.3 V and
-0.6 V, one transient of 20 ns per step, and exits non-zero when a run fails or the range does not
-bracket the margin.
+every size tracks the real cell. It bisects the noise voltage in eleven steps between -0.15 V and
+0.45 V (0.3 mV resolution), with one transient per step, 12 ns long for ``rnm`` and 14 ns for ``wnm``.
+It exits non-zero when a run aborts, stops before its end time, leaves the cell unsettled, or when the
+range does not bracket the margin. Twelve steps from -0.3 V and 20 ns transients took about five
+minutes a corner with the real blocks, so the range and the transients were shortened.
 
 - For ``rnm`` the cell starts in its stored state, the three read wordlines rise at 0.5 ns, and the
   noise pushes toward the other state. The margin is the largest noise that leaves the data in place.
@@ -176,7 +211,8 @@ bracket the margin.
 Both print the margin of each data value and the worse one (``rnm_mv``, ``wnm_mv``). Around the cell
 the committed bench places weiro_sense on BLA, RBLB and RBLC (SEN high, each reference line with a
 weiro_dummy), weiro_blbias, weiro_wdrv (RDA high for rnm, WEN high for wnm) and weiro_wldrv, driven
-from PWL sources with 50 ps edges through kit buffers. The first table comes from the committed bench with those blocks (schematic, r = 6.7).
+from PWL sources with 50 ps edges through kit buffers. The first table comes from the ``rnm`` and
+``wnm`` benches with those blocks on the final cell (schematic, r = 6.7), one run at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -187,25 +223,35 @@ from PWL sources with 50 ps edges through kit buffers. The first table comes fro
      - WNM, data 0 (mV)
      - WNM, data 1 (mV)
    * - tt
-     - 248.8
-     - 306.8
-     - 179.1
-     - 310.3
+     - 249.2
+     - 295.8
+     - 209.6
+     - 284.3
    * - ss_cold
-     - not run
-     - not run
-     - not run
-     - not run
+     - 279.1
+     - 321.2
+     - 200.0
+     - 259.7
    * - ff_hot
-     - 179.1
-     - 237.1
-     - not run
-     - not run
+     - 183.0
+     - 231.6
+     - 234.2
+     - 241.3
    * - fs_hot
-     - 159.8
-     - 202.4
-     - not run
-     - not run
+     - 163.3
+     - 190.0
+     - 191.2
+     - 192.0
+   * - sf_cold
+     - 283.2
+     - 327.7
+     - 145.8
+     - 204.3
+
+The read margin is worst at fs_hot (163.3 mV, stored 0), 13 mV above the 150 mV limit, and the write
+margin is worst at sf_cold (145.8 mV, data 0), where slow NMOS access and write devices meet fast
+pull-ups. A stored 0 on Q is the worse read case at every corner, because Q carries ports A and B while
+QB carries only port C (BLAB floats).
 
 The second table was taken earlier with r = 5.3 and the periphery replaced by sources at VDD/2 on BLA,
 RBLB and RBLC, BLAB released with 8.3 fF from VDD/2 during the read, and the written line at VSS for
@@ -240,8 +286,7 @@ read 200 mV (data 0) and 301 mV (data 1) at tt, which is why r went to 6.7.
      - 307
      - 278
 
-A stored 0 on Q is the worse read case, because Q carries ports A and B while QB carries only port C
-(BLAB floats). The hot corners are the weakest, and fs_hot sits within 10 mV of the 150 mV limit.
+The hot corners are the weakest for reading in both tables.
 
 Closed form against simulation
 ------------------------------
@@ -252,11 +297,12 @@ The butterfly at tt (``noise_margin_butterfly`` bench, schematic) shows the read
 with port C reading QB and BLAB at QB, and QB forced with ports A and B reading Q. The eye with Q low
 is the smaller one.
 
-- RNM. The closed form gives 273 mV (RNM_L) and 312 mV (RNM_H) at tt, against 231 mV and 277 mV
-  simulated. The closed form ignores the readers on the second node and the body effect of a stored
-  1's access device, and it assumes square-law devices. It ranks sizes correctly but reads 40 to 100 mV
-  high, most at the hot corners.
-- WNM. The closed form gives 137 mV at tt, against 297 mV simulated. It assumes the old 0 node stays at
-  VSS, while in the cell the port-A device on that side is held at VBL and helps the write.
+- RNM. At r = 6.7 the closed form gives 288 mV (RNM_L) and 318 mV (RNM_H) at tt, against 249 mV and
+  296 mV from the ``rnm`` bench at tt (schematic). The closed form ignores the readers on the second
+  node and the body effect of a stored 1's access device, and it assumes square-law devices. It ranks
+  sizes correctly but reads 20 to 40 mV high at tt, and more at the hot corners.
+- WNM. The closed form gives 131 mV at tt, against 210 mV from the ``wnm`` bench at tt (schematic). It
+  assumes the old 0 node stays at VSS, while in the cell the port-A device on that side is held at VBL
+  and helps the write.
 - The first cut (r = 2, every line held at VDD/2) read 140 mV at tt, below the limit, while the closed
   form promised 207 mV. Only the simulated margins set r.

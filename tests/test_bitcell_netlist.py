@@ -32,3 +32,9 @@ def test_dummy_ports_and_devices():
     devices = re.findall(r"(?m)^X\S+ (\S+) (\S+) (\S+) (\S+) (sg13_[a-z]+_[np]mos) ", text)
     assert devices and {kind for *_, kind in devices} == {"sg13_lv_nmos"}
     assert {gate for _, gate, *_ in devices} == {"DWL", "VDD"}
+
+
+def test_dummy_switch_is_one_device_to_vss():
+    text = (ROOT / "build/xschem/weiro_dummy.spice").read_text()
+    switches = re.findall(r"(?m)^X\S+ (\S+) DWL (\S+) ", text)
+    assert len(switches) == 1 and switches[0][1] == "VSS"

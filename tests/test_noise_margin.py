@@ -28,13 +28,22 @@ def test_missing_or_garbled_cell_fails():
 
 
 def test_state_from_log():
-    assert noise_margin.parse_state((CASES / "nm_log_held.txt").read_text()) == 1
+    assert noise_margin.parse_state((CASES / "nm_log_held.txt").read_text(), 12) == 1
+    assert noise_margin.parse_state("final_state = -0.9\nend_ns = 14\n", 14) == 0
+
+
+@pytest.mark.parametrize("log", [
+    (CASES / "nm_log_abort.txt").read_text(),
+    (CASES / "nm_log_short.txt").read_text(),
+    "final_state = 0.05\nend_ns = 12\n",
+    "final_state = nan\nend_ns = 12\n",
+    "final_state = 1.05e\nend_ns = 12\n",
+    "final_state = 1.05\n",
+    "no result\n",
+])
+def test_failed_or_unsettled_run_fails(log):
     with pytest.raises(noise_margin.BenchError):
-        noise_margin.parse_state((CASES / "nm_log_abort.txt").read_text())
-    with pytest.raises(noise_margin.BenchError):
-        noise_margin.parse_state("final_state = 0.05\n")
-    with pytest.raises(noise_margin.BenchError):
-        noise_margin.parse_state("no result\n")
+        noise_margin.parse_state(log, 12)
 
 
 def cell_model(read_margins, write_margins):
@@ -82,3 +91,19 @@ def test_worse_value_printed(monkeypatch, capsys):
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert noise_margin.main(["noise_margin.py", "wnm"]) == 1
+
+
+def test_failed_run_or_open_search_exits_non_zero(monkeypatch, capsys):
+    def broken(*folders):
+        def run(*arguments):
+            raise noise_margin.BenchError("simulation failed")
+        return run
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setenv("SIGNOFF_DIR", ".")
+    monkeypatch.setattr(noise_margin, "ngspice_runner", broken)
+    assert noise_margin.main(["noise_margin.py", "rnm"]) != 0
+    monkeypatch.setattr(noise_margin, "ngspice_runner", lambda *folders: cell_model((0.9, 0.2), (0.2, 0.2)))
+    assert noise_margin.main(["noise_margin.py", "rnm"]) != 0
+    assert "rnm_mv" not in capsys.readouterr().out
