@@ -96,19 +96,117 @@ carries only SEN and EQ.
 Bias generator
 --------------
 
-A kit ``rppd`` resistor on an NMOS diode sets the reference current, which follows
-VDD less one threshold, so the sense current is largest at ff_hot where the cell current
-is. VBL comes from an ``rppd`` divider at 0.506 VDD (41 um over 40 um), which shares the
-headroom of the NMOS and PMOS halves of the stack at ss_cold. Two replicas of the
-common-gate devices, each fed by a mirrored current, are driven as source followers. A
-five-device amplifier with an NMOS input pair sets VBN so that the NMOS replica's source
-sits at VBL, and one with a PMOS input pair sets VBP for the PMOS replica. The PMOS
-amplifier's NMOS load lets VBP come within about 70 mV of VSS at ss_cold.
+A kit ``rppd`` resistor on an NMOS diode sets the reference current (10.2 uA at tt),
+which follows VDD less one threshold, so the sense current is largest at ff_hot where the
+cell current is. VBL comes from an ``rppd`` divider at 0.506 VDD (82 um over 80 um, 3.6 uA
+at tt), which shares the headroom of the NMOS and PMOS halves of the stack at ss_cold. Two
+replicas of the common-gate devices (16/0.2 um), each fed by a mirrored copy of the
+reference current, are driven as source followers. A five-device amplifier with an NMOS
+input pair sets VBN so that the NMOS replica's source (SN) sits at VBL, and one with a PMOS
+input pair in its own n-well sets VBP for the PMOS replica (SP).
+
+VBN must sit about 80 mV below VDD at ss_cold and VBP about 70 mV above VSS, so the output
+load device of each amplifier runs at the edge of saturation. The residual error is mostly
+systematic. It is the drain-voltage difference between the mirror diode and the output,
+divided by the amplifier's gain, and lengthening the devices did not reduce it. We
+therefore keep the mirror diode's voltage close to the output level instead:
+
+- The VBN amplifier has wide PMOS loads (80/1 um), which run in weak inversion with a low
+  VSG, so the diode node AP sits near VBNA.
+- The VBP amplifier keeps moderate NMOS loads (20/2 um). Wider loads drop the diode node
+  AN to about 60 mV at ff_hot, which reverses the error there (SP 26 mV below VBL).
+- The VBN tail carries one reference current and the VBP tail two. VBP has to slew from VDD
+  at power-up and after standby, and a single reference current there made the standby
+  release take 1.1 us at ss_cold.
 
 Each amplifier drives its line through a 5 um ``rppd`` resistor, and the line's own gate
 load plus a MOS capacitor (NMOS to VSS on VBN, PMOS to VDD on VBP) forms the dominant
 pole. With EN low the reference, the divider and both amplifiers are cut, VBN is pulled
-to VSS and VBP to VDD.
+to VSS and VBP to VDD, and the amplifiers' mirror nodes are pulled to their off levels
+(AP to VDD, AN to VSS).
+
+Bias results
+~~~~~~~~~~~~
+
+All runs on the schematic. The replica and hold levels come from an operating point of the
+bias with one idle amplifier and 3.8 pF on each line (scratch bias operating point, not a
+committed bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - SN from VBL
+     - -4.7 mV
+     - -11.2 mV
+     - +3.7 mV
+     - -8.3 mV
+     - -3.6 mV
+   * - SP from VBL
+     - +3.3 mV
+     - +11.7 mV
+     - -5.9 mV
+     - +8.1 mV
+     - +2.0 mV
+   * - idle BL from VBL (hold)
+     - +51 mV
+     - +41 mV
+     - +57 mV
+     - +35 mV
+     - +63 mV
+   * - supply current of bias and one idle amplifier
+     - 76 uA
+     - 49 uA
+     - 106 uA
+     - 60 uA
+     - 66 uA
+   * - stability, phase_margin_deg
+     - 121
+     - 164
+     - 91
+     - 153
+     - 113
+   * - startup, settle_ns
+     - 526
+     - 784
+     - 449
+     - 614
+     - 600
+   * - write, restore_mv
+     - 13.2 mV
+     - 12.4 mV
+     - 10.3 mV
+     -
+     -
+
+VBN rests 76 mV below VDD and VBP 71 mV above VSS at ss_cold. The startup figure at
+ss_cold now comes from the supply ramp (784 ns), and the standby release takes 619 ns.
+
+With EN low the bias and one amplifier draw 4.2 uA at tt, 0.2 uA at ss_cold and 28 uA at
+ff_hot (operating point). Part of this flows from VBP through RZP into VBPA and on through
+the drain junction of the VBP pair, whose n-well (TP) floats low in standby. Pulling TP
+to VDD does not help, because the pair's gate (VBL) is at VSS then and the pair conducts
+into AN.
+
+Bias open points
+~~~~~~~~~~~~~~~~
+
+- SN and SP are still 11 to 12 mV from VBL at ss_cold, where both amplifier outputs sit
+  within 80 mV of a rail. A second gain stage whose input device matches the mirror diode
+  would remove the systematic error, but it needs compensation against the 4 pF line load.
+- The write bench's port-A restore ends 10 to 13 mV from VBL. BLA, restored by the sense
+  amplifier's follower pair, ends up to 13 mV low, and BLAB, restored by the write driver,
+  up to 9 mV high. Most of the BLA error is settling within the 0.7 ns restore phase,
+  because it is still 10 mV at ff_hot, where SN is 4 mV above VBL.
+- The idle hold rests 35 to 63 mV above VBL, because the long, narrow hold devices do not
+  match the replicas. Centring the replicas made this larger, since VBN rose by about
+  25 mV.
+- Supply current with EN low is not zero (see above).
 
 Benches
 -------

@@ -80,61 +80,61 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l48 lab=VBP}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l50 lab=SP}
 T {replica of the sense common-gate PMOS, own n-well} 40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MTN l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MTN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l51 lab=TN}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l52 lab=NB}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l54 lab=VSS}
-T {VBN amplifier tail} 440 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MAN1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VBN amplifier tail, 1x the reference, keeps the pair in weak inversion} 440 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MAN1 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l55 lab=AP}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l56 lab=VBL}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l57 lab=TN}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l58 lab=VSS}
 T {VBN amplifier pair, weak inversion for the low input level} 840 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MAN2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MAN2 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l59 lab=VBNA}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l60 lab=SN}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l61 lab=TN}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l62 lab=VSS}
 T {VBN amplifier pair} 1240 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MMP1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MMP1 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l64 lab=AP}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l65 lab=AP}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l66 lab=VDD}
-T {VBN amplifier load} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MMP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VBN amplifier load, wide for a low VSG so AP sits near VBNA and the systematic offset stays small} 40 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MMP2 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l68 lab=AP}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l69 lab=VBNA}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l70 lab=VDD}
-T {VBN amplifier load} 440 780 0 0 0.2 0.2 {}
+T {VBN amplifier load, saturated within 80 mV of VDD at ss_cold} 440 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MTP l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l72 lab=PB}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l73 lab=TP}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l74 lab=VDD}
-T {VBP amplifier tail} 840 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MAP1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VBP amplifier tail, 2x the reference, slews VBP from VDD within the startup limit} 840 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MAP1 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l75 lab=TP}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l76 lab=VBL}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l77 lab=AN}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l78 lab=TP}
 T {VBP amplifier pair, own n-well} 1240 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MAP2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MAP2 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l79 lab=TP}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l80 lab=SP}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l81 lab=VBPA}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l82 lab=TP}
 T {VBP amplifier pair} 40 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MMN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MMN1 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l83 lab=AN}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l84 lab=AN}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l86 lab=VSS}
-T {VBP amplifier load} 440 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MMN2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VBP amplifier load, 20/2 so AN does not fall to a few tens of mV at ff_hot} 440 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MMN2 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 970 0 0 {name=l87 lab=VBPA}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l88 lab=AN}
 C {devices/lab_pin.sym} 820 1030 0 0 {name=l89 lab=VSS}
@@ -178,14 +178,26 @@ C {devices/lab_pin.sym} 380 1400 0 0 {name=l112 lab=ENB}
 C {devices/lab_pin.sym} 420 1430 0 0 {name=l113 lab=DT}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l114 lab=VDD}
 T {divider switch} 440 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1400 0 0 {name=RD1 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 800 1400 0 0 {name=RD1 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 800 1370 0 0 {name=l115 lab=DT}
 C {devices/lab_pin.sym} 800 1430 0 0 {name=l116 lab=VBL}
-T {VBL divider, a little above VDD/2 to share the stack headroom at ss_cold} 840 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RD2 w=0.5u l=41u model=rppd body=VSS spiceprefix=X b=3 m=1}
+T {VBL divider, a little above VDD/2 to share the stack headroom at ss_cold, long for 3.6 uA} 840 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RD2 w=0.5u l=82u model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 1200 1370 0 0 {name=l117 lab=VBL}
 C {devices/lab_pin.sym} 1200 1430 0 0 {name=l118 lab=VSS}
 T {VBL divider} 1240 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MANOF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l119 lab=AN}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l120 lab=ENB}
+C {devices/lab_pin.sym} 820 1630 0 0 {name=l121 lab=VSS}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l122 lab=VSS}
+T {keeps the VBP output sink off in standby, AN floats otherwise} 840 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MAPOF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l124 lab=EN}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l125 lab=AP}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l126 lab=VDD}
+T {keeps the VBN output source off in standby} 1240 1580 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=EN}
 C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=VBN}
 C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=VBP}
