@@ -12,9 +12,11 @@
 * predecoder gate, with about 25% to spare, so CLKD rises after the new row address.
 xclkbuf CLKI CLK VDD VSS sg13g2_buf_4
 xclkn CLKN CLKI VDD VSS sg13g2_inv_1
-xrep1 crep1 CLKI VDD VSS sg13g2_dlygate4sd1_1
-xrep2 crep2 crep1 VDD VSS sg13g2_dlygate4sd1_1
-xrep3 CLKD crep2 VDD VSS sg13g2_buf_1
+* 0.90 ns at tt, 1.19 ns at ss_cold and 0.75 ns at ff_hot from CLKI (clkd bench)
+xrep1 crep1 CLKI VDD VSS sg13g2_dlygate4sd3_1
+xrep2 crep2 crep1 VDD VSS sg13g2_dlygate4sd3_1
+xrep3 crep3 crep2 VDD VSS sg13g2_dlygate4sd1_1
+xrep4 CLKD crep3 VDD VSS sg13g2_dlygate4sd1_1
 
 * PHASES
 xread READ CLKI CLKD VDD VSS sg13g2_and2_1
@@ -38,6 +40,29 @@ xgcbuf GATEC RENC VDD VSS sg13g2_buf_2
 * BITLINE BIAS
 xbiasen BIAS_EN BIAS_OFF VDD VSS sg13g2_inv_1
 xbias BIAS_EN VBN VBP VDD VSS weiro_blbias
+
+* BIAS RESERVOIR
+* The common-gate and restore devices take gate charge from VBN and VBP whenever
+* their bitlines are written to VSS or restored. About 35 pF of MOS capacitance on
+* each line keeps that kick near 20 mV, so the slow bias loop only trims the level.
+xcapn0 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
+xcapn1 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
+xcapn2 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
+xcapn3 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
+xcapn4 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
+xcapn5 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
+xcapn6 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
+xcapn7 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
+xcapn8 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
+xcapp0 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
+xcapp1 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
+xcapp2 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
+xcapp3 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
+xcapp4 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
+xcapp5 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
+xcapp6 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
+xcapp7 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
+xcapp8 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
 
 * ROW DECODERS
 xdeca QA_ADDR3 QA_ADDR2 QA_ADDR1 QA_ADDR0 ENA RENA WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15 DWLA SENA VDD VSS weiro_decoder

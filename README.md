@@ -3,7 +3,7 @@
 Weiro is a 16-word by 16-bit, three-port register-file SRAM macro on IHP SG13G2 for the baseband DSP of a low-power radio. Port A reads and writes, ports B and C only read, and any word is read within 5 ns at 100 MHz from 1.2 V. Reads are pseudo-static: each read bitline is held near mid-supply by a class-A push-pull current sense amplifier, which compares the cell current with a dummy cell on a reference line.
 
 ```
-bash .ci/run          # installs the tools, netlists the schematics, runs the tests and the sign-off
+bash .ci/run          # installs the tools, builds everything, runs the tests and the sign-off
 make test             # the tests alone
 ```
 
@@ -12,34 +12,59 @@ make test             # the tests alone
 ```
  CLK, RST_N, STANDBY, ports A/B/C
         |
-   weiro_ctrl (registers, enables, READY)
+   weiro_ctrl (input registers, enables, BIAS_OFF, READY)
         |
-   clock phases, CLKD replica ---- weiro_decoder x3 ---- wordlines
-        |                                   |
+   clock buffer, CLKD replica, phases ---- weiro_decoder x3 ---- wordlines, dummy wordlines, SEN
+        |                                          |
    weiro_blbias (VBN, VBP) ---- weiro_array: 16 x weiro_column (16 weiro_bitcell,
                                 port-A weiro_dummy and weiro_sense), port-B and port-C
-                                weiro_dummy and weiro_sense, weiro_wdrv
+                                weiro_dummy and weiro_sense, 16 weiro_wdrv
         |
-   data-out latches ---- A_DOUT, B_DOUT, C_DOUT
+   data-out latches (sg13g2_dlhq_1) ---- A_DOUT, B_DOUT, C_DOUT
 ```
+
+| Block | View | File |
+|---|---|---|
+| weiro_bitcell, weiro_dummy, weiro_sense, weiro_blbias, weiro_wdrv, weiro_wldrv | xschem, sg13_lv devices | `xschem/` |
+| weiro_decoder, weiro_column, weiro_array, weiro_macro | hand-written SPICE | `spice/` |
+| weiro_ctrl | SystemVerilog, synthesized by Yosys to sg13g2_stdcell | `rtl/`, `synth/` |
+| control logic harnesses (d_cosim with bridges, or the synthesized netlist as kit transistors) | SPICE | `spice/weiro_ctrl_*.spice` |
+
+The interfaces, the cycle and the design of each block are described in `doc/` (`bitcell.rst`, `sense.rst`, `periphery.rst`, `macro.rst`). Design failures are kept in `doc/design_notes.rst` and the plan's review in `doc/design_review.rst`.
 
 ## Status and results
 
-Only the bitcell exists, as a first-cut schematic (`xschem/weiro_bitcell.sch`) whose sizes are not yet checked by simulation. No figure of the specification has been measured yet, so the table of results is empty. Every row, cell and planted fault that is not built stands in `signoff/pending` with its reason, and CI prints that list.
+Every leaf cell, the decoder, column, array and macro exist as transistors, and the 34-cycle pattern bench simulates all of them with the control logic co-simulated in Icarus through d_cosim. The pattern does not read back yet: in the first whole-macro run the bias lines VBN and VBP sagged by about 0.3 V under the gate charge of the amplifiers' common-gate devices, and the held bitlines followed them down. Every row that is not met stands in `signoff/pending` with its reason, and CI prints that list.
 
-| Row | Figure | Run | View |
-|---|---|---|---|
-| every row | not measured | none | none |
+All figures below are from the schematic (no layout exists yet), from `signoff sim signoff/weiro.toml BENCH --corner CORNER` runs made while designing.
+
+| Row | Figure | Limit | Run | View |
+|---|---|---|---|---|
+| read_margin (RNM, worse stored value) | 249 mV tt, 279 ss_cold, 183 ff_hot, 163 fs_hot, 283 sf_cold | at least 150 mV | rnm, five corners | schematic |
+| write_margin (WNM, worse data value) | 210 mV tt, 200 ss_cold, 234 ff_hot, 191 fs_hot, 146 sf_cold | at least 100 mV | wnm, five corners | schematic |
+| sense_offset (3 sigma of 30 samples, most negative) | -34.9% tt, -46.3% ss_cold, -37.0% sf_cold | within 40% | offset, first dummy | schematic |
+| bias_stability | 129 deg tt, 169 ss_cold, 97 ff_hot | at least 45 deg | stability | schematic |
+| bias_startup | 375 ns tt, 967 ss_cold, 368 ff_hot | at most 1000 ns | startup | schematic |
+| logic_reset | 0 unknown outputs | 0 | logic (Icarus) | RTL |
+| write_flip (own) | 0.57 ns ss_cold | at most 2.5 ns | write | schematic |
+| write_restore (own) | 32 mV ss_cold | at most 10 mV | write | schematic |
+| pattern_typical | no value: no data-out transition | 0 bit errors | pattern, tt | schematic |
+
+The 34-cycle pattern took about 33 minutes of CPU at tt on one thread on a loaded machine (5,733 time points), against the plan's 20 minutes.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the development machines. CI runs `signoff run` on every configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off; today the run ends in SIGNOFF OPEN because every row is pending.
+The project needs the `signoff` command, which is installed on the development machines. CI runs `signoff run` on every configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN at best, because rows are pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf-cell schematics |
+| `spice/` | SPICE levels above the leaves and the control-logic harnesses |
+| `rtl/`, `synth/` | control logic, its reset test and its Yosys script |
+| `benches/` | ngspice decks and command benches, with their measurement scripts |
+| `scripts/` | stimulus generator, raw-file reader, read checker, netlist converter, beta-ratio calculation |
 | `signoff/` | sign-off configuration, the locked limits (copied unchanged) and the pending list |
-| `tests/` | tests of our own netlists and scripts |
-| `doc/` | design notes |
+| `tests/` | tests of our own scripts and netlists; `tests/faults/` holds the planted faults |
+| `doc/` | design notes, review table, block notes |
