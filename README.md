@@ -34,7 +34,7 @@ The interfaces, the cycle and the design of each block are described in `doc/` (
 
 ## Status and results
 
-Every leaf cell, the decoder, column, array and macro exist as transistors, and the 34-cycle pattern bench simulates all of them with the control logic co-simulated in Icarus through d_cosim. The pattern does not read back yet: in the first whole-macro run the bias lines VBN and VBP sagged by about 0.3 V under the gate charge of the amplifiers' common-gate devices, and the held bitlines followed them down. Every row that is not met stands in `signoff/pending` with its reason, and CI prints that list.
+Every leaf cell, the decoder, column, array and macro exist as transistors, and the 34-cycle pattern bench simulates all of them with the control logic co-simulated in Icarus through d_cosim. The pattern does not read back yet. In the first whole-macro run the bias lines VBN and VBP sagged by about 0.3 V under the gate charge of the amplifiers' common-gate devices, which a bias reservoir in the macro now prevents. The held bitlines and reference lines still drift toward 0.25 V within three cycles, because the amplifier's idle hold is too weak and its reference line is not held while the port is idle (see `doc/design_notes.rst`). Every row that is not met stands in `signoff/pending` with its reason, and CI prints that list.
 
 All figures below are from the schematic (no layout exists yet), from `signoff sim signoff/weiro.toml BENCH --corner CORNER` runs made while designing.
 
@@ -43,11 +43,11 @@ All figures below are from the schematic (no layout exists yet), from `signoff s
 | read_margin (RNM, worse stored value) | 249 mV tt, 279 ss_cold, 183 ff_hot, 163 fs_hot, 283 sf_cold | at least 150 mV | rnm, five corners | schematic |
 | write_margin (WNM, worse data value) | 210 mV tt, 200 ss_cold, 234 ff_hot, 191 fs_hot, 146 sf_cold | at least 100 mV | wnm, five corners | schematic |
 | sense_offset (3 sigma of 30 samples, most negative) | -34.9% tt, -46.3% ss_cold, -37.0% sf_cold | within 40% | offset, first dummy | schematic |
-| bias_stability | 129 deg tt, 169 ss_cold, 97 ff_hot | at least 45 deg | stability | schematic |
-| bias_startup | 375 ns tt, 967 ss_cold, 368 ff_hot | at most 1000 ns | startup | schematic |
+| bias_stability | 121 deg tt, 164 ss_cold, 91 ff_hot, 153 sf_cold, 113 fs_hot | at least 45 deg | stability | schematic |
+| bias_startup | 526 ns tt, 784 ss_cold, 449 ff_hot, 614 sf_cold, 600 fs_hot | at most 1000 ns | startup | schematic |
 | logic_reset | 0 unknown outputs | 0 | logic (Icarus) | RTL |
 | write_flip (own) | 0.57 ns ss_cold | at most 2.5 ns | write | schematic |
-| write_restore (own) | 32 mV ss_cold | at most 10 mV | write | schematic |
+| write_restore (own) | 12.4 mV ss_cold, 13.2 tt, 10.3 ff_hot | at most 10 mV | write | schematic |
 | pattern_typical | no value: no data-out transition | 0 bit errors | pattern, tt | schematic |
 
 The 34-cycle pattern took about 33 minutes of CPU at tt on one thread on a loaded machine (5,733 time points), against the plan's 20 minutes.
