@@ -40,9 +40,9 @@ All figures below are from the schematic (no layout exists yet), from `signoff s
 
 | Row | Figure | Limit | Run | View |
 |---|---|---|---|---|
-| read_margin (RNM, worse stored value) | 249 mV tt, 279 ss_cold, 183 ff_hot, 163 fs_hot, 283 sf_cold | at least 150 mV | rnm, five corners | schematic |
+| read_margin (RNM, worse stored value) | 256.8 mV tt, 278.8 ss_cold, 195.8 ff_hot, 180.0 fs_hot, 282.9 sf_cold | at least 150 mV | rnm, five corners, clean-clone CI run | schematic |
 | write_margin (WNM, worse data value) | 210 mV tt, 200 ss_cold, 234 ff_hot, 191 fs_hot, 146 sf_cold | at least 100 mV | wnm, five corners | schematic |
-| sense_offset (3 sigma of 30 samples, most negative) | -34.9% tt, -46.3% ss_cold, -37.0% sf_cold | within 40% | offset, first dummy | schematic |
+| sense_offset (mean minus and plus 3 sigma of 30 samples) | -16.8/+15.4% tt, -33.5/+15.3% ss_cold, -30.8/+13.5% sf_cold | within 40% | offset, clean-clone CI run | schematic |
 | bias_stability | 121 deg tt, 164 ss_cold, 91 ff_hot, 153 sf_cold, 113 fs_hot | at least 45 deg | stability | schematic |
 | bias_startup | 526 ns tt, 784 ss_cold, 449 ff_hot, 614 sf_cold, 600 fs_hot | at most 1000 ns | startup | schematic |
 | logic_reset | 0 unknown outputs | 0 | logic (Icarus) | RTL |
