@@ -48,9 +48,10 @@ All figures below are from the schematic (no layout exists yet), from `signoff s
 | logic_reset | 0 unknown outputs | 0 | logic (Icarus) | RTL |
 | write_flip (own) | 0.57 ns ss_cold | at most 2.5 ns | write | schematic |
 | write_restore (own) | 12.4 mV ss_cold, 13.2 tt, 10.3 ff_hot | at most 10 mV | write | schematic |
+| supply_current | 0.52 mA at tt, averaged over cycles 3 to 7 (see below) | at most 2.0 mA | power, tt | schematic |
 | pattern_typical | no value: no data-out transition | 0 bit errors | pattern, tt | schematic |
 
-The 34-cycle pattern took about 33 minutes of CPU at tt on one thread on a loaded machine (5,733 time points), against the plan's 20 minutes.
+The supply current meets its row, but it was taken while the held bitlines drift from VBL, so it will change once the macro reads back. The 34-cycle pattern took about 33 minutes of CPU at tt on one thread on a loaded machine (5,733 time points), against the plan's 20 minutes.
 
 ## Sign-off
 
