@@ -288,14 +288,14 @@ as they stand in the tree.
      - 203 mV
      - 73 mV
      - 339 mV
-   * - stability, phase_margin_deg
-     - 129
-     - 169
-     - 97
-   * - startup, settle_ns
-     - 375
-     - 967
-     - 368
+   * - stability, phase_margin_deg (clean-clone CI run, reworked bias)
+     - 121
+     - 164
+     - 91
+   * - startup, settle_ns (clean-clone CI run, reworked bias)
+     - 526
+     - 784
+     - 449
    * - offset, offset_pct, 3 sigma of 30 samples
      - -34.9 % to +9.5 %
      - -46.3 % to +19.6 %
@@ -321,8 +321,9 @@ The port-B bitline in senseread moves by the same amount as port A's (within 0.5
 every corner). The ss_cold startup figure is set by the standby release, where the weak
 hold takes longest to bring the idle lines into the 5 mV band.
 
-The bias replicas do not rest at VBL. An operating point of the bias with one idle
-amplifier (schematic) gives the following offsets from VBL.
+Before the bias rework described in the bias section, the replicas did not rest at VBL.
+An operating point of that earlier bias with one idle amplifier (schematic) gave the
+following offsets from VBL. The bias section gives the figures after the rework.
 
 .. list-table::
    :header-rows: 1
@@ -364,17 +365,17 @@ Open points
   its level below the latch threshold as SEN rises (0.28 V against 0.54 V at ss_cold),
   after a downward kick of 0.2 to 0.4 V at the start of the read phase, not from MNO. The latches captured the right data at
   every corner, but the stored-1 margin is not yet a driven one.
-- Offset. The 3-sigma trip error is -34.9 % at tt and -46.3 % at ss_cold, against 40 %.
+- Offset. With the first dummy the 3-sigma trip error was -34.9 % at tt and -46.3 % at ss_cold, against 40 %. With the re-centred dummy the clean-clone CI run gives -16.8/+15.4 % at tt, -33.5/+15.3 % at ss_cold and -30.8/+13.5 % at sf_cold (offset, 30 samples, schematic), which meets the row.
   The amplifier's own spread is small (sigma of amp_offset_ua 0.46 uA at ss_cold), but the
   mean trip sits about 13 % below the window centre at both corners, because the dummy
   sinks about 14 uA at ss_cold against a window centre of about 16 uA. Centring the
   dummy current would bring both corners to about 33 %. At sf_cold the figure is -37.0 %. Most of the remaining spread is
   the cell's own I0.
-- The restore level follows SN, so BLA ends a 0.7 ns restore 32 mV from VBL in the write
-  bench at ss_cold (schematic, restore_mv), against 10 mV. This clears once the replica
-  offset above is fixed.
-- The bias loop draws about 89 uA at tt (reference, replicas, two amplifiers and the
-  divider), above the 80 uA in the supply budget.
+- The restore level follows SN. After the bias rework BLA and BLAB still end a 0.7 ns
+  restore 10.3 to 18.8 mV from VBL over the five corners (write, schematic), against
+  10 mV, mostly from settling inside the phase.
+- The earlier bias loop drew about 89 uA at tt. After the rework it draws 76 uA with one
+  idle amplifier, inside the 80 uA budget (bias section).
 - The ``rppd`` models warn that their terminal voltages exceed the model's ``vmax``
   against a body at VSS. The values are not affected in these runs, but the body
   connection should be checked in layout.
