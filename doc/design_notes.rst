@@ -9,6 +9,7 @@ Bitcell
 - The first cut (r = 2) read 140 mV of RNM at tt with every line held, against 207 mV from the closed form. The closed form leaves out the second node's readers and the body effect and reads 40 to 100 mV high, most at the hot corners. We set r from the ``rnm`` bench instead and ended at r = 6.7 (pull-downs 1.0/0.13 um), keeping pull-up over access at 0.46 for the write margin.
 - At r = 5.3 the read margin was 142 mV at fs_hot with the real blocks and BLAB released. The pull-downs went from 0.8 um to 1.0 um, which gave 159.8 mV.
 - A wide long-channel dummy (0.6/1.0 um) drew 38 uA at tt and 33 uA at ss_cold against window centres of 15 and 9 uA, because the cell's narrow short devices slow down far more at ss_cold. The dummy is now built from minimum-width devices that track the cell.
+- A dummy stack of small devices with the DWL switch on top let the saturated switch set the current, with a sigma of 0.61 uA at tt. The switch moved to the VSS end, where it sits in triode (0.45 uA), and the lowest stack device was lengthened to centre the current, because lengthening the top one only made it a cascode.
 - The first write-margin search judged the cell while its wordline was still high and saw an intermediate state. A write is now judged after the wordline falls.
 
 Sense amplifier and bias
@@ -19,6 +20,9 @@ Sense amplifier and bias
 - The OUT park device, gated only by the inverted sense enable, fought the equalizer during the restore phase, so OUT settled at 0.37 V and the bitline 90 mV low. A series device gated by the inverted EQ was added.
 - Raising VBL to help the PMOS half cut the NMOS half's headroom to 3 mV at ss_cold. The divider now puts VBL a little below VDD/2.
 - Standby release took 1143 ns at ss_cold, slew-limited into about 4.4 pF of decoupling and gate load. The bias amplifiers' tail currents were doubled, which gave 802 ns.
+- The bias replicas rested 22 to 37 mV below VBL because the loop amplifiers had a gain of about 17, with their output loads at the edge of saturation. Wider VBN loads and longer pairs brought the offset to about 11 mV at ss_cold, which is still listed as pending.
+- Halving the bias amplifiers' tails to save current slowed the standby release to 1.7 us at ss_cold, because VBP must slew its decoupling down from VDD. Two reference currents were kept in the VBP tail only, and the divider current was halved to pay for it.
+- With EN low the bias still drew 5.8 uA at tt and 30 uA at ff_hot, because a floating amplifier node turned on a mirror device. Pull-off devices on both amplifier outputs brought tt to 4.2 uA. The rest flows into the floating n-well of the VBP pair and is listed as pending.
 - The ngspice ternary operator on vectors returned the wrong branch in the startup bench. It was replaced by an ``if`` block.
 
 Write driver, wordline driver and decoder
