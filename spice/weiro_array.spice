@@ -1,4 +1,7 @@
-.subckt weiro_array
+* Supplies come first. ngspice 45 turns a node named like a deck parameter (vdd)
+* into an unconnected node when it stands beyond about the 90th node of an
+* instance line, which left the whole array unpowered.
+.subckt weiro_array VDD VSS
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
@@ -7,7 +10,7 @@
 + OUTA0 OUTA1 OUTA2 OUTA3 OUTA4 OUTA5 OUTA6 OUTA7 OUTA8 OUTA9 OUTA10 OUTA11 OUTA12 OUTA13 OUTA14 OUTA15
 + OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7 OUTB8 OUTB9 OUTB10 OUTB11 OUTB12 OUTB13 OUTB14 OUTB15
 + OUTC0 OUTC1 OUTC2 OUTC3 OUTC4 OUTC5 OUTC6 OUTC7 OUTC8 OUTC9 OUTC10 OUTC11 OUTC12 OUTC13 OUTC14 OUTC15
-+ VBN VBP VDD VSS
++ VBN VBP
 
 * COLUMNS
 xcol0 BLA0 BLAB0 RBLB0 RBLC0
