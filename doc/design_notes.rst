@@ -40,5 +40,5 @@ Whole macro
 - With any XSPICE device in the circuit, ngspice lowers the transient truncation tolerance ``trtol`` from 7 to 1 for the whole circuit, which multiplies the time points of every analog edge. The macro benches set ``xtrtol`` back to 7 before the transient.
 - In the first whole-macro run at tt, VBN fell from 0.96 V to 0.65 V and VBP went 0.13 V below VSS within three cycles, and the held bitlines followed them down. Every port-A bitline written to VSS turns on the wide common-gate and restore devices whose gates hang on VBN and VBP, and their gate charge kicked the bias lines by about 0.15 V a cycle, far faster than the bias loop recovers. About 35 pF of MOS capacitance on each line, placed in the macro, now holds VBN within 45 mV over three cycles.
 - The first CLKD replica (two short delay cells and a buffer) left a restore phase so short that EQ never rose above 0.11 V, so written bitlines were not restored. The replica is now two ``sg13g2_dlygate4sd3_1`` and two ``sg13g2_dlygate4sd1_1`` (0.90 ns at tt, 1.19 ns at ss_cold, 0.75 ns at ff_hot in the ``clkd`` bench), and EQ now rises to the rail for about 0.9 ns at tt.
-- Open: with the bias lines held, every held bitline and reference line still drifts from about 0.65 V to 0.25 V within three cycles at tt, and no data-out bit toggles. The second-cut amplifier's idle hold (0.15/2 um) is too weak against the restore kicks and leakage, and its reference line has no hold at all while the port is idle. This is the next fix, in the amplifier.
+- With the bias lines held, every held bitline and reference line still drifted from about 0.65 V to 0.25 V within three cycles at tt, and no data-out bit toggled. We first blamed the amplifier's weak idle hold, but the cause was in the netlist. ngspice 45 turns a node spelt like a deck parameter (``vdd``) into a new, unconnected node once it stands beyond about the 99th node of an instance line, and the array's VDD stood 124th. Every cell, dummy and amplifier in the array ran from the charge left by the operating point. The array now takes its supplies first, and a test checks every instance line of our netlists and benches for a parameter-named node past the 90th.
 - The control logic's outputs leave the co-simulation bridges at 0 V in the operating point, so an active-high bias enable would have started every run with the bias off and needed up to 1 us to settle. The control logic drives BIAS_OFF instead, and its bridge reads an unknown level as 0, so the operating point holds a settled bias.

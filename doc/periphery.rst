@@ -89,24 +89,25 @@ The decoder has 152 transistors of its own and 18 wordline drivers, 188 in all.
 Write driver
 ------------
 
-``weiro_wdrv`` has four functions, each in its own group of devices.
+``weiro_wdrv`` has five functions, each in its own group of devices.
 
 - Write (WEN high). Two NMOS stacks of 2.0/0.13 um pull BLA to VSS for D = 0 and BLAB
   to VSS for D = 1. WEN is next to the bitline because D settles first. A small inverter
   makes the data complement.
-- Hold. A push-pull pair on VBN and VBP (1.6/0.5 um each, the same devices as the sense
-  amplifier's hold) keeps BLAB at VBL with about 1 uA. The pair's sources meet at their
-  own node, and a PMOS switch gated by RDA connects that node to BLAB. While RDA is high
-  the switch is off and BLAB floats, while the pair keeps its node near VBL.
+- Hold. A push-pull pair on VBN and VBP (0.15/2 um each, the same devices as the sense
+  amplifier's hold) keeps BLAB near VBL with well under 1 uA. The pair's sources meet at
+  their own node, and a PMOS switch gated by RDA connects that node to BLAB. While RDA is
+  high the switch is off and BLAB floats, while the pair keeps its node near VBL.
 - Restore (EQ high). A follower pair on VBN and VBP with the W/L of the bias replica
   (16/0.2 um in four fingers) is connected to BLAB. A PMOS switch on EQB ties the NMOS
   follower's drain to VDD, and an NMOS switch on EQ ties the PMOS follower's drain to VSS.
   Because the pair copies the replica in ``weiro_blbias``, it comes to rest at the bias
   generator's VBL.
+- Equalize (EQ high). An NMOS switch of 2.0/0.13 um ties BLA to BLAB, so the restore
+  pair here also works on BLA, which the sense amplifier restores on its own.
 - Standby. With VBN at VSS and VBP at VDD both pairs are off and BLAB floats.
 
-BLA is held and restored by the port-A sense amplifier, not here. The driver has 15
-transistors.
+BLA is held and restored by the port-A sense amplifier. The driver has 16 transistors.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +136,37 @@ transistors.
    * - VDD, VSS
      - supply
      -
+
+After a write, one line of the pair enters the restore phase at VSS and the other near
+VBL. In the write bench the late line is BLA at every corner, and it ends the phase below
+VBL. The sense amplifier's OUT park device stays on while EQ connects OUT to BL, so it
+sinks several microamperes from BLA for the whole phase, and the amplifier's restore
+settles about 10 mV low however long EQ is held. The equalizer shares that current with
+the restore pair here. It took restore_mv at fs_hot from 18.8 mV to 13.1 mV (write,
+schematic). Turning the park device off while EQ is high removes the offset, and in a
+trial copy of the write bench with that change the row was met at all five corners.
+
+The equalizer's channel charge goes onto both lines when EQ falls, at the start of the
+read phase. A 4.0/0.13 um switch gained little more and gave a deeper dip on BLA there,
+so it stays at 2.0 um. A switch on EQB (a PMOS alone, or beside the NMOS as a
+transmission gate) helped less, because EQB arrives after the inverter and the PMOS
+conducts poorly near mid-supply. A stronger EQ inverter and a wider drain switch for the
+NMOS follower left the figure unchanged, since BLAB is not the late line.
+
+Write bench at the two corners missing from the results table (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sf_cold
+     - fs_hot
+   * - write_flip_ns
+     - 0.562 ns
+     - 0.421 ns
+   * - restore_mv
+     - 9.8 mV
+     - 13.1 mV
 
 Benches
 -------
@@ -200,13 +232,13 @@ Schematic, measured with the benches above.
      - 0.093 ns
      - 0.043 ns
    * - write, write_flip_ns
-     - 0.282 ns
-     - 0.478 ns
-     - 0.225 ns
+     - 0.368 ns
+     - 0.579 ns
+     - 0.299 ns
    * - write, restore_mv
-     - 4.7 mV
-     - 7.4 mV
-     - 3.4 mV
+     - 10.0 mV
+     - 10.5 mV
+     - 6.1 mV
 
 SEN rises 46 to 81 ps after the slowest wordline because its load is about twice a row's.
 The sense amplifier starts slightly after the cell and the dummy, which is the safe order.

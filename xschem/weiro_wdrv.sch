@@ -94,6 +94,12 @@ C {devices/lab_pin.sym} 780 450 0 0 {name=l58 lab=EQ}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 820 450 0 0 {name=l60 lab=VSS}
 T {4u, holds the PMOS follower drain near VSS} 840 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=MNEQ l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 420 0 0 {name=l61 lab=BLA}
+C {devices/lab_pin.sym} 1180 450 0 0 {name=l62 lab=EQ}
+C {devices/lab_pin.sym} 1220 480 0 0 {name=l63 lab=BLAB}
+C {devices/lab_pin.sym} 1220 450 0 0 {name=l64 lab=VSS}
+T {lends BLA this restore pair, since the sense amplifier alone settles low. 4u deepens the kick at EQ's fall for little gain} 1240 430 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=BLA}
 C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=BLAB}
 C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=D}
