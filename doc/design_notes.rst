@@ -17,7 +17,7 @@ Sense amplifier and bias
 
 - A PMOS enable switch between the reference diode and its common-gate device had about 0.6 V of gate drive at ss_cold. It dropped 0.21 V and pushed the device into triode, so OUT was high with no bitline current. The switches moved to the mirror sources, where the gate drive is full.
 - An output pull-up mirrored from the diode node made the trip point follow the bitline voltage (crossing near 10 uA instead of at the dummy current). The pull-up is now driven from the bitline-side drain node.
-- The OUT park device, gated only by the inverted sense enable, fought the equalizer during the restore phase, so OUT settled at 0.37 V and the bitline 90 mV low. A series device gated by the inverted EQ was added.
+- The OUT park device, gated only by the inverted sense enable, fought the equalizer during the restore phase, so OUT settled at 0.37 V and the bitline 90 mV low. The second cut lengthened the park device to 0.15/2 um instead of adding a series switch, which still leaves it on during the restore phase (see the write driver notes).
 - Raising VBL to help the PMOS half cut the NMOS half's headroom to 3 mV at ss_cold. The divider now puts VBL a little below VDD/2.
 - Standby release took 1143 ns at ss_cold, slew-limited into about 4.4 pF of decoupling and gate load. The bias amplifiers' tail currents were doubled, which gave 802 ns.
 - The bias replicas rested 22 to 37 mV below VBL because the loop amplifiers had a gain of about 17, with their output loads at the edge of saturation. Wider VBN loads and longer pairs brought the offset to about 11 mV at ss_cold, which is still listed as pending.
@@ -32,6 +32,7 @@ Write driver, wordline driver and decoder
 - Restore switches on the source side injected charge at the fall of EQ and pulled the floating BLAB down by about 0.28 V during the read phase. The switches moved to the drain side.
 - A 24/0.5 um restore pair was slower than a 16/0.5 um one because of its own gate load on BLAB, and a 0.13 um pair rested 40 to 70 mV off VBL because its thresholds differ from the bias replica's. The restore pair now copies the replica's devices.
 - 1.0 um write stacks did not flip the cell at ss_cold, because the idle sense amplifier pushed current into BLA during the write phase. The stacks went to 2.0 um. The cause in the sense amplifier is listed as pending.
+- The restore after a write settled 10 to 19 mV from VBL, and the late line was BLA, not BLAB. With EQ held for 3.6 ns BLA still ended 12 mV low at fs_hot, so most of it is a fixed offset: the amplifier's OUT park device stays on while MEQ ties OUT to BL and sinks 7 to 9 uA from BLA. The write driver now lends BLA its restore pair through a 2.0/0.13 um NMOS on EQ between BLA and BLAB (18.8 to 13.1 mV at fs_hot, write bench). A PMOS equalizer on the inverted EQ barely helped, because that signal is late and a PMOS conducts poorly near mid-supply, and a 4 um NMOS deepened the dip on BLA at the fall of EQ for little gain. A scratch amplifier with the park device switched off during the restore phase meets the row at every corner, and that change is pending in the amplifier.
 - A measure named ``dwl`` in the decoder bench hid the node DWL, since ngspice names are case-insensitive. The measures were renamed.
 
 Whole macro
