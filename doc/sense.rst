@@ -34,8 +34,8 @@ supplied from the same switched node.
 
 We put the area where matching counts. The trip current is set by the two mirrors and the
 dummy, while a threshold error of a common-gate device only moves the line voltage. The
-loads are therefore large (24/0.3 um PMOS, 24/0.5 um NMOS) and the common-gate devices
-are short.
+loads are therefore large (32/0.35 um PMOS, 24/1.5 um NMOS) and the common-gate devices
+are short. The load sizes are also set by the stack headroom (below).
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,42 @@ brought back by MNR and MPR through the reference diodes as soon as SEN rises.
 
 The cell has 23 transistors. Two inverters (SENB, EQB) are local because the interface
 carries only SEN and EQ.
+
+Stack headroom
+~~~~~~~~~~~~~~
+
+At the trip current every device of the bitline stack must keep at least 50 mV of
+Vds - Vdsat (senseop). DN sits near the PMOS diode's gate (SP less one VSG of MLPR) and
+must stay far enough above BL for MNB. DP sits near the NMOS diode's gate (SN plus one VGS
+of MLNR) and must stay above the Vdsat of MLNB and far enough below BL for MPB. MNB and MPB
+are tightest at ss_cold, where the thresholds are high and BL sits about 55 mV below VBL
+at the trip current. MLNB is tightest at ff_hot, where the NMOS diode carries about 5 uA
+in deep weak inversion and its VGS is only 141 mV. The loads and the PMOS switch were
+resized as follows (senseop and senseread, schematic).
+
+- PMOS loads 32/0.35 um (were 24/0.3 um). The lower VSG lifts DN at ss_cold. Wider loads
+  lift it further, but DN then has further to fall before MPO turns on, and the stored-0
+  delay at tt grew to 0.73 ns at 40/0.35 um and 0.84 ns at 48/0.3 um.
+- NMOS loads 24/1.5 um (were 24/0.5 um). A narrower W/L raises VGS more at ff_hot than at
+  ss_cold, because the weak-inversion slope grows with temperature, and a longer channel
+  lowers VGS at both corners by about the same amount. The two together raise DP at
+  ff_hot without raising it at ss_cold. Short NMOS loads did worse (8/0.3 um left MPB
+  with 5 mV at ss_cold).
+- The NMOS loads are not made longer still, because their gates hang on DPR, which floats
+  with SN and REF while the amplifier is idle, and the idle bitline then takes longer to
+  settle after power-up. At 32/2 um the loads gave 2 mV more at ss_cold, but settle_ns
+  rose to 870 ns at tt (startup), and at 24/1.5 um it is 880 ns at fs_hot against 600 ns
+  with the old loads.
+- MSP 32/0.13 um (was 8/0.13 um). Its drop at ss_cold falls from 10 mV to 2.4 mV, and the
+  read starts faster. With 8 um the stored-0 delay at ff_hot was 0.55 ns and MNB kept
+  50 mV at ss_cold (32/2 um NMOS loads). The wider switch adds about 0.06 uA to
+  sense_idle_ua at ss_cold and ff_hot.
+
+The margins depend on more than the diode levels. At the trip current BL sits below VBL,
+so the hold MHN supplies a little current that REF does not get. BL then settles about
+4 mV above REF, and DN ends 44 to 51 mV and DP 59 to 90 mV above the diode levels (senseop,
+ff_hot and ss_cold, schematic). This helps MNB and MLNB and costs MPB. Longer PMOS loads
+(24/0.5 and 32/0.6 um) shift more of this onto DP and left MPB with 23 mV at ss_cold.
 
 Bias generator
 --------------
@@ -246,8 +282,8 @@ is what a write driver must sink. The bench fails if any latch holds the wrong d
 Results
 -------
 
-All runs on the schematic, with the ``weiro_dummy`` and ``weiro_bitcell`` schematics
-as they stand in the tree.
+All runs on the schematic, with the ``weiro_dummy``, ``weiro_bitcell`` and ``weiro_blbias``
+schematics as they stand in the tree.
 
 .. list-table::
    :header-rows: 1
@@ -257,69 +293,76 @@ as they stand in the tree.
      - ss_cold
      - ff_hot
    * - senseread, sense_swing_mv
-     - 57.9 mV (stored 0)
+     - 54.5 mV (stored 0)
      - 86.6 mV (stored 0)
-     - 80.5 mV (stored 1)
+     - 52.0 mV (stored 0)
    * - senseread, sense_delay_ns
-     - 0.65 ns (stored 0)
-     - 1.33 ns (stored 0)
-     - 0.48 ns (stored 0)
+     - 0.61 ns (stored 0)
+     - 1.25 ns (stored 0)
+     - 0.50 ns (stored 0)
    * - senseread, sense_idle_ua
-     - 6.5 uA
-     - 6.3 uA
-     - 6.6 uA
+     - 7.0 uA
+     - 6.9 uA
+     - 7.0 uA
    * - senseread, OUT as SEN rises
-     - 0.38 V
+     - 0.39 V
      - 0.28 V
-     - 0.45 V
+     - 0.47 V
    * - senseread, latch_threshold_v
      - 0.607 V
      - 0.543 V
      - 0.665 V
    * - senseop, senseop_min_margin_mv
-     - 137 mV (MLNB)
-     - 42 mV (MPB)
-     - 28 mV (MLNB)
+     - 139 mV (MNB)
+     - 55.7 mV (MPB)
+     - 63.7 mV (MLNB)
    * - senseop, vbn_below_vdd_mv
-     - 249 mV
-     - 109 mV
-     - 388 mV
+     - 220 mV
+     - 76 mV
+     - 356 mV
    * - senseop, vbp_above_vss_mv
-     - 203 mV
-     - 73 mV
-     - 339 mV
-   * - stability, phase_margin_deg (clean-clone CI run, reworked bias)
+     - 200 mV
+     - 71 mV
+     - 332 mV
+   * - stability, phase_margin_deg
      - 121
      - 164
      - 91
-   * - startup, settle_ns (clean-clone CI run, reworked bias)
-     - 526
-     - 784
-     - 449
+   * - startup, settle_ns
+     - 568
+     - 801
+     - 510
    * - offset, offset_pct, 3 sigma of 30 samples
-     - -34.9 % to +9.5 %
-     - -46.3 % to +19.6 %
-     -
-   * - offset, offset_pct, 3 sigma of 30 samples at sf_cold
-     - -37.0 % to +26.7 %
-     -
+     - -15.7 % to +16.7 %
+     - -33.0 % to +15.8 %
      -
    * - offset, sigma of trip_ua, 30 samples
-     - 1.13 uA
-     - 0.97 uA
+     - 0.57 uA
+     - 0.45 uA
      -
    * - offset, sigma of amp_offset_ua, 30 samples
-     - 0.61 uA
-     - 0.46 uA
+     - 0.48 uA
+     - 0.35 uA
      -
    * - offset, sigma of i0_ua, 30 samples
      - 3.1 uA
      - 2.8 uA
      -
 
+At sf_cold the offset bench gives -30.2 % to +14.4 % (3 sigma of 30 samples) and
+senseop 77.8 mV (MPB). senseop gives 91.1 mV (MLNB) at fs_hot. startup gives 615 ns at
+sf_cold and 880 ns at fs_hot, where the larger NMOS loads slow the idle bitline after
+power-up (600 ns with the old loads).
+
+The resized loads and switch changed little outside the stack. From the old sizes to the
+new ones, sense_delay_ns moved from 0.68 to 0.61 ns at tt, 1.34 to 1.25 ns at ss_cold and
+0.51 to 0.50 ns at ff_hot, and sense_swing_mv from 56.4 to 54.5 mV at tt, 97.3 to 86.6 mV
+at ss_cold and 68.9 to 52.0 mV at ff_hot (senseread, schematic, same tree).
+
 The port-B bitline in senseread moves by the same amount as port A's (within 0.5 mV at
-every corner). The ss_cold startup figure is set by the standby release, where the weak
-hold takes longest to bring the idle lines into the 5 mV band.
+every corner). The startup figure comes from the supply ramp at every corner except
+sf_cold, where the standby release takes longest because the weak hold must bring the
+idle lines into the 5 mV band.
 
 Before the bias rework described in the bias section, the replicas did not rest at VBL.
 An operating point of that earlier bias with one idle amplifier (schematic) gave the
@@ -352,10 +395,11 @@ following offsets from VBL. The bias section gives the figures after the rework.
 Open points
 -----------
 
-- Stack headroom. At the trip point DP sits at the gate voltage of the NMOS diode, so MPB
-  keeps 42 mV at ss_cold and MLNB 28 mV at ff_hot (senseop), against 50 mV. A wider NMOS
-  diode helps MPB at ss_cold and hurts MLNB at ff_hot, so the diode level has to track
-  the corner, for example through a replica of the NMOS load in the bias.
+- Reference-side headroom. MNR, which the row does not cover, keeps only 9 mV at ss_cold
+  (senseop_mnr_mv), because REF has no hold and sits about 4 mV below BL. The reference
+  current is still the dummy's plus MPR's, so this lowers REF rather than moving the trip
+  current, but a larger dummy current or a lower VBN at ss_cold would push MNR further
+  into the linear region.
 - Bias replica offset. The two loop amplifiers leave SN 22 to 37 mV below VBL and SP up to
   16 mV above it, and the idle hold rests another 27 to 44 mV higher because its long
   device has a different threshold. Both amplifiers need more gain (longer loads) or a
@@ -365,12 +409,11 @@ Open points
   its level below the latch threshold as SEN rises (0.28 V against 0.54 V at ss_cold),
   after a downward kick of 0.2 to 0.4 V at the start of the read phase, not from MNO. The latches captured the right data at
   every corner, but the stored-1 margin is not yet a driven one.
-- Offset. With the first dummy the 3-sigma trip error was -34.9 % at tt and -46.3 % at ss_cold, against 40 %. With the re-centred dummy the clean-clone CI run gives -16.8/+15.4 % at tt, -33.5/+15.3 % at ss_cold and -30.8/+13.5 % at sf_cold (offset, 30 samples, schematic), which meets the row.
-  The amplifier's own spread is small (sigma of amp_offset_ua 0.46 uA at ss_cold), but the
-  mean trip sits about 13 % below the window centre at both corners, because the dummy
-  sinks about 14 uA at ss_cold against a window centre of about 16 uA. Centring the
-  dummy current would bring both corners to about 33 %. At sf_cold the figure is -37.0 %. Most of the remaining spread is
-  the cell's own I0.
+- Offset. With the first dummy the 3-sigma trip error was -34.9 % at tt and -46.3 % at ss_cold, against 40 %. With the re-centred dummy and the resized loads it is -15.7/+16.7 % at tt, -33.0/+15.8 % at ss_cold and -30.2/+14.4 % at sf_cold (offset, 30 samples, schematic), which meets the row.
+  The amplifier's own spread is small (sigma of amp_offset_ua 0.35 uA at ss_cold). At tt
+  the mean trip sits within 1 % of the window centre, but at ss_cold it sits about 9 %
+  below, because the dummy sinks about 15 uA there against a window centre of about
+  16.5 uA. Most of the remaining spread is the cell's own I0.
 - The restore level follows SN. After the bias rework BLA and BLAB still end a 0.7 ns
   restore 10.3 to 18.8 mV from VBL over the five corners (write, schematic), against
   10 mV, mostly from settling inside the phase.

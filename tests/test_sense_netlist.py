@@ -20,6 +20,14 @@ def devices(text):
     return found
 
 
+def sizes(text):
+    found = {}
+    for name, width, length, fingers in re.findall(
+            r"(?m)^X(\S+) (?:\S+ ){4}sg13_lv_[np]mos w=(\S+) l=(\S+) ng=(\S+)", text):
+        found[name] = (width, length, fingers)
+    return found
+
+
 @pytest.fixture(scope="module")
 def sense():
     return devices(netlist("weiro_sense"))
@@ -69,6 +77,19 @@ def test_only_switched_paths_feed_the_stack(sense):
 def test_clamp_follows_out(sense):
     clamp = sense["MCL"]
     assert (clamp["drain"], clamp["gate"], clamp["source"]) == ("VDD", "OUT", "DN")
+
+
+def test_mirror_copies_match_their_diodes():
+    found = sizes(netlist("weiro_sense"))
+    assert found["MLPB"] == found["MLPR"]
+    assert found["MLNB"] == found["MLNR"]
+    assert found["MNB"] == found["MNR"] and found["MPB"] == found["MPR"]
+
+
+def test_sizes_reads_width_length_and_fingers():
+    line = "XMLNB DP DPR SN VSS sg13_lv_nmos w=32u l=2u ng=8 m=1\n"
+    assert sizes(line) == {"MLNB": ("32u", "2u", "8")}
+    assert sizes("XMLNB DP DPR SN sg13_lv_nmos w=32u l=2u ng=8\n") == {}
 
 
 def test_devices_rejects_garbled_lines():

@@ -28,36 +28,36 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBP}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=DPR}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=REF}
 T {matches MPB} 1240 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MLPR l=0.3u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MLPR l=0.35u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l17 lab=SP}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=DNR}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l19 lab=DNR}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l20 lab=VDD}
-T {reference diode, area for matching} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MLPB l=0.3u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reference diode, low VSG keeps DN high enough for MNB at ss_cold, more width slows the read} 40 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MLPB l=0.35u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l21 lab=SP}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l22 lab=DNR}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l23 lab=DN}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l24 lab=VDD}
-T {current-source load, no diode in the bitline stack} 440 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MLNR l=0.5u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {current-source load, copy of MLPR, no diode in the bitline stack} 440 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MLNR l=1.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l25 lab=DPR}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=DPR}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l27 lab=SN}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l28 lab=VSS}
-T {reference diode, area for matching} 840 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MLNB l=0.5u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference diode, long so that DP stays between the MPB and MLNB limits from ss_cold to ff_hot, no longer because DPR floats when idle} 840 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MLNB l=1.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l29 lab=DP}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=DPR}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=SN}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l32 lab=VSS}
-T {current-source load} 1240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MSP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {current-source load, copy of MLNR} 1240 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MSP l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=SENB}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l35 lab=SP}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l36 lab=VDD}
-T {one source switch for both mirror halves, so its drop cancels} 40 380 0 0 0.2 0.2 {}
+T {one source switch for both mirror halves, so its drop cancels, wide for DN headroom and a fast read start} 40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MSN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l37 lab=SN}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=SEN}
