@@ -18,6 +18,8 @@ Sense amplifier and bias
 - A PMOS enable switch between the reference diode and its common-gate device had about 0.6 V of gate drive at ss_cold. It dropped 0.21 V and pushed the device into triode, so OUT was high with no bitline current. The switches moved to the mirror sources, where the gate drive is full.
 - An output pull-up mirrored from the diode node made the trip point follow the bitline voltage (crossing near 10 uA instead of at the dummy current). The pull-up is now driven from the bitline-side drain node.
 - The OUT park device, gated only by the inverted sense enable, fought the equalizer during the restore phase, so OUT settled at 0.37 V and the bitline 90 mV low. The second cut lengthened the park device to 0.15/2 um instead of adding a series switch, which still leaves it on during the restore phase (see the write driver notes).
+- The bitline stack kept 35.7 mV of Vds - Vdsat at ss_cold (MNB) and 47.7 mV at ff_hot (MLNB) against 50 mV. Wider PMOS loads alone (48/0.3 um) fixed ss_cold but slowed the read to 0.84 ns at tt, because a lower VSG lifts DN and DN then has further to fall before MPO turns on. NMOS load width alone could not meet both corners, because ss_cold is short on MPB and ff_hot on MLNB. The loads are now 32/0.35 um (PMOS) and 24/1.5 um (NMOS) with a 32 um MSP, which gives 55.7 mV at ss_cold and 63.7 mV at ff_hot (senseop, five corners). Larger NMOS loads (32/2 um) slowed the idle bitline after power-up to 870 ns at tt, because their gates hang on DPR, which floats with SN and REF while idle.
+- Gating the OUT park device by the inverted EQ, so that it is off in the restore phase, met the restore row, but it then loads OUT in the read phase and cut the stack headroom at ff_hot from 63.7 to 41.1 mV (senseop). The park device stays on the inverted SEN until a series switch can be afforded.
 - Raising VBL to help the PMOS half cut the NMOS half's headroom to 3 mV at ss_cold. The divider now puts VBL a little below VDD/2.
 - Standby release took 1143 ns at ss_cold, slew-limited into about 4.4 pF of decoupling and gate load. The bias amplifiers' tail currents were doubled, which gave 802 ns.
 - The bias replicas rested 22 to 37 mV below VBL because the loop amplifiers had a gain of about 17, with their output loads at the edge of saturation. Wider VBN loads and longer pairs brought the offset to about 11 mV at ss_cold, which is still listed as pending.
@@ -42,4 +44,5 @@ Whole macro
 - In the first whole-macro run at tt, VBN fell from 0.96 V to 0.65 V and VBP went 0.13 V below VSS within three cycles, and the held bitlines followed them down. Every port-A bitline written to VSS turns on the wide common-gate and restore devices whose gates hang on VBN and VBP, and their gate charge kicked the bias lines by about 0.15 V a cycle, far faster than the bias loop recovers. About 35 pF of MOS capacitance on each line, placed in the macro, now holds VBN within 45 mV over three cycles.
 - The first CLKD replica (two short delay cells and a buffer) left a restore phase so short that EQ never rose above 0.11 V, so written bitlines were not restored. The replica is now two ``sg13g2_dlygate4sd3_1`` and two ``sg13g2_dlygate4sd1_1`` (0.90 ns at tt, 1.19 ns at ss_cold, 0.75 ns at ff_hot in the ``clkd`` bench), and EQ now rises to the rail for about 0.9 ns at tt.
 - With the bias lines held, every held bitline and reference line still drifted from about 0.65 V to 0.25 V within three cycles at tt, and no data-out bit toggled. We first blamed the amplifier's weak idle hold, but the cause was in the netlist. ngspice 45 turns a node spelt like a deck parameter (``vdd``) into a new, unconnected node once it stands beyond about the 99th node of an instance line, and the array's VDD stood 124th. Every cell, dummy and amplifier in the array ran from the charge left by the operating point. The array now takes its supplies first, and a test checks every instance line of our netlists and benches for a parameter-named node past the 90th.
+- The 34-cycle pattern takes about 33 minutes of CPU at tt on a loaded machine, against 20 minutes. Evaluating the PSP devices takes 90% of it (about 27,000 Newton iterations over 5,500 time points). The trapezoidal method, a looser reltol (2e-3), a 1 ns largest step and source stepping for the operating point were tried at tt. Source stepping cut the operating point from 227 s to 75 s, but none of them reduced the transient iterations of the whole macro, so the run time is open. With ``method=gear`` the run at tt did not finish in 55 minutes while ss_cold, ff_hot and fs_hot did, and the trapezoidal run at tt took 33 minutes, so the bench now integrates trapezoidally.
 - The control logic's outputs leave the co-simulation bridges at 0 V in the operating point, so an active-high bias enable would have started every run with the bias off and needed up to 1 us to settle. The control logic drives BIAS_OFF instead, and its bridge reads an unknown level as 0, so the operating point holds a settled bias.

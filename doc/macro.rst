@@ -6,7 +6,7 @@ The macro joins the array, three row decoders, the bitline bias, the clock phase
 Cycle
 -----
 
-CLK is high for the first half of the 10 ns cycle. The clock buffer drives CLKI, and CLKD is CLKI delayed by a replica chain (two ``sg13g2_dlygate4sd1_1`` and a buffer) that stands for the control logic's clock tree, register, output buffer and first predecoder gate.
+CLK is high for the first half of the 10 ns cycle. The clock buffer drives CLKI, and CLKD is CLKI delayed by a replica chain (two ``sg13g2_dlygate4sd3_1`` and two ``sg13g2_dlygate4sd1_1``, 0.90 ns at tt, 1.19 ns at ss_cold and 0.75 ns at ff_hot in the ``clkd`` bench) that stands for the control logic's clock tree, register, output buffer and first predecoder gate.
 
 .. list-table::
    :header-rows: 1
@@ -60,3 +60,38 @@ Wire loads
 ----------
 
 Wire loads are kit ``cparasitic`` instances estimated from a bitcell of about 3.5 um by 2.6 um at 0.2 fF/um: 8.3 fF on each bitline (16 cells), 11 fF on each wordline, dummy wordline, enable and latch-gate line (16 columns), and 1 fF on each short reference line.
+
+Netlist order
+-------------
+
+``weiro_array`` takes VDD and VSS as its first two pins. ngspice 45 renames a node spelt like a deck parameter (``vdd``) into a new, unconnected node once it stands beyond about the 99th node of an instance line, and the array has 125 pins. ``tests/test_instance_lines.py`` checks every instance line of our netlists and benches for a parameter-named node past the 90th.
+
+Whole-macro runs
+----------------
+
+The ``pattern``, ``hazards``, ``power`` and ``standby`` benches simulate the whole macro, about 5,500 transistors. The pattern bench uses trapezoidal integration, ``reltol=1e-3``, KLU and a 100 ps largest step, and sets ``xtrtol`` to 7 because the co-simulation bridges would otherwise lower ``trtol`` for the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time on one thread
+     - Conditions
+   * - pattern, tt
+     - 33 min (1,980 s, 227 s of it in the operating point)
+     - rusage of a trapezoidal variant of the bench, eight runs sharing the machine
+   * - pattern, tt
+     - 35 and 55 min, not finished
+     - the bench with ``method=gear``, seven to eleven runs sharing the machine
+   * - pattern, ss_cold
+     - under 55 min (wall time)
+     - the bench with ``method=gear``, five to eleven runs sharing the machine
+   * - hazards, tt
+     - 14 min
+     - the committed bench, seven runs sharing the machine
+   * - power, tt
+     - 20 min
+     - the committed bench, seven runs sharing the machine
+
+The plan allows 20 minutes for the pattern at any corner. Device evaluation takes about 90% of the time, and the looser tolerances and methods that we tried did not reduce the whole macro's transient iterations (see the design notes), so this is open.
+

@@ -207,21 +207,21 @@ committed bench).
      - 91
      - 153
      - 113
-   * - startup, settle_ns
-     - 526
-     - 784
-     - 449
-     - 614
-     - 600
-   * - write, restore_mv
-     - 13.2 mV
-     - 12.4 mV
-     - 10.3 mV
-     -
-     -
+   * - startup, settle_ns (loads of the present amplifier)
+     - 568
+     - 801
+     - 510
+     - 615
+     - 880
+   * - write, restore_mv (with the write driver's equalizer)
+     - 11.1 mV
+     - 11.1 mV
+     - 8.2 mV
+     - 10.8 mV
+     - 13.8 mV
 
 VBN rests 76 mV below VDD and VBP 71 mV above VSS at ss_cold. The startup figure at
-ss_cold now comes from the supply ramp (784 ns), and the standby release takes 619 ns.
+ss_cold comes from the supply ramp (801 ns with the present amplifier), and the standby release took 619 ns with the previous loads.
 
 With EN low the bias and one amplifier draw 4.2 uA at tt, 0.2 uA at ss_cold and 28 uA at
 ff_hot (operating point). Part of this flows from VBP through RZP into VBPA and on through

@@ -34,24 +34,29 @@ The interfaces, the cycle and the design of each block are described in `doc/` (
 
 ## Status and results
 
-Every leaf cell, the decoder, column, array and macro exist as transistors, and the 34-cycle pattern bench simulates all of them with the control logic co-simulated in Icarus through d_cosim. The pattern does not read back yet. In the first whole-macro run the bias lines VBN and VBP sagged by about 0.3 V under the gate charge of the amplifiers' common-gate devices, which a bias reservoir in the macro now prevents. The held bitlines and reference lines still drift toward 0.25 V within three cycles, because the amplifier's idle hold is too weak and its reference line is not held while the port is idle (see `doc/design_notes.rst`). Every row that is not met stands in `signoff/pending` with its reason, and CI prints that list.
+Every leaf cell, the decoder, column, array and macro exist as transistors, and the 34-cycle pattern bench simulates all of them with the control logic co-simulated in Icarus through d_cosim. The pattern reads back all 1,056 bits at tt. It also reads back every bit at ss_cold, ff_hot and fs_hot. Its bitline swing is over its limit, and it takes about 33 minutes on one thread against the plan's 20. Every row that is not met stands in `signoff/pending` with its reason, and CI prints that list.
 
 All figures below are from the schematic (no layout exists yet), from `signoff sim signoff/weiro.toml BENCH --corner CORNER` runs made while designing.
 
 | Row | Figure | Limit | Run | View |
 |---|---|---|---|---|
-| read_margin (RNM, worse stored value) | 256.8 mV tt, 278.8 ss_cold, 195.8 ff_hot, 180.0 fs_hot, 282.9 sf_cold | at least 150 mV | rnm, five corners, clean-clone CI run | schematic |
-| write_margin (WNM, worse data value) | 210 mV tt, 200 ss_cold, 234 ff_hot, 191 fs_hot, 146 sf_cold | at least 100 mV | wnm, five corners | schematic |
-| sense_offset (mean minus and plus 3 sigma of 30 samples) | -16.8/+15.4% tt, -33.5/+15.3% ss_cold, -30.8/+13.5% sf_cold | within 40% | offset, clean-clone CI run | schematic |
+| pattern_typical | 0 bit errors at tt | 0 | pattern, tt | schematic |
+| pattern | 0 bit errors at ss_cold, ff_hot and fs_hot; tt in a trapezoidal variant of the bench (now the bench); sf_cold not finished in 55 minutes | 0 at every corner | pattern, five corners | schematic |
+| read_access | 2.84 ns tt (trapezoidal variant), 4.63 ss_cold, 2.05 ff_hot, 3.64 fs_hot | at most 5 ns | pattern, five corners | schematic |
+| bitline_swing | 218 mV tt (trapezoidal variant), 309 ss_cold, 175 ff_hot, 288 fs_hot | at most 150 mV | pattern, five corners | schematic |
+| hazards (own) | 0 bit errors at tt, ff_hot, sf_cold and fs_hot, 33 at ss_cold | 0 | hazards, five corners | schematic |
+| read_margin (RNM, worse stored value) | 256.8 mV tt, 278.8 ss_cold, 195.8 ff_hot, 180.0 fs_hot, 282.9 sf_cold | at least 150 mV | rnm, five corners, clean-clone CI run before the present amplifier loads | schematic |
+| write_margin (WNM, worse data value) | 210 mV tt, 200 ss_cold, 234 ff_hot, 191 fs_hot, 146 sf_cold | at least 100 mV | wnm, five corners, before the present amplifier loads | schematic |
+| sense_offset (mean minus and plus 3 sigma of 30 samples) | -15.7/+16.7% tt, -33.0/+15.8% ss_cold, -30.2/+14.4% sf_cold | within 40% | offset | schematic |
+| sense_headroom (own) | 138.8 mV tt, 55.7 ss_cold, 63.7 ff_hot, 77.8 sf_cold, 91.1 fs_hot | at least 50 mV | senseop, five corners | schematic |
 | bias_stability | 121 deg tt, 164 ss_cold, 91 ff_hot, 153 sf_cold, 113 fs_hot | at least 45 deg | stability | schematic |
-| bias_startup | 526 ns tt, 784 ss_cold, 449 ff_hot, 614 sf_cold, 600 fs_hot | at most 1000 ns | startup | schematic |
+| bias_startup | 568 ns tt, 801 ss_cold, 510 ff_hot, 615 sf_cold, 880 fs_hot | at most 1000 ns | startup | schematic |
 | logic_reset | 0 unknown outputs | 0 | logic (Icarus) | RTL |
-| write_flip (own) | 0.57 ns ss_cold | at most 2.5 ns | write | schematic |
-| write_restore (own) | 12.4 mV ss_cold, 13.2 tt, 10.3 ff_hot | at most 10 mV | write | schematic |
-| supply_current | 0.52 mA at tt, averaged over cycles 3 to 7 (see below) | at most 2.0 mA | power, tt | schematic |
-| pattern_typical | no value: no data-out transition | 0 bit errors | pattern, tt | schematic |
+| write_flip (own) | 0.61 ns sf_cold, worst of five corners | at most 2.5 ns | write, five corners | schematic |
+| write_restore (own) | 11.1 mV tt, 11.1 ss_cold, 8.2 ff_hot, 10.8 sf_cold, 13.8 fs_hot | at most 10 mV | write, five corners | schematic |
+| supply_current | 2.21 mA at tt, averaged over cycles 3 to 7 | at most 2.0 mA | power, tt | schematic |
 
-The supply current meets its row, but it was taken while the held bitlines drift from VBL, so it will change once the macro reads back. The 34-cycle pattern took about 33 minutes of CPU at tt on one thread on a loaded machine (5,733 time points), against the plan's 20 minutes.
+The first whole-macro runs read nothing back, because ngspice had left the whole array unpowered: a node spelt like a deck parameter (`vdd`) past about the 99th node of an instance line becomes a new, unconnected node. The array now takes its supplies first, and a test guards every instance line (see `doc/design_notes.rst` and `doc/macro.rst`, which also records the run times).
 
 ## Sign-off
 
