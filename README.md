@@ -34,19 +34,19 @@ The interfaces, the cycle and the design of each block are described in `doc/` (
 
 ## Status and results
 
-Every leaf cell, the decoder, column, array and macro exist as transistors, and the 34-cycle pattern bench simulates all of them with the control logic co-simulated in Icarus through d_cosim. The pattern reads back all 1,056 bits at tt. It also reads back every bit at ss_cold, ff_hot and fs_hot. Its bitline swing is over its limit, and it takes about 33 minutes on one thread against the plan's 20. Every row that is not met stands in `signoff/pending` with its reason, and CI prints that list.
+Every leaf cell, the decoder, column, array and macro exist as transistors, and the 34-cycle pattern bench simulates all of them with the control logic co-simulated in Icarus through d_cosim. The pattern reads back all 1,056 bits at every corner. Its bitline swing is over its limit, and it takes about 33 minutes on one thread against the plan's 20. Every row that is not met stands in `signoff/pending` with its reason, and CI prints that list.
 
 All figures below are from the schematic (no layout exists yet), from `signoff sim signoff/weiro.toml BENCH --corner CORNER` runs made while designing.
 
 | Row | Figure | Limit | Run | View |
 |---|---|---|---|---|
 | pattern_typical | 0 bit errors at tt | 0 | pattern, tt | schematic |
-| pattern | 0 bit errors at ss_cold, ff_hot and fs_hot; tt in a trapezoidal variant of the bench (now the bench); sf_cold not finished in 55 minutes | 0 at every corner | pattern, five corners | schematic |
-| read_access | 2.84 ns tt (trapezoidal variant), 4.63 ss_cold, 2.05 ff_hot, 3.64 fs_hot | at most 5 ns | pattern, five corners | schematic |
-| bitline_swing | 218 mV tt (trapezoidal variant), 309 ss_cold, 175 ff_hot, 288 fs_hot | at most 150 mV | pattern, five corners | schematic |
+| pattern | 0 bit errors at every corner | 0 at every corner | pattern, five corners, clean-clone CI run | schematic |
+| read_access | 2.93 ns tt, 4.75 ss_cold, 2.13 ff_hot, 3.61 sf_cold, 3.78 fs_hot | at most 5 ns | pattern, five corners, clean-clone CI run | schematic |
+| bitline_swing | 247 mV tt, 302 ss_cold, 177 ff_hot, 219 sf_cold, 285 fs_hot | at most 150 mV | pattern, five corners, clean-clone CI run | schematic |
 | hazards (own) | 0 bit errors at tt, ff_hot, sf_cold and fs_hot, 33 at ss_cold | 0 | hazards, five corners | schematic |
-| read_margin (RNM, worse stored value) | 256.8 mV tt, 278.8 ss_cold, 195.8 ff_hot, 180.0 fs_hot, 282.9 sf_cold | at least 150 mV | rnm, five corners, clean-clone CI run before the present amplifier loads | schematic |
-| write_margin (WNM, worse data value) | 210 mV tt, 200 ss_cold, 234 ff_hot, 191 fs_hot, 146 sf_cold | at least 100 mV | wnm, five corners, before the present amplifier loads | schematic |
+| read_margin (RNM, worse stored value) | 255.6 mV tt, 278.5 ss_cold, 195.8 ff_hot, 179.2 fs_hot, 282.6 sf_cold | at least 150 mV | rnm, five corners, clean-clone CI run | schematic |
+| write_margin (WNM, worse data value) | 150.7 mV tt, 94.8 ss_cold, 146.9 ff_hot, 168.0 fs_hot, 58.7 sf_cold | at least 100 mV | wnm, five corners, clean-clone CI run | schematic |
 | sense_offset (mean minus and plus 3 sigma of 30 samples) | -15.7/+16.7% tt, -33.0/+15.8% ss_cold, -30.2/+14.4% sf_cold | within 40% | offset | schematic |
 | sense_headroom (own) | 138.8 mV tt, 55.7 ss_cold, 63.7 ff_hot, 77.8 sf_cold, 91.1 fs_hot | at least 50 mV | senseop, five corners | schematic |
 | bias_stability | 121 deg tt, 164 ss_cold, 91 ff_hot, 153 sf_cold, 113 fs_hot | at least 45 deg | stability | schematic |
