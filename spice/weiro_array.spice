@@ -1,5 +1,5 @@
 * Supplies come first. ngspice 45 turns a node named like a deck parameter (vdd)
-* into an unconnected node when it stands beyond about the 90th node of an
+* into an unconnected node when it stands beyond about the 99th node of an
 * instance line, which left the whole array unpowered.
 .subckt weiro_array VDD VSS
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15

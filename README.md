@@ -44,10 +44,10 @@ All figures below are from the schematic (no layout exists yet), from `signoff s
 | pattern | 0 bit errors at every corner | 0 at every corner | pattern, five corners, clean-clone CI run | schematic |
 | read_access | 2.93 ns tt, 4.75 ss_cold, 2.13 ff_hot, 3.61 sf_cold, 3.78 fs_hot | at most 5 ns | pattern, five corners, clean-clone CI run | schematic |
 | bitline_swing | 247 mV tt, 302 ss_cold, 177 ff_hot, 219 sf_cold, 285 fs_hot | at most 150 mV | pattern, five corners, clean-clone CI run | schematic |
-| hazards (own) | 0 bit errors at tt, ff_hot, sf_cold and fs_hot, 33 at ss_cold | 0 | hazards, five corners | schematic |
+| hazards (own) | 0 bit errors at tt, ff_hot, sf_cold and fs_hot, 33 at ss_cold | 0 | hazards, five corners, clean-clone CI run | schematic |
 | read_margin (RNM, worse stored value) | 255.6 mV tt, 278.5 ss_cold, 195.8 ff_hot, 179.2 fs_hot, 282.6 sf_cold | at least 150 mV | rnm, five corners, clean-clone CI run | schematic |
 | write_margin (WNM, worse data value) | 150.7 mV tt, 94.8 ss_cold, 146.9 ff_hot, 168.0 fs_hot, 58.7 sf_cold | at least 100 mV | wnm, five corners, clean-clone CI run | schematic |
-| sense_offset (mean minus and plus 3 sigma of 30 samples) | -15.7/+16.7% tt, -33.0/+15.8% ss_cold, -30.2/+14.4% sf_cold | within 40% | offset | schematic |
+| sense_offset (mean minus and plus 3 sigma of 30 samples) | -15.7/+16.7% tt, -33.0/+15.8% ss_cold, -30.2/+14.4% sf_cold | within 40% | offset, clean-clone CI run | schematic |
 | sense_headroom (own) | 138.8 mV tt, 55.7 ss_cold, 63.7 ff_hot, 77.8 sf_cold, 91.1 fs_hot | at least 50 mV | senseop, five corners | schematic |
 | bias_stability | 121 deg tt, 164 ss_cold, 91 ff_hot, 153 sf_cold, 113 fs_hot | at least 45 deg | stability | schematic |
 | bias_startup | 568 ns tt, 801 ss_cold, 510 ff_hot, 615 sf_cold, 880 fs_hot | at most 1000 ns | startup | schematic |
