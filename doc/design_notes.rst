@@ -33,9 +33,10 @@ Write driver, wordline driver and decoder
 - An NMOS switch on EQ at the VDD side of the BLAB restore follower left the follower in triode, and the restore settled about 50 mV low. It is now a PMOS switch on the inverted EQ.
 - Restore switches on the source side injected charge at the fall of EQ and pulled the floating BLAB down by about 0.28 V during the read phase. The switches moved to the drain side.
 - A 24/0.5 um restore pair was slower than a 16/0.5 um one because of its own gate load on BLAB, and a 0.13 um pair rested 40 to 70 mV off VBL because its thresholds differ from the bias replica's. The restore pair now copies the replica's devices.
-- 1.0 um write stacks did not flip the cell at ss_cold, because the idle sense amplifier pushed current into BLA during the write phase. The stacks went to 2.0 um. The cause in the sense amplifier is listed as pending.
-- The restore after a write settled 10 to 19 mV from VBL, and the late line was BLA, not BLAB. With EQ held for 3.6 ns BLA still ended 12 mV low at fs_hot, so most of it is a fixed offset: the amplifier's OUT park device stays on while MEQ ties OUT to BL and sinks 7 to 9 uA from BLA. The write driver now lends BLA its restore pair through a 2.0/0.13 um NMOS on EQ between BLA and BLAB (18.8 to 13.1 mV at fs_hot, write bench). A PMOS equalizer on the inverted EQ barely helped, because that signal is late and a PMOS conducts poorly near mid-supply, and a 4 um NMOS deepened the dip on BLA at the fall of EQ for little gain. A scratch amplifier with the park device switched off during the restore phase meets the row at every corner, and that change is pending in the amplifier.
-- After the amplifier resize and the write driver's equalizer, writing a 0 keeps only 94.8 mV of write margin at ss_cold and 58.7 mV at sf_cold (wnm, clean-clone CI run), against 200 and 146 mV before. Which change moved it is not found yet, and the row is pending.
+- 1.0 um write stacks did not flip the cell at ss_cold, because the idle sense amplifier pushed current into BLA during the write phase. The stacks went to 2.0 um. The cause in the sense amplifier is the OUT kick described below.
+- The restore after a write settled 10 to 19 mV from VBL, and the late line was BLA, not BLAB. With EQ held for 3.6 ns BLA still ended 12 mV low at fs_hot, so most of it is a fixed offset: the amplifier's OUT park device stays on while MEQ ties OUT to BL and sinks 7 to 9 uA from BLA. The write driver now lends BLA its restore pair through a 2.0/0.13 um NMOS on EQ between BLA and BLAB (18.8 to 13.1 mV at fs_hot, write bench). A PMOS equalizer on the inverted EQ barely helped, because that signal is late and a PMOS conducts poorly near mid-supply, and a 4 um NMOS deepened the dip on BLA at the fall of EQ for little gain. The park device itself was fixed later (below).
+- After the amplifier resize, writing a 0 kept only 94.8 mV of write margin at ss_cold and 58.7 mV at sf_cold (wnm, clean-clone CI run), against 200 and 146 mV before. The resize cost about 73 mV at sf_cold and the write driver's equalizer at most 3 mV (scratch copies of the wnm circuit with the earlier amplifier and driver). When the write pulls BLA down, MNB drags DN down and MPO dumps the charge of SP, which idles near VDD, onto OUT. With the larger SP, OUT rose to 1.05 V, turned on the clamp MCL and fed BLA from VDD through MNB, so BLA stayed above 0.1 V for 2.5 ns. A 0.5/0.13 um park device on EQB and SEN holds OUT harder, and the write stacks went to 4.0/2.0 um (167.7 mV at sf_cold, wnm, schematic).
+- The amplifier's OUT park device, gated by SENB with its source at VSS, stayed on while MEQ tied OUT to BL in the restore phase and sank 7 to 9 uA from BLA. Gating it by EQB alone cost 22 mV of headroom at ff_hot. It now takes its gate from EQB and its source from SEN, so it is off in the restore phase and only a weak pull-up in the read phase. The restore ends 4.4 to 8.0 mV from VBL (write, five corners, schematic) and the headroom is unchanged.
 - A measure named ``dwl`` in the decoder bench hid the node DWL, since ngspice names are case-insensitive. The measures were renamed.
 
 Whole macro

@@ -73,7 +73,7 @@ Phases
   push-pull follower pair at full width and return BL to VBL after a write. MEQ ties OUT
   to the restored BL. Both mirror switches are open, so MPO and MNO are off.
 - Idle (SEN and EQ low). DN and DP have no path to either rail, so MNB and MPB carry no
-  current and only the hold pair (MHN, MHP) stays on BL. MQN parks OUT at VSS.
+  current and only the hold pair (MHN, MHP) stays on BL. MQN parks OUT at SEN, which is low.
 - Standby (VBN at VSS, VBP at VDD). Every common-gate device and hold is off.
 
 The hold devices are long and narrow (0.15/2 um). A hold is a follower, so its current
@@ -84,8 +84,10 @@ not been measured yet. A weak hold is acceptable because every read phase follow
 restore phase, but its margin against the leakage of 16 unselected cells at ff_hot still
 needs a run.
 
-MQN is long as well, so MEQ overrides it in the restore phase and OUT ends the restore
-phase about 30 mV below BL at tt.
+MQN (0.5/0.13 um) takes its gate from EQB and its source from SEN. It is off in the
+restore phase, so it draws nothing from BL through MEQ, and in the read phase it is only a
+weak pull-up from SEN. With its gate on SENB and its source at VSS it sank 7 to 9 uA from a
+restored BLA, which ended the restore phase about 10 mV low.
 
 The reference line has no hold of its own. It floats outside the read phase and is
 brought back by MNR and MPR through the reference diodes as soon as SEN rises.
@@ -214,11 +216,11 @@ committed bench).
      - 615
      - 880
    * - write, restore_mv (with the write driver's equalizer)
-     - 11.1 mV
-     - 11.1 mV
-     - 8.2 mV
-     - 10.8 mV
-     - 13.8 mV
+     - 6.0 mV
+     - 4.4 mV
+     - 8.0 mV
+     - 6.0 mV
+     - 6.4 mV
 
 VBN rests 76 mV below VDD and VBP 71 mV above VSS at ss_cold. The startup figure at
 ss_cold comes from the supply ramp (801 ns with the present amplifier), and the standby release took 619 ns with the previous loads.
@@ -235,10 +237,9 @@ Bias open points
 - SN and SP are still 11 to 12 mV from VBL at ss_cold, where both amplifier outputs sit
   within 80 mV of a rail. A second gain stage whose input device matches the mirror diode
   would remove the systematic error, but it needs compensation against the 4 pF line load.
-- The write bench's port-A restore ends 10 to 13 mV from VBL. BLA, restored by the sense
-  amplifier's follower pair, ends up to 13 mV low, and BLAB, restored by the write driver,
-  up to 9 mV high. Most of the BLA error is settling within the 0.7 ns restore phase,
-  because it is still 10 mV at ff_hot, where SN is 4 mV above VBL.
+- The write bench's port-A restore ends 4.4 to 8.0 mV from VBL. At ff_hot both lines rest
+  about 8 mV above VBL after a 1 is written, which is the offset of the restore pairs
+  against the bias generator, not settling.
 - The idle hold rests 35 to 63 mV above VBL, because the long, narrow hold devices do not
   match the replicas. Centring the replicas made this larger, since VBN rose by about
   25 mV.
@@ -333,8 +334,8 @@ schematics as they stand in the tree.
      - 801
      - 510
    * - offset, offset_pct, 3 sigma of 30 samples
-     - -15.7 % to +16.7 %
-     - -33.0 % to +15.8 %
+     - -17.6 % to +14.4 %
+     - -33.7 % to +14.4 %
      -
    * - offset, sigma of trip_ua, 30 samples
      - 0.57 uA
@@ -349,7 +350,7 @@ schematics as they stand in the tree.
      - 2.8 uA
      -
 
-At sf_cold the offset bench gives -30.2 % to +14.4 % (3 sigma of 30 samples) and
+At sf_cold the offset bench gives -30.4 % to +13.9 % (3 sigma of 30 samples) and
 senseop 77.8 mV (MPB). senseop gives 91.1 mV (MLNB) at fs_hot. startup gives 615 ns at
 sf_cold and 880 ns at fs_hot, where the larger NMOS loads slow the idle bitline after
 power-up (600 ns with the old loads).
@@ -409,14 +410,13 @@ Open points
   its level below the latch threshold as SEN rises (0.28 V against 0.54 V at ss_cold),
   after a downward kick of 0.2 to 0.4 V at the start of the read phase, not from MNO. The latches captured the right data at
   every corner, but the stored-1 margin is not yet a driven one.
-- Offset. With the first dummy the 3-sigma trip error was -34.9 % at tt and -46.3 % at ss_cold, against 40 %. With the re-centred dummy and the resized loads it is -15.7/+16.7 % at tt, -33.0/+15.8 % at ss_cold and -30.2/+14.4 % at sf_cold (offset, 30 samples, schematic), which meets the row.
+- Offset. With the first dummy the 3-sigma trip error was -34.9 % at tt and -46.3 % at ss_cold, against 40 %. With the re-centred dummy, the resized loads and the park device on SEN it is -17.6/+14.4 % at tt, -33.7/+14.4 % at ss_cold and -30.4/+13.9 % at sf_cold (offset, 30 samples, schematic), which meets the row.
   The amplifier's own spread is small (sigma of amp_offset_ua 0.35 uA at ss_cold). At tt
   the mean trip sits within 1 % of the window centre, but at ss_cold it sits about 9 %
   below, because the dummy sinks about 15 uA there against a window centre of about
   16.5 uA. Most of the remaining spread is the cell's own I0.
-- The restore level follows SN. After the bias rework BLA and BLAB still end a 0.7 ns
-  restore 10.3 to 18.8 mV from VBL over the five corners (write, schematic), against
-  10 mV, mostly from settling inside the phase.
+- The restore level follows SN. BLA and BLAB end a 0.7 ns restore 4.4 to 8.0 mV from VBL
+  over the five corners (write, schematic), against 10 mV.
 - The earlier bias loop drew about 89 uA at tt. After the rework it draws 76 uA with one
   idle amplifier, inside the 80 uA budget (bias section).
 - The ``rppd`` models warn that their terminal voltages exceed the model's ``vmax``

@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=EQ}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l55 lab=BL}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l56 lab=VSS}
 T {equalizes OUT to the restored bitline} 440 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MQN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MQN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l57 lab=OUT}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=SENB}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=EQB}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l59 lab=SEN}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l60 lab=VSS}
-T {parks OUT at VSS, long so that MEQ wins in the restore phase and OUT sits a little below BL} 840 580 0 0 0.2 0.2 {}
+T {parks OUT at VSS through SEN, which is low outside the read phase. Off while EQ is high, so it takes no current from BL through MEQ. 0.5 um to keep OUT low when a write pulls BL to VSS and MPO shares the charge of SP with OUT} 840 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=EQB}

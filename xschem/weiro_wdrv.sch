@@ -16,25 +16,25 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=D}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
 T {minimum, one gate of load} 440 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNWA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNWA l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=BLA}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=WEN}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=XA}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
 T {WEN next to the bitline, D settles first} 840 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNDA l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNDA l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=XA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=DB}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
-T {1u, flips the cell well inside the write phase at ss_cold against the 6 uA idle hold} 1240 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNWB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u with a 4u WEN device. Writing a 0 at sf_cold must outrun the idle sense amplifier, whose output clamp feeds BLA for the first nanosecond} 1240 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNWB l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l17 lab=BLAB}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l18 lab=WEN}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l19 lab=XB}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l20 lab=VSS}
 T {mirror of the BLA stack} 40 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MNDB l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MNDB l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l21 lab=XB}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l22 lab=D}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l23 lab=VSS}
