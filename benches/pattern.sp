@@ -3,6 +3,7 @@ Weiro 34-cycle pattern, whole macro with the control logic co-simulated
 .include $ROOT/spice/weiro_decoder.spice
 .include $ROOT/spice/weiro_column.spice
 .include $ROOT/spice/weiro_array.spice
+.include $ROOT/spice/weiro_reservoir.spice
 .include $ROOT/spice/weiro_macro.spice
 .include $ROOT/spice/weiro_ctrl_io.spice
 .include $ROOT/spice/weiro_ctrl_cosim.spice
@@ -106,8 +107,9 @@ xloadc15 C_DOUT15 VSS cparasitic C=20f
 .save v(xmacro.xarray.rblc5) v(xmacro.xarray.rblc6) v(xmacro.xarray.rblc7) v(xmacro.xarray.rblc8) v(xmacro.xarray.rblc9) v(xmacro.xarray.rblc10) v(xmacro.xarray.rblc11) v(xmacro.xarray.rblc12)
 .save v(xmacro.xarray.rblc13) v(xmacro.xarray.rblc14) v(xmacro.xarray.rblc15)
 
-* Trapezoidal integration, because the gear run at tt did not finish in 55 minutes and this one took 33
-.options reltol=1e-3 klu
+* Trapezoidal integration, because the gear run at tt did not finish in 55 minutes and this one took 33.
+* Source stepping finds the operating point in about 110 s against 270 s for gmin stepping, with the same figures.
+.options reltol=1e-3 klu gminsteps=0
 .control
 * XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
 set xtrtol=7

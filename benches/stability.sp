@@ -1,6 +1,7 @@
 Bitline bias loop phase margin in three load states
 .options method=gear reltol=1e-4
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/weiro_reservoir.spice
 
 * BIAS AND FOUR REAL SENSE AMPLIFIERS WITH THEIR LINES
 xbias EN VBN VBP VDD VSS weiro_blbias
@@ -25,6 +26,7 @@ xwr3 REF3 VSS cparasitic C=1.0f
 * about 80 fF of common-gate and hold gate area per amplifier on each bias line.
 xrestn VBN VSS cparasitic C=3.8p
 xrestp VBP VSS cparasitic C=3.8p
+xreservoir VBN VBP VDD VSS weiro_reservoir
 
 * CONTROLS THROUGH KIT BUFFERS
 vdd VDD 0 {vdd}

@@ -4,6 +4,7 @@ Weiro standby current, clock stopped high, control logic as kit transistors
 .include $ROOT/spice/weiro_decoder.spice
 .include $ROOT/spice/weiro_column.spice
 .include $ROOT/spice/weiro_array.spice
+.include $ROOT/spice/weiro_reservoir.spice
 .include $ROOT/spice/weiro_macro.spice
 .include $ROOT/spice/weiro_ctrl_io.spice
 .include $ROOT/spice/weiro_ctrl_kit.spice
@@ -81,7 +82,8 @@ xloadc14 C_DOUT14 VSS cparasitic C=20f
 xloadc15 C_DOUT15 VSS cparasitic C=20f
 
 .save i(vdd) v(CLK) v(READY)
-.options method=gear reltol=1e-3 klu
+* source stepping for the operating point, as in the pattern bench
+.options method=gear reltol=1e-3 klu gminsteps=0
 .control
 * XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
 set xtrtol=7

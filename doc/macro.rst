@@ -54,7 +54,7 @@ BIAS_OFF is active high because the co-simulation bridges hold every output at 0
 Control logic
 -------------
 
-``weiro_ctrl`` registers all inputs at the rising edge. READY rises at the first clock after reset and 128 clocks (``WAKE_CYCLES``) after STANDBY is released, and enables are taken only from that clock on. STANDBY is registered and clears every enable, so the clock may stop high or low in standby. RST_N must stay low for at least 1 us after power-up, and whenever it is asserted in standby or before READY has risen, because the bias may not have settled. The reset test (``benches/logic.sh``) checks that no output is unknown from the reset edge on, that a reset in standby keeps the bias off, and prints the wake count.
+``weiro_ctrl`` registers all inputs at the rising edge. READY rises at the first clock after reset and 128 clocks (``WAKE_CYCLES``) after STANDBY is released, and enables are taken only from that clock on. STANDBY is registered and clears every enable, so the clock may stop high or low in standby. RST_N must stay low for at least 1 us after power-up, and whenever it is asserted in standby or before READY has risen, because the bias may not have settled. The logic keeps the bias off while RST_N is low and STANDBY is high, so the bias starts only when STANDBY falls. In a reset held in standby, STANDBY must therefore fall within the first 50 ns of the reset (as in the hazards bench, which leaves the bias 965 ns before the first read). The reset test (``benches/logic.sh``) checks that no output is unknown from the reset edge on, that a reset in standby keeps the bias off, and prints the wake count.
 
 Wire loads
 ----------

@@ -91,9 +91,9 @@ Write driver
 
 ``weiro_wdrv`` has five functions, each in its own group of devices.
 
-- Write (WEN high). Two NMOS stacks of 2.0/0.13 um pull BLA to VSS for D = 0 and BLAB
-  to VSS for D = 1. WEN is next to the bitline because D settles first. A small inverter
-  makes the data complement.
+- Write (WEN high). Two NMOS stacks pull BLA to VSS for D = 0 and BLAB to VSS for D = 1.
+  Each has a 4.0/0.13 um device on WEN next to the bitline, because D settles first, and
+  a 2.0/0.13 um device on the data. A small inverter makes the data complement.
 - Hold. A push-pull pair on VBN and VBP (0.15/2 um each, the same devices as the sense
   amplifier's hold) keeps BLAB near VBL with well under 1 uA. The pair's sources meet at
   their own node, and a PMOS switch gated by RDA connects that node to BLAB. While RDA is
@@ -138,13 +138,25 @@ BLA is held and restored by the port-A sense amplifier. The driver has 16 transi
      -
 
 After a write, one line of the pair enters the restore phase at VSS and the other near
-VBL. In the write bench the late line is BLA at every corner, and it ends the phase below
-VBL. The sense amplifier's OUT park device stays on while EQ connects OUT to BL, so it
-sinks several microamperes from BLA for the whole phase, and the amplifier's restore
-settles about 10 mV low however long EQ is held. The equalizer shares that current with
-the restore pair here. It took restore_mv at fs_hot from 18.8 mV to 13.1 mV (write,
-schematic). Turning the park device off while EQ is high removes the offset, and in a
-trial copy of the write bench with that change the row was met at all five corners.
+VBL. The late line is BLA. Its restore used to settle about 10 mV low however long EQ was
+held, because the sense amplifier's OUT park device stayed on while EQ connected OUT to
+BL and sank several microamperes from BLA. The park device now takes its source from SEN
+and its gate from EQB, so it is off in the restore phase, and both lines end within 8.0 mV
+of VBL at every corner (write bench, schematic). The worst case is now ff_hot, where both
+lines rest about 8 mV above VBL after the write of a 1. That is the offset of the restore
+pairs against the bias generator's own VBL, not settling.
+
+The write stacks are sized by the write margin when a 0 is written, which is set in the
+first nanosecond of the write phase. When BLA falls, the idle amplifier's MNB pulls DN
+down with it. MPO then turns on and shares the charge of SP, which sits near VDD while the
+amplifier is idle, with OUT. OUT rose to about 1.05 V, so the clamp MCL fed BLA from VDD
+through MNB and held it at 0.26 V at 1 ns and above 0.1 V for 2.5 ns (sf_cold, a trial of
+the wnm circuit at a write noise of 62.5 mV, schematic). The cell settled halfway and the
+write failed. The larger SP of the resized amplifier (wider MSP and PMOS loads) is what
+made this worse. With the earlier amplifier OUT peaked at 0.58 V and the write margin at
+sf_cold was 131 mV, against 58 mV with the resized one, while the equalizer changed
+nothing. A 0.5/0.13 um park device alone keeps OUT low and gives 111 mV in the same
+trial, and the 4.0/2.0 um stacks bring the margin to 167.7 mV (wnm, sf_cold, schematic).
 
 The equalizer's channel charge goes onto both lines when EQ falls, at the start of the
 read phase. A 4.0/0.13 um switch gained little more and gave a deeper dip on BLA there,
@@ -153,7 +165,8 @@ transmission gate) helped less, because EQB arrives after the inverter and the P
 conducts poorly near mid-supply. A stronger EQ inverter and a wider drain switch for the
 NMOS follower left the figure unchanged, since BLAB is not the late line.
 
-Write bench at the two corners missing from the results table (schematic):
+Write bench and write margin at the two corners missing from the results table
+(schematic):
 
 .. list-table::
    :header-rows: 1
@@ -161,12 +174,81 @@ Write bench at the two corners missing from the results table (schematic):
    * - Figure
      - sf_cold
      - fs_hot
-   * - write_flip_ns
-     - 0.562 ns
-     - 0.421 ns
-   * - restore_mv
-     - 9.8 mV
-     - 13.1 mV
+   * - write, write_flip_ns
+     - 0.396 ns
+     - 0.347 ns
+   * - write, restore_mv
+     - 6.0 mV
+     - 6.3 mV
+   * - wnm, wnm_mv
+     - 167.7 mV
+     - 188.2 mV
+
+Bitline bias restart
+--------------------
+
+The macro places about 35 pF of MOS capacitance on each of VBN and VBP to absorb the gate
+charge of the common-gate and restore devices. In standby ``weiro_blbias`` pulls VBN to
+VSS and VBP to VDD, so this reservoir is discharged. On its own, the VBN amplifier can
+source only one reference current and the VBP amplifier can sink two. At ss_cold the VBP
+tail also falls into triode during the slew, because the pair's source then sits within
+about 40 mV of VDD. The lines took 3.7 us to settle after standby release (startup bench
+with the reservoir added, ss_cold, schematic). In the hazards bench at ss_cold, VBN had
+reached only 0.52 V of its 1.00 V and VBP 0.43 V of its 0.07 V when the first read came,
+965 ns after STANDBY fell, and the held read bitlines collapsed to about 0.1 V during
+that read.
+
+Each amplifier therefore has a slew boost that only acts far from balance:
+
+- VBN. A quarter-size copy of the load on the VBL side of the pair is compared with a
+  current sink of 3/16 of the reference. While the VBL side carries more than 3/4 of
+  the tail, an inverter turns on a PMOS switch that connects a 12x mirror of the
+  reference to VBN.
+- VBP. The tail current cannot serve as a threshold here, because it is set by the
+  headroom at ss_cold. One finger of each pair device is copied, and a 1/3 NMOS mirror
+  of the VBL-side copy is compared with the SP-side copy. While the VBL side carries more
+  than 3/4 of the tail, an NMOS switch connects a 12x mirror of the reference to VBP.
+- Standby. Both sensor nodes are pulled to VSS and both boost mirrors are off with the
+  reference. The VBP sensor node must be parked low, since a high park leaks through the
+  pair copies into the floating well.
+
+At balance both comparators are well inside their off state, so the boost takes no part
+in the loop. The phase margin is 162.5, 120.0 and 112.4 degrees at ss_cold, tt and fs_hot
+(stability, schematic), as before. The boost adds 1.5 uA of supply current at ss_cold.
+VBN overshoots its final level by about 26 mV at ss_cold because the comparator turns off
+late, and the amplifier removes this within the settling time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+   * - startup with the reservoir, settle_wake_ns, before the boost
+     -
+     - 3664
+     -
+     -
+   * - startup with the reservoir, settle_wake_ns
+     - 674
+     - 717
+     - 697
+     - 628
+   * - startup with the reservoir, settle_ramp_ns
+     - 521
+     - 652
+     - 240
+     - 343
+
+The committed startup bench, which lumps only 3.9 pF on each line, now settles in 261 ns
+at ss_cold, 253 ns at tt and 278 ns at fs_hot (schematic). The macro's reservoir is not in
+that bench, so the rows above come from a copy of it with the reservoir added.
+
+In the hazards bench at ss_cold the two reads after the standby reset went from 33 bit
+errors to none, and fs_hot stayed at none (schematic). VBN was within 10 mV of its final
+level 580 ns after STANDBY fell at ss_cold.
 
 Benches
 -------
@@ -232,13 +314,17 @@ Schematic, measured with the benches above.
      - 0.093 ns
      - 0.043 ns
    * - write, write_flip_ns
-     - 0.368 ns
-     - 0.579 ns
-     - 0.299 ns
+     - 0.293 ns
+     - 0.448 ns
+     - 0.234 ns
    * - write, restore_mv
-     - 10.0 mV
-     - 10.5 mV
-     - 6.1 mV
+     - 6.0 mV
+     - 4.4 mV
+     - 8.0 mV
+   * - wnm, wnm_mv
+     - 232.5 mV
+     - 219.9 mV
+     - 233.1 mV
 
 SEN rises 46 to 81 ps after the slowest wordline because its load is about twice a row's.
 The sense amplifier starts slightly after the cell and the dummy, which is the safe order.
@@ -246,10 +332,9 @@ The sense amplifier starts slightly after the cell and the dummy, which is the s
 Open points
 -----------
 
-- In the write phase the port-A sense amplifier sources a DC current into BL while the
-  write stack pulls it down, so BLA stays at about 0.10 V at ss_cold (write bench). With
-  1.0/0.13 um stacks BLA stopped at 0.21 V and the cell did not flip at ss_cold, so the
-  stacks are now 2.0/0.13 um. The amplifier's idle state should leave only its hold on BL.
+- In the write phase the idle port-A sense amplifier still feeds BLA while SP and DN
+  discharge through it, so the write stacks carry the charge of the amplifier's internal
+  nodes as well as the cell. The amplifier's idle state should leave only its hold on BL.
 - The hold pair rests about 15 mV above the bias generator's VBL at tt (0.595 V against
   0.581 V in the write bench's operating point), while the restore pair rests close to
   it, because the bias replica uses the 16/0.2 um devices. A line that is only held

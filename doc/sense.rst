@@ -203,18 +203,18 @@ committed bench).
      - 106 uA
      - 60 uA
      - 66 uA
-   * - stability, phase_margin_deg
-     - 121
-     - 164
-     - 91
-     - 153
-     - 113
-   * - startup, settle_ns (loads of the present amplifier)
-     - 568
-     - 801
-     - 510
-     - 615
-     - 880
+   * - stability, phase_margin_deg (with the macro's reservoir)
+     - 97
+     - 123
+     - 94
+     - 110
+     - 96
+   * - startup, settle_ns (with the reservoir and the slew boosts)
+     - 674
+     - 717
+     - 697
+     - 628
+     - 628
    * - write, restore_mv (with the write driver's equalizer)
      - 6.0 mV
      - 4.4 mV
@@ -222,8 +222,10 @@ committed bench).
      - 6.0 mV
      - 6.4 mV
 
-VBN rests 76 mV below VDD and VBP 71 mV above VSS at ss_cold. The startup figure at
-ss_cold comes from the supply ramp (801 ns with the present amplifier), and the standby release took 619 ns with the previous loads.
+VBN rests 76 mV below VDD and VBP 71 mV above VSS at ss_cold. The startup bench carries
+the macro's 35 pF reservoir on each line, and the standby release sets the figure at every
+corner (startup, schematic). Without the slew boosts described in the periphery notes the
+release took 3.7 us at ss_cold.
 
 With EN low the bias and one amplifier draw 4.2 uA at tt, 0.2 uA at ss_cold and 28 uA at
 ff_hot (operating point). Part of this flows from VBP through RZP into VBPA and on through
@@ -326,13 +328,13 @@ schematics as they stand in the tree.
      - 71 mV
      - 332 mV
    * - stability, phase_margin_deg
-     - 121
-     - 164
-     - 91
+     - 97
+     - 123
+     - 94
    * - startup, settle_ns
-     - 568
-     - 801
-     - 510
+     - 674
+     - 717
+     - 697
    * - offset, offset_pct, 3 sigma of 30 samples
      - -17.6 % to +14.4 %
      - -33.7 % to +14.4 %
@@ -351,9 +353,8 @@ schematics as they stand in the tree.
      -
 
 At sf_cold the offset bench gives -30.4 % to +13.9 % (3 sigma of 30 samples) and
-senseop 77.8 mV (MPB). senseop gives 91.1 mV (MLNB) at fs_hot. startup gives 615 ns at
-sf_cold and 880 ns at fs_hot, where the larger NMOS loads slow the idle bitline after
-power-up (600 ns with the old loads).
+senseop 77.8 mV (MPB). senseop gives 91.1 mV (MLNB) at fs_hot. startup gives 628 ns at
+sf_cold and fs_hot.
 
 The resized loads and switch changed little outside the stack. From the old sizes to the
 new ones, sense_delay_ns moved from 0.68 to 0.61 ns at tt, 1.34 to 1.25 ns at ss_cold and

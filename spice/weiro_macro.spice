@@ -42,27 +42,7 @@ xbiasen BIAS_EN BIAS_OFF VDD VSS sg13g2_inv_1
 xbias BIAS_EN VBN VBP VDD VSS weiro_blbias
 
 * BIAS RESERVOIR
-* The common-gate and restore devices take gate charge from VBN and VBP whenever
-* their bitlines are written to VSS or restored. About 35 pF of MOS capacitance on
-* each line keeps that kick near 20 mV, so the slow bias loop only trims the level.
-xcapn0 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
-xcapn1 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
-xcapn2 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
-xcapn3 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
-xcapn4 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
-xcapn5 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
-xcapn6 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
-xcapn7 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
-xcapn8 VSS VBN VSS VSS sg13_lv_nmos w=50u l=5u ng=10
-xcapp0 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
-xcapp1 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
-xcapp2 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
-xcapp3 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
-xcapp4 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
-xcapp5 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
-xcapp6 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
-xcapp7 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
-xcapp8 VDD VBP VDD VDD sg13_lv_pmos w=50u l=5u ng=10
+xreservoir VBN VBP VDD VSS weiro_reservoir
 
 * ROW DECODERS
 xdeca QA_ADDR3 QA_ADDR2 QA_ADDR1 QA_ADDR0 ENA RENA WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15 DWLA SENA VDD VSS weiro_decoder

@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 820 770 0 0 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l72 lab=PB}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l73 lab=TP}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l74 lab=VDD}
-T {VBP amplifier tail, 2x the reference, slews VBP from VDD within the startup limit} 840 780 0 0 0.2 0.2 {}
+T {VBP amplifier tail, 2x the reference for the slew from VDD} 840 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MAP1 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l75 lab=TP}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l76 lab=VBL}
@@ -198,6 +198,102 @@ C {devices/lab_pin.sym} 1180 1600 0 0 {name=l124 lab=EN}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l125 lab=AP}
 C {devices/lab_pin.sym} 1220 1600 0 0 {name=l126 lab=VDD}
 T {keeps the VBN output source off in standby} 1240 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MBNC l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l127 lab=VDD}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l128 lab=AP}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l129 lab=XN}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l130 lab=VDD}
+T {VBN boost sensor, a quarter of the load on the VBL side} 40 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MBNK l=1u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1770 0 0 {name=l131 lab=XN}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l132 lab=NB}
+C {devices/lab_pin.sym} 420 1830 0 0 {name=l133 lab=VSS}
+C {devices/lab_pin.sym} 420 1800 0 0 {name=l134 lab=VSS}
+T {VBN boost threshold, 3/16 of the reference, so the boost runs while the VBL side carries over 3/4 of the tail} 440 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MBNO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1770 0 0 {name=l135 lab=XN}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l136 lab=ENB}
+C {devices/lab_pin.sym} 820 1830 0 0 {name=l137 lab=VSS}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l138 lab=VSS}
+T {VBN boost off in standby} 840 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MBNIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1770 0 0 {name=l139 lab=VDD}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l140 lab=XN}
+C {devices/lab_pin.sym} 1220 1830 0 0 {name=l141 lab=GN}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=l142 lab=VDD}
+T {VBN boost inverter, minimum size} 1240 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MBNIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l143 lab=GN}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l144 lab=XN}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l145 lab=VSS}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l146 lab=VSS}
+T {VBN boost inverter, minimum size} 40 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2000 0 0 {name=MBNI l=1u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1970 0 0 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l148 lab=PB}
+C {devices/lab_pin.sym} 420 2030 0 0 {name=l149 lab=BN1}
+C {devices/lab_pin.sym} 420 2000 0 0 {name=l150 lab=VDD}
+T {VBN boost source, 12x the reference, recharges the 35 pF macro reservoir within the startup limit} 440 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MBNS l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1970 0 0 {name=l151 lab=BN1}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l152 lab=GN}
+C {devices/lab_pin.sym} 820 2030 0 0 {name=l153 lab=VBN}
+C {devices/lab_pin.sym} 820 2000 0 0 {name=l154 lab=VDD}
+T {VBN boost switch, wide for a small drop with VBN near VDD} 840 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2000 0 0 {name=MBP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1970 0 0 {name=l155 lab=TP}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=l156 lab=VBL}
+C {devices/lab_pin.sym} 1220 2030 0 0 {name=l157 lab=XQ}
+C {devices/lab_pin.sym} 1220 2000 0 0 {name=l158 lab=TP}
+T {VBP boost sensor, one pair finger on the VBL side, a ratio because the VBP tail is in triode at ss_cold} 1240 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MBP2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l159 lab=TP}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l160 lab=SP}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l161 lab=XP}
+C {devices/lab_pin.sym} 20 2200 0 0 {name=l162 lab=TP}
+T {VBP boost sensor, one pair finger on the SP side} 40 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=MBPD l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2170 0 0 {name=l163 lab=XQ}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l164 lab=XQ}
+C {devices/lab_pin.sym} 420 2230 0 0 {name=l165 lab=VSS}
+C {devices/lab_pin.sym} 420 2200 0 0 {name=l166 lab=VSS}
+T {VBP boost sensor diode} 440 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2200 0 0 {name=MBPM l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2170 0 0 {name=l167 lab=XP}
+C {devices/lab_pin.sym} 780 2200 0 0 {name=l168 lab=XQ}
+C {devices/lab_pin.sym} 820 2230 0 0 {name=l169 lab=VSS}
+C {devices/lab_pin.sym} 820 2200 0 0 {name=l170 lab=VSS}
+T {VBP boost threshold, a 1/3 mirror, so the boost runs while the VBL side carries over 3/4 of the tail} 840 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=MBPO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2170 0 0 {name=l171 lab=XP}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l172 lab=ENB}
+C {devices/lab_pin.sym} 1220 2230 0 0 {name=l173 lab=VSS}
+C {devices/lab_pin.sym} 1220 2200 0 0 {name=l174 lab=VSS}
+T {VBP boost sensor parked low in standby, a high park leaks through the pair copies} 1240 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MBPIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l175 lab=VDD}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l176 lab=XP}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l177 lab=GP}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l178 lab=VDD}
+T {VBP boost inverter, minimum size} 40 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MBPIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2370 0 0 {name=l179 lab=GP}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l180 lab=XP}
+C {devices/lab_pin.sym} 420 2430 0 0 {name=l181 lab=VSS}
+C {devices/lab_pin.sym} 420 2400 0 0 {name=l182 lab=VSS}
+T {VBP boost inverter, minimum size} 440 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MBPI l=1u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2370 0 0 {name=l183 lab=BP1}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=l184 lab=NB}
+C {devices/lab_pin.sym} 820 2430 0 0 {name=l185 lab=VSS}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l186 lab=VSS}
+T {VBP boost sink, 12x the reference} 840 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MBPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2370 0 0 {name=l187 lab=VBP}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=l188 lab=GP}
+C {devices/lab_pin.sym} 1220 2430 0 0 {name=l189 lab=BP1}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=l190 lab=VSS}
+T {VBP boost switch, half the VBN switch because NMOS conducts better near VSS} 1240 2380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=EN}
 C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=VBN}
 C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=VBP}
