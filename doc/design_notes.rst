@@ -27,6 +27,10 @@ Sense amplifier and bias
 - With EN low the bias still drew 5.8 uA at tt and 30 uA at ff_hot, because a floating amplifier node turned on a mirror device. Pull-off devices on both amplifier outputs brought tt to 4.2 uA. The rest flows into the floating n-well of the VBP pair and is listed as pending.
 - The ngspice ternary operator on vectors returned the wrong branch in the startup bench. It was replaced by an ``if`` block.
 
+- After a reset held in standby, the two reads at ss_cold failed in 33 bits (hazards). The macro's 35 pF reservoir on VBN and VBP is discharged in standby, the VBN amplifier can source only one reference current and the VBP amplifier can sink two, and the VBP tail falls into triode during the slew at ss_cold. VBN had reached 0.52 V of its 1.00 V at the first read, and the held read bitlines fell to about 0.1 V. The startup bench had lumped only 3.9 pF on each line, so it did not show this (3.7 us with the reservoir added). Each bias amplifier now has a slew boost, a 12x mirror of the reference switched onto its line while the VBL side of its pair carries more than 3/4 of the tail. The startup bench carries the reservoir, and the standby release settles in 628 to 717 ns (startup, five corners).
+- A boost threshold taken as a fraction of the reference current never tripped on VBP at ss_cold, because the tail itself collapses there. The VBP boost compares copies of one finger of each pair device instead.
+- Parking the VBP boost's sensor node high in standby leaked about 10 uA through the pair copies into the floating well. It is parked low.
+
 Write driver, wordline driver and decoder
 -----------------------------------------
 
