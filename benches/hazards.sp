@@ -95,8 +95,7 @@ xloadc15 C_DOUT15 VSS cparasitic C=20f
 .save v(C_DOUT5) v(C_DOUT6) v(C_DOUT7) v(C_DOUT8) v(C_DOUT9) v(C_DOUT10) v(C_DOUT11) v(C_DOUT12)
 .save v(C_DOUT13) v(C_DOUT14) v(C_DOUT15)
 
-* source stepping for the operating point, as in the pattern bench
-.options method=gear reltol=1e-3 klu gminsteps=0
+.options method=gear reltol=1e-3 klu
 .control
 * XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
 set xtrtol=7

@@ -108,8 +108,7 @@ xloadc15 C_DOUT15 VSS cparasitic C=20f
 .save v(xmacro.xarray.rblc13) v(xmacro.xarray.rblc14) v(xmacro.xarray.rblc15)
 
 * Trapezoidal integration, because the gear run at tt did not finish in 55 minutes and this one took 33.
-* Source stepping finds the operating point in about 110 s against 270 s for gmin stepping, with the same figures.
-.options reltol=1e-3 klu gminsteps=0
+.options reltol=1e-3 klu
 .control
 * XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
 set xtrtol=7

@@ -82,8 +82,7 @@ xloadc14 C_DOUT14 VSS cparasitic C=20f
 xloadc15 C_DOUT15 VSS cparasitic C=20f
 
 .save i(vdd) v(CLK) v(READY)
-* source stepping for the operating point, as in the pattern bench
-.options method=gear reltol=1e-3 klu gminsteps=0
+.options method=gear reltol=1e-3 klu
 .control
 * XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
 set xtrtol=7
