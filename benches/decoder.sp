@@ -45,8 +45,8 @@ xlw13 VSS WL13 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
 xlw14 VSS WL14 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
 xlw15 VSS WL15 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
 xldwl VSS DWL VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
-* 16 sense enables, 1u NMOS and 1u PMOS gate each
-xlsn VSS SEN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=16
+* 16 sense enables, each an 8 um MSN and a 1/1 um inverter
+xlsn VSS SEN VSS VSS sg13_lv_nmos w=144u l=0.13u ng=80
 xlsp VDD SEN VDD VDD sg13_lv_pmos w=16u l=0.13u ng=16
 
 .save v(EN) v(REN) v(DWL) v(SEN) v(WL0) v(WL1) v(WL2) v(WL3) v(WL4) v(WL5) v(WL6) v(WL7) v(WL8) v(WL9) v(WL10) v(WL11) v(WL12) v(WL13) v(WL14) v(WL15)

@@ -61,11 +61,12 @@ def surroundings(mode, data):
     # SENSE AMPLIFIERS ON BLA, RBLB, RBLC
     reading = mode == "rnm"
     for line in ("bla", "rblb", "rblc"):
-        text += (f"xsa_{line} {line} ref_{line} out_{line} sen eq VBN VBP VDD VSS weiro_sense\n"
+        text += (f"xsa_{line} {line} ref_{line} out_{line} sen eq idle VBN VBP VDD VSS weiro_sense\n"
                  f"xdm_{line} ref_{line} dwl VDD VSS weiro_dummy\n"
                  f"xcw_{line} {line} VSS cparasitic C=8.3f\n"
                  f"xlatch_{line} outb_{line} out_{line} VDD VSS sg13g2_inv_1\n")
     text += "xcw_blab blab VSS cparasitic C=8.3f\n"
+    text += "xidle idle sen eq VDD VSS sg13g2_nor2_1\n"
     text += pulse("sen", "sen", reading, 0.3) + pulse("dwl", "dwl", reading, 0.3) + level("eq", "eq", 0)
 
     # WRITE DRIVER

@@ -4,7 +4,8 @@ Sense amplifier operating point at the trip current
 
 * BIAS, AMPLIFIER, DUMMY AND LATCH
 xbias EN VBN VBP VDD VSS weiro_blbias
-xsense BL REF OUT SEN EQ VBN VBP VDD VSS weiro_sense
+xsense BL REF OUT SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xidle IDLE SEN EQ VDD VSS sg13g2_nor2_1
 xdummy REFD DWL VDD VSS weiro_dummy
 vdummy REF REFD 0
 xlatch Q OUT EN VDD VSS sg13g2_dlhq_1

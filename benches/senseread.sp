@@ -9,8 +9,8 @@ xrestn VBN VSS cparasitic C=3.8p
 xrestp VBP VSS cparasitic C=3.8p
 
 * PORT-A AMPLIFIERS, COLUMN 0 READS A STORED 0 AND COLUMN 1 A STORED 1
-xsa0 BL0 REF0 OUT0 SEN EQ VBN VBP VDD VSS weiro_sense
-xsa1 BL1 REF1 OUT1 SEN EQ VBN VBP VDD VSS weiro_sense
+xsa0 BL0 REF0 OUT0 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xsa1 BL1 REF1 OUT1 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
 xda0 REF0 DWL VDD VSS weiro_dummy
 xda1 REF1 DWL VDD VSS weiro_dummy
 xla0 Q0 OUT0 SEN VDD VSS sg13g2_dlhq_1
@@ -19,8 +19,8 @@ xwref0 REF0 VSS cparasitic C=1.0f
 xwref1 REF1 VSS cparasitic C=1.0f
 
 * PORT-B AMPLIFIERS, READING THE SAME NODE
-xsb0 RB0 REFB0 OUTB0 SEN EQ VBN VBP VDD VSS weiro_sense
-xsb1 RB1 REFB1 OUTB1 SEN EQ VBN VBP VDD VSS weiro_sense
+xsb0 RB0 REFB0 OUTB0 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xsb1 RB1 REFB1 OUTB1 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
 xdb0 REFB0 DWL VDD VSS weiro_dummy
 xdb1 REFB1 DWL VDD VSS weiro_dummy
 xlb0 QB0 OUTB0 SEN VDD VSS sg13g2_dlhq_1
@@ -105,7 +105,9 @@ xwc1 RC1 VSS cparasitic C=8.3f
 .ic v(BLAB0)={0.48*vdd} v(BLAB1)={0.48*vdd} v(RC0)={0.48*vdd} v(RC1)={0.48*vdd}
 
 * IDLE AMPLIFIER WITH ITS BITLINE AT VSS, AS A WRITE DRIVER LEAVES IT
-xsi BLI REFI OUTI OFF OFF VBN VBP VDD VSS weiro_sense
+xsi BLI REFI OUTI OFF OFF IDLEI VBN VBP VDD VSS weiro_sense
+xidle IDLE SEN EQ VDD VSS sg13g2_nor2_1
+xidlei IDLEI OFF OFF VDD VSS sg13g2_nor2_1
 xli QI OUTI OFF VDD VSS sg13g2_dlhq_1
 xwrefi REFI VSS cparasitic C=1.0f
 vidle BLI 0 0

@@ -5,10 +5,11 @@ Bitline bias loop phase margin in three load states
 
 * BIAS AND FOUR REAL SENSE AMPLIFIERS WITH THEIR LINES
 xbias EN VBN VBP VDD VSS weiro_blbias
-xs0 BL0 REF0 OUT0 SEN EQ VBN VBP VDD VSS weiro_sense
-xs1 BL1 REF1 OUT1 SEN EQ VBN VBP VDD VSS weiro_sense
-xs2 BL2 REF2 OUT2 SEN EQ VBN VBP VDD VSS weiro_sense
-xs3 BL3 REF3 OUT3 SEN EQ VBN VBP VDD VSS weiro_sense
+xs0 BL0 REF0 OUT0 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xs1 BL1 REF1 OUT1 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xs2 BL2 REF2 OUT2 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xs3 BL3 REF3 OUT3 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xidle IDLE SEN EQ VDD VSS sg13g2_nor2_1
 xd0 REF0 DWL VDD VSS weiro_dummy
 xd1 REF1 DWL VDD VSS weiro_dummy
 xd2 REF2 DWL VDD VSS weiro_dummy

@@ -5,8 +5,9 @@ Bitline bias settling after power-up and after standby release
 
 * BIAS, TWO REAL AMPLIFIERS AND THE LUMPED REST
 xbias EN VBN VBP VDD VSS weiro_blbias
-xs0 BL0 REF0 OUT0 SEN EQ VBN VBP VDD VSS weiro_sense
-xs1 BL1 REF1 OUT1 SEN EQ VBN VBP VDD VSS weiro_sense
+xs0 BL0 REF0 OUT0 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xs1 BL1 REF1 OUT1 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xidle IDLE SEN EQ VDD VSS sg13g2_nor2_1
 xwb0 BL0 VSS cparasitic C=8.3f
 xwb1 BL1 VSS cparasitic C=8.3f
 xwr0 REF0 VSS cparasitic C=1.0f

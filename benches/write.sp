@@ -26,7 +26,8 @@ xbias BEN VBN VBP VDD VSS weiro_blbias
 * port-B and port-C lines idle at mid-supply, their wordlines low
 vrbl RBL 0 {vdd/2}
 xwd BLA BLAB D WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xsa BLA REF OUT RDA EQ VBN VBP VDD VSS weiro_sense
+xsa BLA REF OUT RDA EQ IDLE VBN VBP VDD VSS weiro_sense
+xidle IDLE RDA EQ VDD VSS sg13g2_nor2_1
 xdum REF VSS VDD VSS weiro_dummy
 xlat LATN OUT VDD VSS sg13g2_inv_1
 xdrv SELN WLA VDD VSS weiro_wldrv

@@ -39,8 +39,8 @@ Write driver, wordline driver and decoder
 - A 24/0.5 um restore pair was slower than a 16/0.5 um one because of its own gate load on BLAB, and a 0.13 um pair rested 40 to 70 mV off VBL because its thresholds differ from the bias replica's. The restore pair now copies the replica's devices.
 - 1.0 um write stacks did not flip the cell at ss_cold, because the idle sense amplifier pushed current into BLA during the write phase. The stacks went to 2.0 um. The cause in the sense amplifier is the OUT kick described below.
 - The restore after a write settled 10 to 19 mV from VBL, and the late line was BLA, not BLAB. With EQ held for 3.6 ns BLA still ended 12 mV low at fs_hot, so most of it is a fixed offset: the amplifier's OUT park device stays on while MEQ ties OUT to BL and sinks 7 to 9 uA from BLA. The write driver now lends BLA its restore pair through a 2.0/0.13 um NMOS on EQ between BLA and BLAB (18.8 to 13.1 mV at fs_hot, write bench). A PMOS equalizer on the inverted EQ barely helped, because that signal is late and a PMOS conducts poorly near mid-supply, and a 4 um NMOS deepened the dip on BLA at the fall of EQ for little gain. The park device itself was fixed later (below).
-- After the amplifier resize, writing a 0 kept only 94.8 mV of write margin at ss_cold and 58.7 mV at sf_cold (wnm, clean-clone CI run), against 200 and 146 mV before. The resize cost about 73 mV at sf_cold and the write driver's equalizer at most 3 mV (scratch copies of the wnm circuit with the earlier amplifier and driver). When the write pulls BLA down, MNB drags DN down and MPO dumps the charge of SP, which idles near VDD, onto OUT. With the larger SP, OUT rose to 1.05 V, turned on the clamp MCL and fed BLA from VDD through MNB, so BLA stayed above 0.1 V for 2.5 ns. A 0.5/0.13 um park device on EQB and SEN holds OUT harder, and the write stacks went to 4.0/2.0 um (167.7 mV at sf_cold, wnm, schematic).
-- The amplifier's OUT park device, gated by SENB with its source at VSS, stayed on while MEQ tied OUT to BL in the restore phase and sank 7 to 9 uA from BLA. Gating it by EQB alone cost 22 mV of headroom at ff_hot. It now takes its gate from EQB and its source from SEN, so it is off in the restore phase and only a weak pull-up in the read phase. The restore ends 4.4 to 8.0 mV from VBL (write, five corners, schematic) and the headroom is unchanged.
+- After the amplifier resize, writing a 0 kept only 94.8 mV of write margin at ss_cold and 58.7 mV at sf_cold (wnm, clean-clone CI run), against 200 and 146 mV before. The resize cost about 73 mV at sf_cold and the write driver's equalizer at most 3 mV (scratch copies of the wnm circuit with the earlier amplifier and driver). When the write pulls BLA down, MNB drags DN down and MPO dumps the charge of SP, which idles near VDD, onto OUT. With the larger SP, OUT rose to 1.05 V, turned on the clamp MCL and fed BLA from VDD through MNB, so BLA stayed above 0.1 V for 2.5 ns. A 0.5/0.13 um park device holds OUT harder, and the write stacks went to 4.0/2.0 um (167.7 mV at sf_cold, wnm, schematic).
+- The amplifier's OUT park device, gated by SENB with its source at VSS, stayed on while MEQ tied OUT to BL in the restore phase and sank 7 to 9 uA from BLA. Gating it by EQB alone cost 22 mV of headroom at ff_hot. With its gate on EQB and its source on SEN it was off in the restore phase, but it pulled OUT up in the read phase, and the senseread bench read a stored 1 wrongly at tt. The amplifier now has an IDLE input, the NOR of SEN and EQ made once per port in the macro, and MQN (0.5/0.13 um) is gated by it to VSS. The restore ends 3.8 to 7.7 mV from VBL (write, five corners, schematic) and the headroom is unchanged (55.6 mV at ss_cold, senseop).
 - A measure named ``dwl`` in the decoder bench hid the node DWL, since ngspice names are case-insensitive. The measures were renamed.
 
 Whole macro
@@ -50,5 +50,6 @@ Whole macro
 - In the first whole-macro run at tt, VBN fell from 0.96 V to 0.65 V and VBP went 0.13 V below VSS within three cycles, and the held bitlines followed them down. Every port-A bitline written to VSS turns on the wide common-gate and restore devices whose gates hang on VBN and VBP, and their gate charge kicked the bias lines by about 0.15 V a cycle, far faster than the bias loop recovers. About 35 pF of MOS capacitance on each line, placed in the macro, now holds VBN within 45 mV over three cycles.
 - The first CLKD replica (two short delay cells and a buffer) left a restore phase so short that EQ never rose above 0.11 V, so written bitlines were not restored. The replica is now two ``sg13g2_dlygate4sd3_1`` and two ``sg13g2_dlygate4sd1_1`` (0.90 ns at tt, 1.19 ns at ss_cold, 0.75 ns at ff_hot in the ``clkd`` bench), and EQ now rises to the rail for about 0.9 ns at tt.
 - With the bias lines held, every held bitline and reference line still drifted from about 0.65 V to 0.25 V within three cycles at tt, and no data-out bit toggled. We first blamed the amplifier's weak idle hold, but the cause was in the netlist. ngspice 45 turns a node spelt like a deck parameter (``vdd``) into a new, unconnected node once it stands beyond about the 99th node of an instance line, and the array's VDD stood 124th. Every cell, dummy and amplifier in the array ran from the charge left by the operating point. The array now takes its supplies first, and a test checks every instance line of our netlists and benches for a parameter-named node past the 90th.
-- The 34-cycle pattern takes about 33 minutes of CPU at tt on a loaded machine, against 20 minutes. Evaluating the PSP devices takes 90% of it (about 27,000 Newton iterations over 5,500 time points). The trapezoidal method, a looser reltol (2e-3), a 1 ns largest step and source stepping for the operating point were tried at tt. Source stepping cut the operating point from 227 s to 75 s, but none of them reduced the transient iterations of the whole macro, so the run time is open. With ``method=gear`` the run at tt did not finish in 55 minutes while ss_cold, ff_hot and fs_hot did, and the trapezoidal run at tt took 33 minutes, so the bench now integrates trapezoidally.
+- The 34-cycle pattern takes about 34 minutes of CPU at tt on a loaded machine, against 20 minutes. Evaluating the PSP devices takes 90% of it (26,856 Newton iterations over 4,836 time points). With ``method=gear`` the run at tt did not finish in 55 minutes, so the bench integrates trapezoidally. Looser ``abstol`` and ``vntol``, a 200 ps largest step, a looser ``chgtol`` and source stepping for the operating point were measured on the whole macro (macro notes). Only the looser ``chgtol`` cut the iterations by a third, and it moved every access by 200 ps, so the run time is open.
+- Setting ``xtrtol`` to 7 made the pattern about twice as fast as the bridges' ``trtol`` of 1, but against a 20 ps step on a one-column slice it reads access about 125 ps late and bitline swing about 10 mV low. ``trtol`` of 1 agrees within 4 ps. The bench keeps 7 for its run time, and the figures carry that error.
 - The control logic's outputs leave the co-simulation bridges at 0 V in the operating point, so an active-high bias enable would have started every run with the bias off and needed up to 1 us to settle. The control logic drives BIAS_OFF instead, and its bridge reads an unknown level as 0, so the operating point holds a settled bias.

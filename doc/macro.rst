@@ -69,7 +69,7 @@ Netlist order
 Whole-macro runs
 ----------------
 
-The ``pattern``, ``hazards``, ``power`` and ``standby`` benches simulate the whole macro, about 5,500 transistors. The pattern bench uses trapezoidal integration, ``reltol=1e-3``, KLU and a 100 ps largest step, and sets ``xtrtol`` to 7 because the co-simulation bridges would otherwise lower ``trtol`` for the whole circuit.
+The ``pattern``, ``hazards``, ``power`` and ``standby`` benches simulate the whole macro, about 5,800 transistors. The pattern bench uses trapezoidal integration, ``reltol=1e-3``, KLU and a 100 ps largest step, and sets ``xtrtol`` to 7 because the co-simulation bridges would otherwise lower ``trtol`` to 1 for the whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -78,20 +78,24 @@ The ``pattern``, ``hazards``, ``power`` and ``standby`` benches simulate the who
      - Time on one thread
      - Conditions
    * - pattern, tt
-     - 33 min (1,980 s, 227 s of it in the operating point)
-     - rusage of a trapezoidal variant of the bench, eight runs sharing the machine
-   * - pattern, tt
-     - 35 and 55 min, not finished
-     - the bench with ``method=gear``, seven to eleven runs sharing the machine
+     - 34 min (2,034 s of CPU, about 270 s of it in the operating point)
+     - the committed bench with ``rusage``, 26,856 Newton iterations over 4,836 time points, five to eleven runs sharing the machine
    * - pattern, ss_cold
-     - under 55 min (wall time)
-     - the bench with ``method=gear``, five to eleven runs sharing the machine
+     - 31 min (wall time)
+     - the committed bench in the clean-clone CI run, eight runs sharing the machine
    * - hazards, tt
-     - 14 min
-     - the committed bench, seven runs sharing the machine
+     - 13 min (wall time)
+     - the committed bench in the clean-clone CI run
    * - power, tt
-     - 20 min
-     - the committed bench, seven runs sharing the machine
+     - 16 min (wall time)
+     - the committed bench in the clean-clone CI run
 
-The plan allows 20 minutes for the pattern at any corner. Device evaluation takes about 90% of the time, and the looser tolerances and methods that we tried did not reduce the whole macro's transient iterations (see the design notes), so this is open.
+The plan allows 20 minutes for the pattern at any corner, and the bench does not meet it. Evaluating the 5,800 PSP devices takes about 90% of the time, about 70 ms a Newton iteration, so the run time is set by the number of iterations. We measured the following variants at tt on the whole macro, all reading every bit:
+
+- A looser ``abstol`` (1e-10) and ``vntol`` (1e-5): 26,304 iterations, the same figures.
+- A 200 ps largest step: 24,944 iterations, access 29 ps earlier and swing 10 mV higher.
+- Both, with ``chgtol`` at 1e-13: 17,303 iterations (1,414 s of CPU), but access 200 ps earlier on every bit, so this was not taken.
+- Source stepping for the operating point: 109 s against about 270 s, with the same figures. It failed the operating point at ss_cold and in the power bench once the bias had its slew boosts, so the benches keep gmin stepping.
+
+A one-column slice of the macro (the pattern's stimulus for 120 ns, tt) compared the step settings against a 20 ps largest step. With ``trtol`` at 7 and a 100 ps step the data-out edges come 110 to 145 ps late on every read and the read bitline swing reads 9 to 14 mV low, because the slow internal edges of the CLKD replica and of SEN are integrated too coarsely. With ``trtol`` at 1 the same step agrees within 4 ps and 2 mV, but it needs 1.9 times the iterations, which would put the pattern near an hour. So the committed bench is pessimistic on access time by about 0.12 ns and optimistic on bitline swing by about 10 mV. This is written next to each figure that it affects.
 

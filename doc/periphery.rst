@@ -48,8 +48,15 @@ The replica row tracks a real row. It is a NAND3 with REN and two inputs tied hi
 same line inverter and line wire, and a NAND2 with one input tied high. The replica
 predecode line carries the gates of three more NAND2 inputs, and REN carries the gates of
 the seven other NAND3 inputs that EN drives, so REN and EN see the same load and the
-same slope from equal drivers. The replica NAND2 drives two ``weiro_wldrv``, one for DWL
-and one for SEN.
+same slope from equal drivers. The replica NAND2 drives a ``weiro_wldrv`` for DWL.
+
+SEN is REN OR the replica row. A NOR2 of REN and the inverted replica select drives a
+24/12 um inverter for the gates of 16 amplifiers, so SEN rises two gates after REN, ahead
+of every wordline, and falls only after the replica row has fallen. SEN used to come from
+a row's driver on the replica NAND2. Its load is about ten times a row's, so it rose in
+about 0.75 ns and lagged the wordline, and in the macro a stored 0 pulled a read bitline
+about 0.2 V down before the amplifier took the cell current (one-column slice of the
+pattern, tt).
 
 The wire loads are kit ``cparasitic`` instances inside the decoder: 11 fF on every
 wordline, on DWL and on SEN, and 8.3 fF on every predecode line (16 rows of 2.6 um at
@@ -84,7 +91,7 @@ are not in this file.
      - supply
      -
 
-The decoder has 152 transistors of its own and 18 wordline drivers, 188 in all.
+The decoder has 160 transistors of its own and 17 wordline drivers, 194 in all.
 
 Write driver
 ------------
@@ -140,9 +147,8 @@ BLA is held and restored by the port-A sense amplifier. The driver has 16 transi
 After a write, one line of the pair enters the restore phase at VSS and the other near
 VBL. The late line is BLA. Its restore used to settle about 10 mV low however long EQ was
 held, because the sense amplifier's OUT park device stayed on while EQ connected OUT to
-BL and sank several microamperes from BLA. The park device now takes its source from SEN
-and its gate from EQB, so it is off in the restore phase, and both lines end within 8.0 mV
-of VBL at every corner (write bench, schematic). The worst case is now ff_hot, where both
+BL and sank several microamperes from BLA. The park device is now gated by the amplifier's
+IDLE input (NOR of SEN and EQ), so it is off in the restore phase. The worst case is now ff_hot, where both
 lines rest about 8 mV above VBL after the write of a 1. That is the offset of the restore
 pairs against the bias generator's own VBL, not settling.
 
@@ -261,7 +267,7 @@ Benches
      - Circuit
    * - decoder
      - dec_wl_ns, dec_skew_ns, dec_glitch_mv, dec_sen_skew_ns, dec_drv_ns
-     - decoder with a port-A row's gate load on every wordline and on DWL, 16 sense-enable gates (1 um NMOS and 1 um PMOS each) on SEN
+     - decoder with a port-A row's gate load on every wordline and on DWL, 16 sense-enable gates (an 8 um MSN and a 1/1 um inverter each) on SEN
    * - write
      - write_flip_ns, restore_mv
      - write driver, wordline driver, 16 cells on one bitline pair, port-A sense amplifier on BLA with its dummy and latch inverter, bias generator

@@ -58,6 +58,9 @@ are short. The load sizes are also set by the stack headroom (below).
    * - EQ
      - in
      - restore phase
+   * - IDLE
+     - in
+     - port idle (neither SEN nor EQ), OUT parked at VSS
    * - VBN, VBP
      - in
      - gates of the common-gate pairs and holds, from ``weiro_blbias``
@@ -73,7 +76,7 @@ Phases
   push-pull follower pair at full width and return BL to VBL after a write. MEQ ties OUT
   to the restored BL. Both mirror switches are open, so MPO and MNO are off.
 - Idle (SEN and EQ low). DN and DP have no path to either rail, so MNB and MPB carry no
-  current and only the hold pair (MHN, MHP) stays on BL. MQN parks OUT at SEN, which is low.
+  current and only the hold pair (MHN, MHP) stays on BL. MQN parks OUT at VSS.
 - Standby (VBN at VSS, VBP at VDD). Every common-gate device and hold is off.
 
 The hold devices are long and narrow (0.15/2 um). A hold is a follower, so its current
@@ -84,10 +87,13 @@ not been measured yet. A weak hold is acceptable because every read phase follow
 restore phase, but its margin against the leakage of 16 unselected cells at ff_hot still
 needs a run.
 
-MQN (0.5/0.13 um) takes its gate from EQB and its source from SEN. It is off in the
-restore phase, so it draws nothing from BL through MEQ, and in the read phase it is only a
-weak pull-up from SEN. With its gate on SENB and its source at VSS it sank 7 to 9 uA from a
-restored BLA, which ended the restore phase about 10 mV low.
+IDLE is a port that the plan does not have. It is the NOR of SEN and EQ, made once for
+each port in the macro (a kit ``sg13g2_nor2_1`` for 16 amplifiers), and it gates MQN
+(0.5/0.13 um) to VSS. A single device on the existing signals cannot be off in both the
+restore and the read phase and on in between. With its gate on SENB, MQN sank 7 to 9 uA
+from a restored BLA through MEQ and the restore ended about 10 mV low. With its gate on
+EQB and its source on SEN, it pulled OUT up in the read phase, and the read of a stored 1
+failed at tt in the senseread bench. A series pair on SENB and EQB would make 24 transistors.
 
 The reference line has no hold of its own. It floats outside the read phase and is
 brought back by MNR and MPR through the reference diodes as soon as SEN rises.
@@ -336,23 +342,23 @@ schematics as they stand in the tree.
      - 717
      - 697
    * - offset, offset_pct, 3 sigma of 30 samples
-     - -17.6 % to +14.4 %
-     - -33.7 % to +14.4 %
+     - -19.1 % to +16.5 %
+     - -33.6 % to +14.1 %
      -
    * - offset, sigma of trip_ua, 30 samples
-     - 0.57 uA
-     - 0.45 uA
+     - 0.59 uA
+     - 0.46 uA
      -
    * - offset, sigma of amp_offset_ua, 30 samples
      - 0.48 uA
-     - 0.35 uA
+     - 0.36 uA
      -
    * - offset, sigma of i0_ua, 30 samples
-     - 3.1 uA
-     - 2.8 uA
+     - 3.4 uA
+     - 3.0 uA
      -
 
-At sf_cold the offset bench gives -30.4 % to +13.9 % (3 sigma of 30 samples) and
+At sf_cold the offset bench gives -31.7 % to +13.7 % (3 sigma of 30 samples) and
 senseop 77.8 mV (MPB). senseop gives 91.1 mV (MLNB) at fs_hot. startup gives 628 ns at
 sf_cold and fs_hot.
 
@@ -409,10 +415,14 @@ Open points
 - Stored 1 at the output. DP rises only slowly for a stored 1, because DN rails first and
   BL then takes up most of the signal. OUT for a stored 1 therefore comes mainly from
   its level below the latch threshold as SEN rises (0.28 V against 0.54 V at ss_cold),
-  after a downward kick of 0.2 to 0.4 V at the start of the read phase, not from MNO. The latches captured the right data at
-  every corner, but the stored-1 margin is not yet a driven one.
-- Offset. With the first dummy the 3-sigma trip error was -34.9 % at tt and -46.3 % at ss_cold, against 40 %. With the re-centred dummy, the resized loads and the park device on SEN it is -17.6/+14.4 % at tt, -33.7/+14.4 % at ss_cold and -30.4/+13.9 % at sf_cold (offset, 30 samples, schematic), which meets the row.
-  The amplifier's own spread is small (sigma of amp_offset_ua 0.35 uA at ss_cold). At tt
+  after a downward kick of 0.2 to 0.4 V at the start of the read phase, not from MNO.
+  Since the park device is off in the restore phase, OUT now starts the read phase at the
+  restored BL, and a stored 1 leaves OUT at 0.51 V at tt and 0.43 V at ss_cold, only 0.10
+  and 0.11 V below the latch threshold (senseread, schematic). The latches capture the
+  right data at tt, ss_cold and ff_hot, but senseread asks for 0.15 V and stops, so this
+  margin is open.
+- Offset. With the first dummy the 3-sigma trip error was -34.9 % at tt and -46.3 % at ss_cold, against 40 %. With the re-centred dummy, the resized loads and the park device gated by IDLE it is -19.1/+16.5 % at tt, -33.6/+14.1 % at ss_cold and -31.7/+13.7 % at sf_cold (offset, 30 samples, schematic), which meets the row.
+  The amplifier's own spread is small (sigma of amp_offset_ua 0.36 uA at ss_cold). At tt
   the mean trip sits within 1 % of the window centre, but at ss_cold it sits about 9 %
   below, because the dummy sinks about 15 uA there against a window centre of about
   16.5 uA. Most of the remaining spread is the cell's own I0.

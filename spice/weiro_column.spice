@@ -2,7 +2,7 @@
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ OUTA VBN VBP VDD VSS
++ DWLA SENA EQ IDLEA OUTA VBN VBP VDD VSS
 
 * CELLS
 xcell0 BLA BLAB RBLB RBLC WLA0 WLB0 WLC0 VDD VSS weiro_bitcell
@@ -24,7 +24,7 @@ xcell15 BLA BLAB RBLB RBLC WLA15 WLB15 WLC15 VDD VSS weiro_bitcell
 
 * PORT-A REFERENCE AND SENSE
 xdummya REFA DWLA VDD VSS weiro_dummy
-xsensea BLA REFA OUTA SENA EQ VBN VBP VDD VSS weiro_sense
+xsensea BLA REFA OUTA SENA EQ IDLEA VBN VBP VDD VSS weiro_sense
 
 * WIRE LOADS
 * bitlines over 16 cells (42 um), reference line over one dummy pitch

@@ -208,10 +208,23 @@ XNRRa SELNR RP RR_m VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 XNRRb RR_m VDD VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 XPRRa SELNR RP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XPRRb SELNR VDD VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-* separate drivers for the dummy wordline and the sense enable, each a row's driver
+* dummy wordline, a row's driver
 XDD SELNR DWL VDD VSS weiro_wldrv
 XcDWL DWL VSS cparasitic C=11f
-XDS SELNR SEN VDD VSS weiro_wldrv
+
+* SENSE ENABLE
+* SEN = REN OR replica row, so the amplifiers hold their bitlines before any wordline
+* rises and until after it has fallen; a wordline ahead of SEN pulled a read bitline
+* about 0.2 V down before the amplifier took the cell current.
+XNRS RSEL SELNR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPRS RSEL SELNR VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XNSNa SENN REN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XNSNb SENN RSEL VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XPSNa SENP REN VDD VDD sg13_lv_pmos w=6.0u l=0.13u ng=2
+XPSNb SENN RSEL SENP VDD sg13_lv_pmos w=6.0u l=0.13u ng=2
+* 16 amplifiers, about 150 um of gate
+XNSE SEN SENN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
+XPSE SEN SENN VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8
 XcSEN SEN VSS cparasitic C=11f
 
 .ends weiro_decoder

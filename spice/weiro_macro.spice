@@ -41,6 +41,11 @@ xgcbuf GATEC RENC VDD VSS sg13g2_buf_2
 xbiasen BIAS_EN BIAS_OFF VDD VSS sg13g2_inv_1
 xbias BIAS_EN VBN VBP VDD VSS weiro_blbias
 
+* AMPLIFIER PARK, HIGH WHILE A PORT IS NEITHER RESTORING NOR READING
+xidlea IDLEA SENA EQ VDD VSS sg13g2_nor2_1
+xidleb IDLEB SENB EQ VDD VSS sg13g2_nor2_1
+xidlec IDLEC SENC EQ VDD VSS sg13g2_nor2_1
+
 * BIAS RESERVOIR
 xreservoir VBN VBP VDD VSS weiro_reservoir
 
@@ -54,7 +59,7 @@ xarray VDD VSS
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA DWLB DWLC SENA SENB SENC EQ WEN RDA
++ DWLA DWLB DWLC SENA SENB SENC EQ IDLEA IDLEB IDLEC WEN RDA
 + QA_DIN0 QA_DIN1 QA_DIN2 QA_DIN3 QA_DIN4 QA_DIN5 QA_DIN6 QA_DIN7 QA_DIN8 QA_DIN9 QA_DIN10 QA_DIN11 QA_DIN12 QA_DIN13 QA_DIN14 QA_DIN15
 + OUTA0 OUTA1 OUTA2 OUTA3 OUTA4 OUTA5 OUTA6 OUTA7 OUTA8 OUTA9 OUTA10 OUTA11 OUTA12 OUTA13 OUTA14 OUTA15
 + OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7 OUTB8 OUTB9 OUTB10 OUTB11 OUTB12 OUTB13 OUTB14 OUTB15

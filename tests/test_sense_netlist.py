@@ -36,7 +36,7 @@ def sense():
 def test_sense_ports_in_plan_order():
     head = re.search(r"(?m)^\*\*\.subckt (\S+) (.*)$", netlist("weiro_sense"))
     assert head[1] == "weiro_sense"
-    assert head[2].split() == "BL REF OUT SEN EQ VBN VBP VDD VSS".split()
+    assert head[2].split() == "BL REF OUT SEN EQ IDLE VBN VBP VDD VSS".split()
 
 
 def test_blbias_ports_in_plan_order():

@@ -90,10 +90,10 @@ C {devices/lab_pin.sym} 420 600 0 0 {name=l56 lab=VSS}
 T {equalizes OUT to the restored bitline} 440 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MQN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l57 lab=OUT}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=EQB}
-C {devices/lab_pin.sym} 820 630 0 0 {name=l59 lab=SEN}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=IDLE}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l60 lab=VSS}
-T {parks OUT at VSS through SEN, which is low outside the read phase. Off while EQ is high, so it takes no current from BL through MEQ. 0.5 um to keep OUT low when a write pulls BL to VSS and MPO shares the charge of SP with OUT} 840 580 0 0 0.2 0.2 {}
+T {parks OUT at VSS only while the port is idle, so it takes no current from BL through MEQ and does not fight OUT in the read phase. 0.5 um to keep OUT low when a write pulls BL to VSS and MPO shares the charge of SP with OUT} 840 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=EQB}
@@ -118,18 +118,18 @@ C {devices/lab_pin.sym} 780 800 0 0 {name=l74 lab=VBP}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l76 lab=BL}
 T {bitline hold, own n-well like MPB} 840 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MIP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l78 lab=SEN}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l79 lab=SENB}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l80 lab=VDD}
-T {enable inverter} 1240 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enable inverter, 1 um so that MSP's 32 um gate switches within about 0.1 ns} 1240 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MIN l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l81 lab=SENB}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 lab=SEN}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l84 lab=VSS}
-T {enable inverter} 40 980 0 0 0.2 0.2 {}
+T {enable inverter, 1 um so that MSP's 32 um gate switches within about 0.1 ns} 40 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l86 lab=EQ}
@@ -147,6 +147,7 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p2 lab=REF}
 C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=OUT}
 C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=SEN}
 C {devices/ipin.sym} -400 -220 0 0 {name=p5 lab=EQ}
+C {devices/ipin.sym} -400 -210 0 0 {name=p10 lab=IDLE}
 C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=VBN}
 C {devices/ipin.sym} -400 -180 0 0 {name=p7 lab=VBP}
 C {devices/iopin.sym} -400 -160 0 0 {name=p8 lab=VDD}
