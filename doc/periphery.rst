@@ -184,11 +184,11 @@ Write bench and write margin at the two corners missing from the results table
      - 0.396 ns
      - 0.347 ns
    * - write, restore_mv
-     - 6.0 mV
-     - 6.3 mV
+     - 5.4 mV
+     - 7.0 mV
    * - wnm, wnm_mv
-     - 167.7 mV
-     - 188.2 mV
+     - 195.6 mV
+     - 187.9 mV
 
 Bitline bias restart
 --------------------
@@ -304,17 +304,17 @@ Schematic, measured with the benches above.
      - 0.351 ns
      - 0.158 ns
    * - decoder, dec_skew_ns
-     - 0.007 ns
      - 0.010 ns
-     - 0.007 ns
+     - 0.015 ns
+     - 0.009 ns
    * - decoder, dec_glitch_mv
      - 0.97 mV
      - 0.76 mV
      - 1.32 mV
    * - decoder, dec_sen_skew_ns
-     - 0.058 ns
-     - 0.081 ns
-     - 0.046 ns
+     - -0.038 ns
+     - -0.076 ns
+     - -0.019 ns
    * - decoder, dec_drv_ns
      - 0.061 ns
      - 0.093 ns
@@ -324,16 +324,20 @@ Schematic, measured with the benches above.
      - 0.448 ns
      - 0.234 ns
    * - write, restore_mv
-     - 6.0 mV
-     - 4.4 mV
-     - 8.0 mV
+     - 5.4 mV
+     - 3.8 mV
+     - 7.7 mV
    * - wnm, wnm_mv
-     - 232.5 mV
-     - 219.9 mV
-     - 233.1 mV
+     - 273.2 mV
+     - 248.6 mV
+     - 230.7 mV
 
-SEN rises 46 to 81 ps after the slowest wordline because its load is about twice a row's.
-The sense amplifier starts slightly after the cell and the dummy, which is the safe order.
+SEN now rises 19 to 76 ps before the slowest wordline (38 ps at tt), so the amplifier
+holds its bitline when the cell turns on. The bitline swing of the pattern fell from 247 to
+114.5 mV at tt and from 302 to 139.0 mV at ss_cold (pattern, schematic). The price is
+access time at ss_cold, 4.96 ns against 4.75 ns before (pattern, schematic), because a
+the slowest bits, port-A reads of a stored 0, come up to 0.29 ns later. The cause is not
+analysed yet.
 
 Open points
 -----------

@@ -222,11 +222,11 @@ committed bench).
      - 628
      - 628
    * - write, restore_mv (with the write driver's equalizer)
-     - 6.0 mV
-     - 4.4 mV
-     - 8.0 mV
-     - 6.0 mV
-     - 6.4 mV
+     - 5.4 mV
+     - 3.8 mV
+     - 7.7 mV
+     - 5.4 mV
+     - 7.0 mV
 
 VBN rests 76 mV below VDD and VBP 71 mV above VSS at ss_cold. The startup bench carries
 the macro's 35 pF reservoir on each line, and the standby release sets the figure at every
@@ -245,7 +245,7 @@ Bias open points
 - SN and SP are still 11 to 12 mV from VBL at ss_cold, where both amplifier outputs sit
   within 80 mV of a rail. A second gain stage whose input device matches the mirror diode
   would remove the systematic error, but it needs compensation against the 4 pF line load.
-- The write bench's port-A restore ends 4.4 to 8.0 mV from VBL. At ff_hot both lines rest
+- The write bench's port-A restore ends 3.8 to 7.7 mV from VBL. At ff_hot both lines rest
   about 8 mV above VBL after a 1 is written, which is the offset of the restore pairs
   against the bias generator, not settling.
 - The idle hold rests 35 to 63 mV above VBL, because the long, narrow hold devices do not
@@ -426,7 +426,7 @@ Open points
   the mean trip sits within 1 % of the window centre, but at ss_cold it sits about 9 %
   below, because the dummy sinks about 15 uA there against a window centre of about
   16.5 uA. Most of the remaining spread is the cell's own I0.
-- The restore level follows SN. BLA and BLAB end a 0.7 ns restore 4.4 to 8.0 mV from VBL
+- The restore level follows SN. BLA and BLAB end a 0.7 ns restore 3.8 to 7.7 mV from VBL
   over the five corners (write, schematic), against 10 mV.
 - The earlier bias loop drew about 89 uA at tt. After the rework it draws 76 uA with one
   idle amplifier, inside the 80 uA budget (bias section).
