@@ -96,8 +96,8 @@ Second round
      - ``hazards`` (port B reads in one cycle and idles in the next) at every corner; flow slack (pending)
    * - A short reset in standby or during wake-up raises READY before the bias has settled
      - serious
-     - RST_N must stay low for 1 us whenever it is asserted in standby or before READY has risen
-     - pin table in the datasheet; ``hazards`` leaves standby through a 1 us reset; ``startup`` gives the settling time
+     - RST_N must stay low for 1 us whenever it is asserted in standby or before READY has risen, and STANDBY must fall within the first 50 ns of such a reset, since the bias starts only then; slew boosts in the bias recharge the macro's reservoir within that time
+     - pin table in the datasheet; ``hazards`` leaves standby through a 1 us reset; ``startup`` gives the settling time with the reservoir
 
 Review of the second-round changes
 ----------------------------------

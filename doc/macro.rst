@@ -79,16 +79,19 @@ The ``pattern``, ``hazards``, ``power`` and ``standby`` benches simulate the who
      - Conditions
    * - pattern, tt
      - 34 min (2,034 s of CPU, about 270 s of it in the operating point)
-     - the committed bench with ``rusage``, 26,856 Newton iterations over 4,836 time points, five to eleven runs sharing the machine
+     - the bench before the IDLE input and the new SEN driver, with ``rusage``, 26,856 Newton iterations over 4,836 time points, five to eleven runs sharing the machine
+   * - pattern, tt
+     - 38 min (wall time)
+     - the present design, seven runs sharing the machine
    * - pattern, ss_cold
-     - 31 min (wall time)
-     - the committed bench in the clean-clone CI run, eight runs sharing the machine
-   * - hazards, tt
-     - 13 min (wall time)
-     - the committed bench in the clean-clone CI run
+     - 35 min (wall time)
+     - the present design, seven runs sharing the machine
+   * - hazards, ss_cold
+     - 18 min (wall time)
+     - the present design, seven runs sharing the machine
    * - power, tt
-     - 16 min (wall time)
-     - the committed bench in the clean-clone CI run
+     - 24 min (wall time)
+     - the present design, seven runs sharing the machine
 
 The plan allows 20 minutes for the pattern at any corner, and the bench does not meet it. Evaluating the 5,800 PSP devices takes about 90% of the time, about 70 ms a Newton iteration, so the run time is set by the number of iterations. We measured the following variants at tt on the whole macro, all reading every bit:
 
