@@ -40,7 +40,7 @@ Write driver, wordline driver and decoder
 - 1.0 um write stacks did not flip the cell at ss_cold, because the idle sense amplifier pushed current into BLA during the write phase. The stacks went to 2.0 um. The cause in the sense amplifier is the OUT kick described below.
 - The restore after a write settled 10 to 19 mV from VBL, and the late line was BLA, not BLAB. With EQ held for 3.6 ns BLA still ended 12 mV low at fs_hot, so most of it is a fixed offset: the amplifier's OUT park device stays on while MEQ ties OUT to BL and sinks 7 to 9 uA from BLA. The write driver now lends BLA its restore pair through a 2.0/0.13 um NMOS on EQ between BLA and BLAB (18.8 to 13.1 mV at fs_hot, write bench). A PMOS equalizer on the inverted EQ barely helped, because that signal is late and a PMOS conducts poorly near mid-supply, and a 4 um NMOS deepened the dip on BLA at the fall of EQ for little gain. The park device itself was fixed later (below).
 - After the amplifier resize, writing a 0 kept only 94.8 mV of write margin at ss_cold and 58.7 mV at sf_cold (wnm, clean-clone CI run), against 200 and 146 mV before. The resize cost about 73 mV at sf_cold and the write driver's equalizer at most 3 mV (scratch copies of the wnm circuit with the earlier amplifier and driver). When the write pulls BLA down, MNB drags DN down and MPO dumps the charge of SP, which idles near VDD, onto OUT. With the larger SP, OUT rose to 1.05 V, turned on the clamp MCL and fed BLA from VDD through MNB, so BLA stayed above 0.1 V for 2.5 ns. A 0.5/0.13 um park device holds OUT harder, and the write stacks went to 4.0/2.0 um (167.7 mV at sf_cold with the park device on EQB and SEN, 195.6 mV with the present IDLE gate, wnm, schematic).
-- The amplifier's OUT park device, gated by SENB with its source at VSS, stayed on while MEQ tied OUT to BL in the restore phase and sank 7 to 9 uA from BLA. Gating it by EQB alone cost 22 mV of headroom at ff_hot. With its gate on EQB and its source on SEN it was off in the restore phase, but it pulled OUT up in the read phase, and the senseread bench read a stored 1 wrongly at tt. The amplifier now has an IDLE input, the NOR of SEN and EQ made once per port in the macro, and MQN (0.5/0.13 um) is gated by it to VSS. The restore ends 3.8 to 7.7 mV from VBL (write, five corners, schematic) and the headroom is unchanged (55.6 mV at ss_cold, senseop).
+- The amplifier's OUT park device, gated by SENB with its source at VSS, stayed on while MEQ tied OUT to BL in the restore phase and sank 7 to 9 uA from BLA. Gating it by EQB alone cost 22 mV of headroom at ff_hot. With its gate on EQB and its source on SEN it was off in the restore phase, but it pulled OUT up in the read phase, and the senseread bench read a stored 1 wrongly at tt. The amplifier now has an IDLE input, made once per port in the macro, and MQN (0.5/0.13 um) is gated by it to VSS. As a NOR of SEN and EQ it parked OUT before the data-out latch had closed at ff_hot, and the second read after the standby reset lost 12 bits (hazards, ff_hot). The port's latch gate is now a third input of the NOR. The restore ends 3.8 to 7.7 mV from VBL (write, five corners, schematic) and the headroom is unchanged (55.6 mV at ss_cold, senseop).
 - The read bitline swing was 177 to 302 mV over the corners, against 150 mV (pattern, clean-clone CI run). On a one-column slice of the pattern at tt the wordline reached the rail while SEN was still at 0.2 V, and a stored 0 pulled the bitline from 0.60 to 0.36 V before the amplifier took the cell current. SEN came from a row's driver, but it carries 16 amplifiers' enable gates, about ten times a row's load, and rose in 0.75 ns. SEN is now REN OR the replica row, from a NOR2 and a 24/12 um inverter, so it rises 19 to 76 ps before the slowest wordline (decoder bench), and the amplifier's own enable inverter went to 1 um to turn on the 32 um MSP. The swing is 114.5 mV at tt and 139.0 mV at ss_cold (pattern, schematic).
 - With the park device off in the restore phase, OUT is equalized to BL itself, not pulled below it. A stored 1 then leaves OUT at 0.51 V at tt, 0.10 V below the latch threshold, where the park device used to leave 0.15 V (senseread, schematic). The latches still capture the right data at every corner that was run, but the margin is open.
 - A measure named ``dwl`` in the decoder bench hid the node DWL, since ngspice names are case-insensitive. The measures were renamed.

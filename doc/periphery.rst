@@ -148,7 +148,7 @@ After a write, one line of the pair enters the restore phase at VSS and the othe
 VBL. The late line is BLA. Its restore used to settle about 10 mV low however long EQ was
 held, because the sense amplifier's OUT park device stayed on while EQ connected OUT to
 BL and sank several microamperes from BLA. The park device is now gated by the amplifier's
-IDLE input (NOR of SEN and EQ), so it is off in the restore phase. The worst case is now ff_hot, where both
+IDLE input (NOR of SEN, EQ and the latch gate), so it is off in the restore phase. The worst case is now ff_hot, where both
 lines rest about 8 mV above VBL after the write of a 1. That is the offset of the restore
 pairs against the bias generator's own VBL, not settling.
 
@@ -334,7 +334,7 @@ Schematic, measured with the benches above.
 
 SEN now rises 19 to 76 ps before the slowest wordline (38 ps at tt), so the amplifier
 holds its bitline when the cell turns on. The bitline swing of the pattern fell from 247 to
-114.5 mV at tt and from 302 to 139.0 mV at ss_cold (pattern, schematic). The price is
+114.5 mV at tt and from 302 to 139.0 mV at ss_cold, and it is 108.8 to 128.1 mV at the other three corners (pattern, schematic). The price is
 access time at ss_cold, 4.96 ns against 4.75 ns before (pattern, schematic), because a
 the slowest bits, port-A reads of a stored 0, come up to 0.29 ns later. The cause is not
 analysed yet.

@@ -87,9 +87,11 @@ not been measured yet. A weak hold is acceptable because every read phase follow
 restore phase, but its margin against the leakage of 16 unselected cells at ff_hot still
 needs a run.
 
-IDLE is a port that the plan does not have. It is the NOR of SEN and EQ, made once for
-each port in the macro (a kit ``sg13g2_nor2_1`` for 16 amplifiers), and it gates MQN
-(0.5/0.13 um) to VSS. A single device on the existing signals cannot be off in both the
+IDLE is a port that the plan does not have. It is the NOR of SEN, EQ and the port's
+latch gate, made once for each port in the macro (a kit ``sg13g2_nor3_1`` for 16
+amplifiers), and it gates MQN (0.5/0.13 um) to VSS. The latch gate is in the NOR because a
+NOR of SEN and EQ alone parked OUT before the latch had closed at ff_hot, and the second
+read after the standby reset lost 12 bits (hazards, ff_hot, schematic). A single device on the existing signals cannot be off in both the
 restore and the read phase and on in between. With its gate on SENB, MQN sank 7 to 9 uA
 from a restored BLA through MEQ and the restore ended about 10 mV low. With its gate on
 EQB and its source on SEN, it pulled OUT up in the read phase, and the read of a stored 1

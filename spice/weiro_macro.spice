@@ -42,9 +42,10 @@ xbiasen BIAS_EN BIAS_OFF VDD VSS sg13g2_inv_1
 xbias BIAS_EN VBN VBP VDD VSS weiro_blbias
 
 * AMPLIFIER PARK, HIGH WHILE A PORT IS NEITHER RESTORING NOR READING
-xidlea IDLEA SENA EQ VDD VSS sg13g2_nor2_1
-xidleb IDLEB SENB EQ VDD VSS sg13g2_nor2_1
-xidlec IDLEC SENC EQ VDD VSS sg13g2_nor2_1
+* The latch gate is an input as well, so OUT is parked only after its latch has closed.
+xidlea IDLEA SENA EQ GATEA VDD VSS sg13g2_nor3_1
+xidleb IDLEB SENB EQ GATEB VDD VSS sg13g2_nor3_1
+xidlec IDLEC SENC EQ GATEC VDD VSS sg13g2_nor3_1
 
 * BIAS RESERVOIR
 xreservoir VBN VBP VDD VSS weiro_reservoir

@@ -41,11 +41,11 @@ All figures below are from the schematic (no layout exists yet), from `signoff s
 | Row | Figure | Limit | Run | View |
 |---|---|---|---|---|
 | pattern_typical | 0 bit errors at tt | 0 | pattern, tt | schematic |
-| pattern | 0 bit errors at tt and ss_cold | 0 at every corner | pattern, tt and ss_cold | schematic |
-| read_access | 3.09 ns tt, 4.96 ss_cold | at most 5 ns | pattern, tt and ss_cold | schematic |
-| bitline_swing | 114.5 mV tt, 139.0 ss_cold | at most 150 mV | pattern, tt and ss_cold | schematic |
-| hazards (own) | 0 bit errors at ss_cold | 0 | hazards, ss_cold | schematic |
-| read_margin (RNM, worse stored value) | 255.6 mV tt, 278.5 ss_cold, 195.8 ff_hot, 179.2 fs_hot, 282.6 sf_cold | at least 150 mV | rnm, five corners, clean-clone CI run of the earlier amplifier | schematic |
+| pattern | 0 bit errors at every corner | 0 at every corner | pattern, five corners | schematic |
+| read_access | 3.09 ns tt, 4.96 ss_cold, 2.22 ff_hot, 3.88 sf_cold, 3.90 fs_hot | at most 5 ns | pattern, five corners | schematic |
+| bitline_swing | 114.5 mV tt, 139.0 ss_cold, 113.6 ff_hot, 128.1 sf_cold, 108.8 fs_hot | at most 150 mV | pattern, five corners | schematic |
+| hazards (own) | 0 bit errors at every corner | 0 | hazards, five corners (ff_hot with the latch gate in the park NOR) | schematic |
+| read_margin (RNM, worse stored value) | 252.4 mV tt, 278.2 ss_cold, 189.4 ff_hot, 175.3 fs_hot, 282.3 sf_cold | at least 150 mV | rnm, five corners | schematic |
 | write_margin (WNM, worse data value) | 273.2 mV tt, 248.6 ss_cold, 230.7 ff_hot, 187.9 fs_hot, 195.6 sf_cold | at least 100 mV | wnm, five corners | schematic |
 | sense_offset (mean minus and plus 3 sigma of 30 samples) | -19.1/+16.5% tt, -33.6/+14.1% ss_cold, -31.7/+13.7% sf_cold | within 40% | offset | schematic |
 | sense_headroom (own) | 138.7 mV tt, 55.6 ss_cold, 64.0 ff_hot, 77.7 sf_cold, 91.3 fs_hot | at least 50 mV | senseop, five corners | schematic |
