@@ -36,7 +36,7 @@ The interfaces, the cycle and the design of each block are described in `doc/` (
 
 Every leaf cell, the decoder, column, array and macro exist as transistors, and the 34-cycle pattern bench simulates all of them with the control logic co-simulated in Icarus through d_cosim. The pattern reads back all 1,056 bits at every corner. It takes about 34 minutes on one thread against the plan's 20, and its 100 ps step with ``trtol`` 7 reads access about 0.12 ns late and bitline swing about 10 mV low against a 20 ps step (one-column slice, tt, `doc/macro.rst`). Every row that is not met stands in `signoff/pending` with its reason, and CI prints that list.
 
-All figures below are from the schematic (no layout exists yet), from `signoff sim signoff/weiro.toml BENCH --corner CORNER` runs of the present design unless the run column says otherwise.
+All figures below are from the schematic (no layout exists yet), from `signoff sim signoff/weiro.toml BENCH --corner CORNER` runs made while designing, unless the run column says otherwise. The pattern figures come from the runs before the latch gate joined the park NOR; the clean-clone CI run of the final design gives 4.96 ns access and 138.3 mV swing at ss_cold.
 
 | Row | Figure | Limit | Run | View |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ All figures below are from the schematic (no layout exists yet), from `signoff s
 | write_flip (own) | 0.45 ns ss_cold, worst of five corners | at most 2.5 ns | write, five corners | schematic |
 | write_restore (own) | 5.4 mV tt, 3.8 ss_cold, 7.7 ff_hot, 5.4 sf_cold, 7.0 fs_hot | at most 10 mV | write, five corners | schematic |
 | replica_skew (own) | 0.009 ns ff_hot, least of five corners | at least 0 | decoder, five corners | schematic |
-| supply_current | 2.29 mA at tt, averaged over cycles 3 to 7 | at most 2.0 mA | power, tt | schematic |
+| supply_current | 2.30 mA at tt, averaged over cycles 3 to 7 | at most 2.0 mA | power, tt, clean-clone CI run | schematic |
 
 The first whole-macro runs read nothing back, because ngspice had left the whole array unpowered: a node spelt like a deck parameter (`vdd`) past about the 99th node of an instance line becomes a new, unconnected node. The array now takes its supplies first, and a test guards every instance line (see `doc/design_notes.rst` and `doc/macro.rst`, which also records the run times).
 
