@@ -1,6 +1,6 @@
 Row decoder: wordline delay, replica skew and glitch on unselected rows
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include spice/weiro_decoder.spice
+.include $ROOT/build/kit/sg13g2_stdcell.spice
+.include $ROOT/spice/weiro_decoder.spice
 .options method=gear reltol=1e-4
 .csparam vdd={vdd}
 

@@ -1,4 +1,4 @@
-Weiro hazards: read-modify-write, three ports on one cell, idle holds, standby
+Weiro hazards: read-modify-write, three ports on one cell, reads after writes, repeated reads, idle holds, standby
 .include $ROOT/build/kit/sg13g2_stdcell.spice
 .include $ROOT/spice/weiro_decoder.spice
 .include $ROOT/spice/weiro_column.spice
@@ -95,11 +95,27 @@ xloadc15 C_DOUT15 VSS cparasitic C=20f
 .save v(C_DOUT5) v(C_DOUT6) v(C_DOUT7) v(C_DOUT8) v(C_DOUT9) v(C_DOUT10) v(C_DOUT11) v(C_DOUT12)
 .save v(C_DOUT13) v(C_DOUT14) v(C_DOUT15)
 
+.save v(xmacro.dwla) v(xmacro.dwlb) v(xmacro.dwlc) v(xmacro.sena) v(xmacro.senb) v(xmacro.senc) v(xmacro.xbias.vbl) v(xmacro.xarray.blab0)
+.save v(xmacro.xarray.blab1) v(xmacro.xarray.blab2) v(xmacro.xarray.blab3) v(xmacro.xarray.blab4) v(xmacro.xarray.blab5) v(xmacro.xarray.blab6) v(xmacro.xarray.blab7) v(xmacro.xarray.blab8)
+.save v(xmacro.xarray.blab9) v(xmacro.xarray.blab10) v(xmacro.xarray.blab11) v(xmacro.xarray.blab12) v(xmacro.xarray.blab13) v(xmacro.xarray.blab14) v(xmacro.xarray.blab15) v(xmacro.wla0)
+.save v(xmacro.wla1) v(xmacro.wla2) v(xmacro.wla3) v(xmacro.wla4) v(xmacro.wla5) v(xmacro.wla6) v(xmacro.wla7) v(xmacro.wla8)
+.save v(xmacro.wla9) v(xmacro.wla10) v(xmacro.wla11) v(xmacro.wla12) v(xmacro.wla13) v(xmacro.wla14) v(xmacro.wla15) v(xmacro.wlb0)
+.save v(xmacro.wlb1) v(xmacro.wlb2) v(xmacro.wlb3) v(xmacro.wlb4) v(xmacro.wlb5) v(xmacro.wlb6) v(xmacro.wlb7) v(xmacro.wlb8)
+.save v(xmacro.wlb9) v(xmacro.wlb10) v(xmacro.wlb11) v(xmacro.wlb12) v(xmacro.wlb13) v(xmacro.wlb14) v(xmacro.wlb15) v(xmacro.wlc0)
+.save v(xmacro.wlc1) v(xmacro.wlc2) v(xmacro.wlc3) v(xmacro.wlc4) v(xmacro.wlc5) v(xmacro.wlc6) v(xmacro.wlc7) v(xmacro.wlc8)
+.save v(xmacro.wlc9) v(xmacro.wlc10) v(xmacro.wlc11) v(xmacro.wlc12) v(xmacro.wlc13) v(xmacro.wlc14) v(xmacro.wlc15) v(xmacro.xarray.bla0)
+.save v(xmacro.xarray.bla1) v(xmacro.xarray.bla2) v(xmacro.xarray.bla3) v(xmacro.xarray.bla4) v(xmacro.xarray.bla5) v(xmacro.xarray.bla6) v(xmacro.xarray.bla7) v(xmacro.xarray.bla8)
+.save v(xmacro.xarray.bla9) v(xmacro.xarray.bla10) v(xmacro.xarray.bla11) v(xmacro.xarray.bla12) v(xmacro.xarray.bla13) v(xmacro.xarray.bla14) v(xmacro.xarray.bla15) v(xmacro.xarray.rblb0)
+.save v(xmacro.xarray.rblb1) v(xmacro.xarray.rblb2) v(xmacro.xarray.rblb3) v(xmacro.xarray.rblb4) v(xmacro.xarray.rblb5) v(xmacro.xarray.rblb6) v(xmacro.xarray.rblb7) v(xmacro.xarray.rblb8)
+.save v(xmacro.xarray.rblb9) v(xmacro.xarray.rblb10) v(xmacro.xarray.rblb11) v(xmacro.xarray.rblb12) v(xmacro.xarray.rblb13) v(xmacro.xarray.rblb14) v(xmacro.xarray.rblb15) v(xmacro.xarray.rblc0)
+.save v(xmacro.xarray.rblc1) v(xmacro.xarray.rblc2) v(xmacro.xarray.rblc3) v(xmacro.xarray.rblc4) v(xmacro.xarray.rblc5) v(xmacro.xarray.rblc6) v(xmacro.xarray.rblc7) v(xmacro.xarray.rblc8)
+.save v(xmacro.xarray.rblc9) v(xmacro.xarray.rblc10) v(xmacro.xarray.rblc11) v(xmacro.xarray.rblc12) v(xmacro.xarray.rblc13) v(xmacro.xarray.rblc14) v(xmacro.xarray.rblc15)
+
 .options method=gear reltol=1e-3 klu
 .control
 * XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
 set xtrtol=7
-tran 100p 1210n 0 2n
+tran 100p 1300n 0 2n
 write hazards.raw
 .endc
 .end

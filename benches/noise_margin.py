@@ -13,6 +13,7 @@ LOW = -0.15  # search range of the noise voltage, V
 HIGH = 0.45
 WRITE_END_NS = 10  # a write is judged after its wordline has fallen
 SETTLE_NS = {"rnm": 12, "wnm": WRITE_END_NS + 4}
+KIT_CELLS = Path(__file__).resolve().parents[1] / "build" / "kit" / "sg13g2_stdcell.spice"
 
 
 class BenchError(Exception):
@@ -88,7 +89,7 @@ def deck(header, netlist, subckt, mode, data, vnq, vnqb):
         f"Bitcell {mode} with data {data}",
         f".include {header}",
         f".include {netlist}",
-        ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".include {KIT_CELLS}",
         subckt,
         f".param vnq = {vnq:.6f}",
         f".param vnqb = {vnqb:.6f}",

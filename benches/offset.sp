@@ -1,6 +1,6 @@
 Sense amplifier trip current against the cell window
 .options method=gear reltol=1e-4
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/kit/sg13g2_stdcell.spice
 
 * BIAS, AMPLIFIER, DUMMY AND LATCH
 xbias EN VBN VBP VDD VSS weiro_blbias

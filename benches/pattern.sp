@@ -107,6 +107,10 @@ xloadc15 C_DOUT15 VSS cparasitic C=20f
 .save v(xmacro.xarray.rblc5) v(xmacro.xarray.rblc6) v(xmacro.xarray.rblc7) v(xmacro.xarray.rblc8) v(xmacro.xarray.rblc9) v(xmacro.xarray.rblc10) v(xmacro.xarray.rblc11) v(xmacro.xarray.rblc12)
 .save v(xmacro.xarray.rblc13) v(xmacro.xarray.rblc14) v(xmacro.xarray.rblc15)
 
+.save v(xmacro.dwla) v(xmacro.dwlb) v(xmacro.dwlc) v(xmacro.sena) v(xmacro.senb) v(xmacro.senc) v(xmacro.xbias.vbl) v(xmacro.xarray.blab0)
+.save v(xmacro.xarray.blab1) v(xmacro.xarray.blab2) v(xmacro.xarray.blab3) v(xmacro.xarray.blab4) v(xmacro.xarray.blab5) v(xmacro.xarray.blab6) v(xmacro.xarray.blab7) v(xmacro.xarray.blab8)
+.save v(xmacro.xarray.blab9) v(xmacro.xarray.blab10) v(xmacro.xarray.blab11) v(xmacro.xarray.blab12) v(xmacro.xarray.blab13) v(xmacro.xarray.blab14) v(xmacro.xarray.blab15)
+
 * Trapezoidal integration, because the gear run at tt did not finish in 55 minutes and this one took 33.
 .options reltol=1e-3 klu
 .control

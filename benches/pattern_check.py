@@ -8,26 +8,38 @@ import readcheck  # noqa: E402
 import weiro_pattern  # noqa: E402
 from rawfile import RawError, read_raw  # noqa: E402
 
+PROGRAMS = {"pattern": weiro_pattern.pattern_program, "hazards": weiro_pattern.hazards_program}
+
 
 def main(name):
+    if name not in PROGRAMS:
+        raise readcheck.CheckError(f"unknown program {name}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     data = read_raw(folder / f"{name}.raw")
+    checks = weiro_pattern.expected_checks(PROGRAMS[name]())
+    reads = [check for check in checks if check.address is not None]
+
+    # the pattern's bit count covers its reads only
     if name == "pattern":
-        checks = [c for c in weiro_pattern.expected_checks(weiro_pattern.pattern_program()) if c.address is not None]
-        print(f"bit_errors = {readcheck.bit_errors(data, checks, vdd)}")
-        print(f"access_ns = {readcheck.access_ns(data, checks, vdd):.4f}")
-        print(f"swing_mv = {readcheck.swing_mv(data, checks, vdd):.2f}")
-    elif name == "hazards":
-        checks = weiro_pattern.expected_checks(weiro_pattern.hazards_program())
-        print(f"bit_errors = {readcheck.bit_errors(data, checks, vdd)}")
-    else:
-        raise SystemExit(f"unknown program {name}")
+        checks = reads
+    print(f"bit_errors = {readcheck.bit_errors(data, checks, vdd)}")
+    print(f"access_ns = {readcheck.access_ns(data, reads, vdd):.4f}")
+    if name == "pattern":
+        print(f"swing_mv = {readcheck.swing_mv(data, reads, vdd):.2f}")
+    print(f"dout_glitches = {readcheck.dout_glitches(data, reads, vdd)}")
+    print(f"bl_offset_at_wl_mv = {readcheck.bl_offset_at_wl_mv(data, reads, vdd):.2f}")
+
+    # leads over the selected wordline
+    for label, lines in (("dwl", readcheck.DUMMY_WORDLINE), ("sen", readcheck.SENSE_ENABLE)):
+        leads = readcheck.lead_ns(data, reads, vdd, lines)
+        for port in weiro_pattern.PORTS:
+            print(f"{label}_lead_{port.lower()}_ns = {leads[port]:.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1])
-    except (RawError, readcheck.CheckError, OSError, KeyError) as error:
+        main(sys.argv[1] if len(sys.argv) > 1 else "")
+    except (RawError, readcheck.CheckError, OSError, KeyError, ValueError) as error:
         print(f"pattern_check: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,6 @@
 Bitline bias loop phase margin in three load states
 .options method=gear reltol=1e-4
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/kit/sg13g2_stdcell.spice
 .include $ROOT/spice/weiro_reservoir.spice
 
 * BIAS AND FOUR REAL SENSE AMPLIFIERS WITH THEIR LINES

@@ -47,6 +47,30 @@ def nearest_edge(edges, nominal_ns):
     return edges[index]
 
 
+def read_window(time, edges, check):
+    """From the clock edge that starts a read to its sample time, in seconds."""
+    start = nearest_edge(edges, check.edge_ns)
+    stop = check.sample_ns * 1e-9
+    if stop <= start or stop > time[-1]:
+        raise CheckError(f"no data from the clock edge near {check.edge_ns} ns to the sample at {check.sample_ns} ns")
+    return start, stop
+
+
+def first_rise(time, values, start, stop, level, name):
+    rises = crossings(time, values, level, rising=True)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) == 0:
+        raise CheckError(f"{name} does not rise between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(rises[0])
+
+
+def reads_of(checks):
+    reads = [check for check in checks if check.address is not None]
+    if not reads:
+        raise CheckError("no read to measure")
+    return reads
+
+
 def bit_errors(data, checks, vdd):
     """Bits that do not read back; a sample past the end of the run is an error too."""
     time = vector(data, "time")
@@ -121,4 +145,68 @@ def swing_mv(data, checks, vdd):
             worst = swing if worst is None else max(worst, swing)
     if worst is None:
         raise CheckError("no read to measure")
+    return worst
+
+
+def dout_glitches(data, checks, vdd):
+    """Data-out pins that cross mid-supply more than once between the clock edge and the sample of a read."""
+    time = vector(data, "time")
+    edges = clock_edges(data, vdd)
+    glitches = 0
+    for check in reads_of(checks):
+        start, stop = read_window(time, edges, check)
+        inside = (time > start) & (time < stop)
+        window_time = np.concatenate(([start], time[inside], [stop]))
+        for bit in range(pattern.BITS):
+            values = vector(data, f"{check.port}_DOUT{bit}")
+            above = np.interp(window_time, time, values) > vdd / 2
+            glitches += int(np.count_nonzero(above[1:] != above[:-1]) > 1)
+    return glitches
+
+
+DUMMY_WORDLINE = {"A": "xmacro.dwla", "B": "xmacro.dwlb", "C": "xmacro.dwlc"}
+SENSE_ENABLE = {"A": "xmacro.sena", "B": "xmacro.senb", "C": "xmacro.senc"}
+
+
+def lead_ns(data, checks, vdd, lines):
+    """Per port, the largest time by which a line rises ahead of the selected wordline in a read."""
+    time = vector(data, "time")
+    edges = clock_edges(data, vdd)
+    worst = {port: None for port in pattern.PORTS}
+    for check in reads_of(checks):
+        start, stop = read_window(time, edges, check)
+        wordline = WORDLINE[check.port].format(check.address)
+        row = first_rise(time, vector(data, wordline), start, stop, vdd / 2, wordline)
+        line = lines[check.port]
+        lead = (row - first_rise(time, vector(data, line), start, stop, vdd / 2, line)) * 1e9
+        if worst[check.port] is None or lead > worst[check.port]:
+            worst[check.port] = lead
+    for port, lead in worst.items():
+        if lead is None:
+            raise CheckError(f"port {port} never reads")
+    return worst
+
+
+READ_BITLINES = {"A": ("xmacro.xarray.bla{}", "xmacro.xarray.blab{}"),
+                 "B": ("xmacro.xarray.rblb{}",),
+                 "C": ("xmacro.xarray.rblc{}",)}
+BITLINE_BIAS = "xmacro.xbias.vbl"
+
+
+def bl_offset_at_wl_mv(data, checks, vdd):
+    """Worst distance of a reading port's bitlines from VBL as its selected wordline rises."""
+    time = vector(data, "time")
+    edges = clock_edges(data, vdd)
+    bias = vector(data, BITLINE_BIAS)
+    worst = None
+    for check in reads_of(checks):
+        start, stop = read_window(time, edges, check)
+        wordline = WORDLINE[check.port].format(check.address)
+        rise = first_rise(time, vector(data, wordline), start, stop, vdd / 2, wordline)
+        level = value_at(time, bias, rise)
+        for name in READ_BITLINES[check.port]:
+            for column in range(pattern.BITS):
+                bitline = value_at(time, vector(data, name.format(column)), rise)
+                offset = abs(bitline - level) * 1e3
+                worst = offset if worst is None else max(worst, offset)
     return worst

@@ -70,24 +70,40 @@ def pattern_program():
 
 
 def hazards_program():
-    """Read-modify-write, three ports on one cell, read then idle, idle holds, standby."""
+    """Read-modify-write, all ports on one cell, repeated reads, reads after writes, idle holds, standby."""
     cycles = [
         Cycle(a_write=(3, 0x1234)),
         Cycle(a_write=(5, 0x5A5A), b_read=3, c_read=3),
         Cycle(a_read=3, a_write=(3, 0xEDCB), b_read=5, c_read=5),
         Cycle(a_read=3, b_read=3, c_read=3),
+
+        # unchanged word read three times on every port
+        Cycle(a_read=5, b_read=5, c_read=5),
+        Cycle(a_read=5, b_read=5, c_read=5),
+        Cycle(a_read=5, b_read=5, c_read=5),
+
+        # port-A reads right after writes of all zeros and all ones
+        Cycle(a_write=(9, 0xFFFF)),
+        Cycle(a_write=(6, 0x0000)),
+        Cycle(a_read=9, a_write=(9, 0x0000)),
+        Cycle(a_read=9, a_write=(9, 0xFFFF), b_read=9, c_read=9),
+        Cycle(a_read=6, a_write=(6, 0xFFFF)),
+        Cycle(a_read=6, b_read=6, c_read=6),
+
         Cycle(b_read=5),
         Cycle(),
         Cycle(standby=True),
         Cycle(a_read=3, b_read=5, c_read=3),
         Cycle(a_read=5, b_read=3, c_read=5),
     ]
-    edges = [PERIOD_NS * k for k in range(1, 8)]
+    entry = next(index for index, cycle in enumerate(cycles) if cycle.standby)
+    edges = [PERIOD_NS * k for k in range(1, entry + 2)]
+
     # clock stopped high from the standby edge, then a 1 us reset in standby
     stop_from = edges[-1]
     reset = (stop_from + 100.0, stop_from + 1100.0)
     restart = reset[1] + 10.0
-    edges += [restart + PERIOD_NS - PERIOD_NS / 2, restart + 2 * PERIOD_NS - PERIOD_NS / 2]
+    edges += [restart + PERIOD_NS * k - PERIOD_NS / 2 for k in range(1, len(cycles) - entry)]
     program = Program(edges_ns=edges, cycles=cycles, reset=(0.3, 8.0),
                       clock_stops=[(stop_from, restart)],
                       standby_pin=[(stop_from - PERIOD_NS / 2, reset[0] + 50.0)],

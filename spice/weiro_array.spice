@@ -5,7 +5,7 @@
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA DWLB DWLC SENA SENB SENC EQ IDLEA IDLEB IDLEC WEN RDA
++ DWLA DWLB DWLC SENA SENB SENC EQA EQB EQC RSTA IDLEA IDLEB IDLEC WEN RDA
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + OUTA0 OUTA1 OUTA2 OUTA3 OUTA4 OUTA5 OUTA6 OUTA7 OUTA8 OUTA9 OUTA10 OUTA11 OUTA12 OUTA13 OUTA14 OUTA15
 + OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7 OUTB8 OUTB9 OUTB10 OUTB11 OUTB12 OUTB13 OUTB14 OUTB15
@@ -17,166 +17,166 @@ xcol0 BLA0 BLAB0 RBLB0 RBLC0
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA0 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA0 VBN VBP VDD VSS weiro_column
 xcol1 BLA1 BLAB1 RBLB1 RBLC1
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA1 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA1 VBN VBP VDD VSS weiro_column
 xcol2 BLA2 BLAB2 RBLB2 RBLC2
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA2 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA2 VBN VBP VDD VSS weiro_column
 xcol3 BLA3 BLAB3 RBLB3 RBLC3
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA3 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA3 VBN VBP VDD VSS weiro_column
 xcol4 BLA4 BLAB4 RBLB4 RBLC4
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA4 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA4 VBN VBP VDD VSS weiro_column
 xcol5 BLA5 BLAB5 RBLB5 RBLC5
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA5 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA5 VBN VBP VDD VSS weiro_column
 xcol6 BLA6 BLAB6 RBLB6 RBLC6
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA6 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA6 VBN VBP VDD VSS weiro_column
 xcol7 BLA7 BLAB7 RBLB7 RBLC7
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA7 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA7 VBN VBP VDD VSS weiro_column
 xcol8 BLA8 BLAB8 RBLB8 RBLC8
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA8 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA8 VBN VBP VDD VSS weiro_column
 xcol9 BLA9 BLAB9 RBLB9 RBLC9
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA9 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA9 VBN VBP VDD VSS weiro_column
 xcol10 BLA10 BLAB10 RBLB10 RBLC10
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA10 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA10 VBN VBP VDD VSS weiro_column
 xcol11 BLA11 BLAB11 RBLB11 RBLC11
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA11 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA11 VBN VBP VDD VSS weiro_column
 xcol12 BLA12 BLAB12 RBLB12 RBLC12
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA12 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA12 VBN VBP VDD VSS weiro_column
 xcol13 BLA13 BLAB13 RBLB13 RBLC13
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA13 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA13 VBN VBP VDD VSS weiro_column
 xcol14 BLA14 BLAB14 RBLB14 RBLC14
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA14 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA14 VBN VBP VDD VSS weiro_column
 xcol15 BLA15 BLAB15 RBLB15 RBLC15
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA SENA EQ IDLEA OUTA15 VBN VBP VDD VSS weiro_column
++ DWLA SENA EQA IDLEA OUTA15 VBN VBP VDD VSS weiro_column
 
 * WRITE DRIVERS
-xwdrv0 BLA0 BLAB0 D0 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv1 BLA1 BLAB1 D1 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv2 BLA2 BLAB2 D2 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv3 BLA3 BLAB3 D3 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv4 BLA4 BLAB4 D4 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv5 BLA5 BLAB5 D5 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv6 BLA6 BLAB6 D6 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv7 BLA7 BLAB7 D7 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv8 BLA8 BLAB8 D8 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv9 BLA9 BLAB9 D9 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv10 BLA10 BLAB10 D10 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv11 BLA11 BLAB11 D11 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv12 BLA12 BLAB12 D12 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv13 BLA13 BLAB13 D13 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv14 BLA14 BLAB14 D14 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
-xwdrv15 BLA15 BLAB15 D15 WEN RDA EQ VBN VBP VDD VSS weiro_wdrv
+xwdrv0 BLA0 BLAB0 D0 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv1 BLA1 BLAB1 D1 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv2 BLA2 BLAB2 D2 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv3 BLA3 BLAB3 D3 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv4 BLA4 BLAB4 D4 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv5 BLA5 BLAB5 D5 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv6 BLA6 BLAB6 D6 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv7 BLA7 BLAB7 D7 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv8 BLA8 BLAB8 D8 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv9 BLA9 BLAB9 D9 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv10 BLA10 BLAB10 D10 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv11 BLA11 BLAB11 D11 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv12 BLA12 BLAB12 D12 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv13 BLA13 BLAB13 D13 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv14 BLA14 BLAB14 D14 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
+xwdrv15 BLA15 BLAB15 D15 WEN RDA RSTA VBN VBP VDD VSS weiro_wdrv
 
 * PORT-B AND PORT-C REFERENCES AND SENSE
 xdummyb0 REFB0 DWLB VDD VSS weiro_dummy
-xsenseb0 RBLB0 REFB0 OUTB0 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb0 RBLB0 REFB0 OUTB0 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc0 REFC0 DWLC VDD VSS weiro_dummy
-xsensec0 RBLC0 REFC0 OUTC0 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec0 RBLC0 REFC0 OUTC0 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb1 REFB1 DWLB VDD VSS weiro_dummy
-xsenseb1 RBLB1 REFB1 OUTB1 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb1 RBLB1 REFB1 OUTB1 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc1 REFC1 DWLC VDD VSS weiro_dummy
-xsensec1 RBLC1 REFC1 OUTC1 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec1 RBLC1 REFC1 OUTC1 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb2 REFB2 DWLB VDD VSS weiro_dummy
-xsenseb2 RBLB2 REFB2 OUTB2 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb2 RBLB2 REFB2 OUTB2 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc2 REFC2 DWLC VDD VSS weiro_dummy
-xsensec2 RBLC2 REFC2 OUTC2 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec2 RBLC2 REFC2 OUTC2 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb3 REFB3 DWLB VDD VSS weiro_dummy
-xsenseb3 RBLB3 REFB3 OUTB3 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb3 RBLB3 REFB3 OUTB3 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc3 REFC3 DWLC VDD VSS weiro_dummy
-xsensec3 RBLC3 REFC3 OUTC3 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec3 RBLC3 REFC3 OUTC3 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb4 REFB4 DWLB VDD VSS weiro_dummy
-xsenseb4 RBLB4 REFB4 OUTB4 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb4 RBLB4 REFB4 OUTB4 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc4 REFC4 DWLC VDD VSS weiro_dummy
-xsensec4 RBLC4 REFC4 OUTC4 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec4 RBLC4 REFC4 OUTC4 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb5 REFB5 DWLB VDD VSS weiro_dummy
-xsenseb5 RBLB5 REFB5 OUTB5 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb5 RBLB5 REFB5 OUTB5 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc5 REFC5 DWLC VDD VSS weiro_dummy
-xsensec5 RBLC5 REFC5 OUTC5 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec5 RBLC5 REFC5 OUTC5 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb6 REFB6 DWLB VDD VSS weiro_dummy
-xsenseb6 RBLB6 REFB6 OUTB6 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb6 RBLB6 REFB6 OUTB6 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc6 REFC6 DWLC VDD VSS weiro_dummy
-xsensec6 RBLC6 REFC6 OUTC6 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec6 RBLC6 REFC6 OUTC6 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb7 REFB7 DWLB VDD VSS weiro_dummy
-xsenseb7 RBLB7 REFB7 OUTB7 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb7 RBLB7 REFB7 OUTB7 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc7 REFC7 DWLC VDD VSS weiro_dummy
-xsensec7 RBLC7 REFC7 OUTC7 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec7 RBLC7 REFC7 OUTC7 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb8 REFB8 DWLB VDD VSS weiro_dummy
-xsenseb8 RBLB8 REFB8 OUTB8 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb8 RBLB8 REFB8 OUTB8 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc8 REFC8 DWLC VDD VSS weiro_dummy
-xsensec8 RBLC8 REFC8 OUTC8 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec8 RBLC8 REFC8 OUTC8 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb9 REFB9 DWLB VDD VSS weiro_dummy
-xsenseb9 RBLB9 REFB9 OUTB9 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb9 RBLB9 REFB9 OUTB9 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc9 REFC9 DWLC VDD VSS weiro_dummy
-xsensec9 RBLC9 REFC9 OUTC9 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec9 RBLC9 REFC9 OUTC9 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb10 REFB10 DWLB VDD VSS weiro_dummy
-xsenseb10 RBLB10 REFB10 OUTB10 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb10 RBLB10 REFB10 OUTB10 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc10 REFC10 DWLC VDD VSS weiro_dummy
-xsensec10 RBLC10 REFC10 OUTC10 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec10 RBLC10 REFC10 OUTC10 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb11 REFB11 DWLB VDD VSS weiro_dummy
-xsenseb11 RBLB11 REFB11 OUTB11 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb11 RBLB11 REFB11 OUTB11 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc11 REFC11 DWLC VDD VSS weiro_dummy
-xsensec11 RBLC11 REFC11 OUTC11 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec11 RBLC11 REFC11 OUTC11 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb12 REFB12 DWLB VDD VSS weiro_dummy
-xsenseb12 RBLB12 REFB12 OUTB12 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb12 RBLB12 REFB12 OUTB12 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc12 REFC12 DWLC VDD VSS weiro_dummy
-xsensec12 RBLC12 REFC12 OUTC12 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec12 RBLC12 REFC12 OUTC12 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb13 REFB13 DWLB VDD VSS weiro_dummy
-xsenseb13 RBLB13 REFB13 OUTB13 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb13 RBLB13 REFB13 OUTB13 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc13 REFC13 DWLC VDD VSS weiro_dummy
-xsensec13 RBLC13 REFC13 OUTC13 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec13 RBLC13 REFC13 OUTC13 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb14 REFB14 DWLB VDD VSS weiro_dummy
-xsenseb14 RBLB14 REFB14 OUTB14 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb14 RBLB14 REFB14 OUTB14 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc14 REFC14 DWLC VDD VSS weiro_dummy
-xsensec14 RBLC14 REFC14 OUTC14 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec14 RBLC14 REFC14 OUTC14 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 xdummyb15 REFB15 DWLB VDD VSS weiro_dummy
-xsenseb15 RBLB15 REFB15 OUTB15 SENB EQ IDLEB VBN VBP VDD VSS weiro_sense
+xsenseb15 RBLB15 REFB15 OUTB15 SENB EQB IDLEB VBN VBP VDD VSS weiro_sense
 xdummyc15 REFC15 DWLC VDD VSS weiro_dummy
-xsensec15 RBLC15 REFC15 OUTC15 SENC EQ IDLEC VBN VBP VDD VSS weiro_sense
+xsensec15 RBLC15 REFC15 OUTC15 SENC EQC IDLEC VBN VBP VDD VSS weiro_sense
 
 * WIRE LOADS
 * wordlines, dummy wordlines and enables over 16 columns (56 um)
@@ -234,7 +234,10 @@ xwdwlc DWLC VSS cparasitic C=11f
 xwsena SENA VSS cparasitic C=11f
 xwsenb SENB VSS cparasitic C=11f
 xwsenc SENC VSS cparasitic C=11f
-xweq EQ VSS cparasitic C=11f
+xweqa EQA VSS cparasitic C=11f
+xweqb EQB VSS cparasitic C=11f
+xweqc EQC VSS cparasitic C=11f
+xwrsta RSTA VSS cparasitic C=11f
 xwwen WEN VSS cparasitic C=11f
 xwrda RDA VSS cparasitic C=11f
 * short reference lines of the port-B and port-C amplifiers

@@ -19,39 +19,91 @@ xrep3 crep3 crep2 VDD VSS sg13g2_dlygate4sd1_1
 xrep4 CLKD crep3 VDD VSS sg13g2_dlygate4sd1_1
 
 * PHASES
-xread READ CLKI CLKD VDD VSS sg13g2_and2_1
-xwrite WRITE CLKI CLKD VDD VSS sg13g2_nor2_1
+xread READ CLKI CLKD VDD VSS sg13g2_and2_2
+xwrite WRITE CLKI CLKD VDD VSS sg13g2_nor2_2
 xrestore RESTORE CLKN CLKD VDD VSS sg13g2_nor2_1
 
-* PORT ENABLES
-xrena RENA READ QA_RE VDD VSS sg13g2_and2_1
-xwena WENA WRITE QA_WE VDD VSS sg13g2_and2_1
-xena ENA RENA WENA VDD VSS sg13g2_or2_1
-xrenb RENB READ QB_RE VDD VSS sg13g2_and2_1
-xrenc RENC READ QC_RE VDD VSS sg13g2_and2_1
-xeqg EQG RESTORE BIAS_EN VDD VSS sg13g2_and2_1
-xeqbuf EQ EQG VDD VSS sg13g2_buf_4
-xwenbuf WEN WENA VDD VSS sg13g2_buf_2
+* PORT READ ENABLES
+* A port's read phase ends when its replica's end tap sets DONE, which holds until CLK falls,
+* so the amplifiers draw their read current only as long as a slow column needs.
+xrena RENA READ QA_RE DONEBA VDD VSS sg13g2_and3_2
+xrenb RENB READ QB_RE DONEBB VDD VSS sg13g2_and3_2
+xrenc RENC READ QC_RE DONEBC VDD VSS sg13g2_and3_2
+xdonea DONEA DONEBA ENDA VDD CLKI VDD VSS sg13g2_dfrbp_1
+xdoneb DONEB DONEBB ENDB VDD CLKI VDD VSS sg13g2_dfrbp_1
+xdonec DONEC DONEBC ENDC VDD CLKI VDD VSS sg13g2_dfrbp_1
+
+* PORT-A WRITE PULSE AND BITLINE RESTORE IN THE WRITE TAIL
+* The write ends after WDLY (1.3 ns at tt and 1.5 ns at ss_cold, over twice the flip), and the
+* write drivers' restore pairs bring both port-A bitlines back to VBL in the rest of the phase.
+xwdly1 wdly1 WRITE VDD VSS sg13g2_dlygate4sd3_1
+xwdly2 wdly2 wdly1 VDD VSS sg13g2_dlygate4sd3_1
+xwdly3 wdly3 wdly2 VDD VSS sg13g2_dlygate4sd3_1
+xwdly4 WDLY wdly3 VDD VSS sg13g2_dlygate4sd3_1
+xwpulse WPULSE WDLY WRITE VDD VSS sg13g2_nor2b_1
+xwena WENA WPULSE QA_WE VDD VSS sg13g2_and2_2
+xwtail WTAIL WRITE WDLY QA_WE VDD VSS sg13g2_and3_1
+
+* DECODER ENABLES
+* Port A's replica row takes the same OR2 as its real rows, so the dummy does not lead the row.
+xena ENA RENA WENA VDD VSS sg13g2_or2_2
+xdrena DRENA RENA VSS VDD VSS sg13g2_or2_2
+
+* REPLICA TAPS
+* The latch opens once OUT has left the threshold band, and the read ends after a column at
+* the 3-sigma offset limit has settled in its latch.
+xtla1 tla1 SENA VDD VSS sg13g2_dlygate4sd3_1
+xtla2 TAPA tla1 VDD VSS sg13g2_dlygate4sd2_1
+xtea1 tea1 TAPA VDD VSS sg13g2_dlygate4sd3_1
+xtea2 tea2 tea1 VDD VSS sg13g2_dlygate4sd3_1
+xtea3 ENDA tea2 VDD VSS sg13g2_dlygate4sd3_1
+xtlb1 tlb1 SENB VDD VSS sg13g2_dlygate4sd3_1
+xtlb2 TAPB tlb1 VDD VSS sg13g2_dlygate4sd2_1
+xteb1 teb1 TAPB VDD VSS sg13g2_dlygate4sd3_1
+xteb2 teb2 teb1 VDD VSS sg13g2_dlygate4sd3_1
+xteb3 ENDB teb2 VDD VSS sg13g2_dlygate4sd3_1
+xtlc1 tlc1 SENC VDD VSS sg13g2_dlygate4sd3_1
+xtlc2 TAPC tlc1 VDD VSS sg13g2_dlygate4sd2_1
+xtec1 tec1 TAPC VDD VSS sg13g2_dlygate4sd3_1
+xtec2 tec2 tec1 VDD VSS sg13g2_dlygate4sd3_1
+xtec3 ENDC tec2 VDD VSS sg13g2_dlygate4sd3_1
+
+* LATCH GATES, 16 LATCHES EACH
+xgatea gatea_n RENA TAPA VDD VSS sg13g2_nand2_1
+xgateb gateb_n RENB TAPB VDD VSS sg13g2_nand2_1
+xgatec gatec_n RENC TAPC VDD VSS sg13g2_nand2_1
+xgabuf GATEA gatea_n VDD VSS sg13g2_inv_4
+xgbbuf GATEB gateb_n VDD VSS sg13g2_inv_4
+xgcbuf GATEC gatec_n VDD VSS sg13g2_inv_4
+
+* RESTORE AND WRITE DRIVES
+* EQ is split by port so that each buffer drives 16 amplifiers, and the write drivers'
+* restore pairs get their own line, held on through the write tail.
+xeqg EQG RESTORE BIAS_EN VDD VSS sg13g2_and2_2
+xeqabuf EQA EQG VDD VSS sg13g2_buf_4
+xeqbbuf EQB EQG VDD VSS sg13g2_buf_4
+xeqcbuf EQC EQG VDD VSS sg13g2_buf_4
+xrsta rsta_i EQG WTAIL VDD VSS sg13g2_or2_2
+xrstabuf RSTA rsta_i VDD VSS sg13g2_buf_8
+xwenbuf WEN WENA VDD VSS sg13g2_buf_8
 xrdabuf RDA RENA VDD VSS sg13g2_buf_2
-xgabuf GATEA RENA VDD VSS sg13g2_buf_2
-xgbbuf GATEB RENB VDD VSS sg13g2_buf_2
-xgcbuf GATEC RENC VDD VSS sg13g2_buf_2
 
 * BITLINE BIAS
 xbiasen BIAS_EN BIAS_OFF VDD VSS sg13g2_inv_1
 xbias BIAS_EN VBN VBP VDD VSS weiro_blbias
 
 * AMPLIFIER PARK, HIGH WHILE A PORT IS NEITHER RESTORING NOR READING
-* The latch gate is an input as well, so OUT is parked only after its latch has closed.
-xidlea IDLEA SENA EQ GATEA VDD VSS sg13g2_nor3_1
-xidleb IDLEB SENB EQ GATEB VDD VSS sg13g2_nor3_1
-xidlec IDLEC SENC EQ GATEC VDD VSS sg13g2_nor3_1
+* The read enable stands for SEN, so that IDLE stays low from the restore phase into the read,
+* and the latch gate is an input, so OUT is parked only after its latch has closed.
+xidlea IDLEA RENA EQA GATEA VDD VSS sg13g2_nor3_1
+xidleb IDLEB RENB EQB GATEB VDD VSS sg13g2_nor3_1
+xidlec IDLEC RENC EQC GATEC VDD VSS sg13g2_nor3_1
 
 * BIAS RESERVOIR
 xreservoir VBN VBP VDD VSS weiro_reservoir
 
 * ROW DECODERS
-xdeca QA_ADDR3 QA_ADDR2 QA_ADDR1 QA_ADDR0 ENA RENA WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15 DWLA SENA VDD VSS weiro_decoder
+xdeca QA_ADDR3 QA_ADDR2 QA_ADDR1 QA_ADDR0 ENA DRENA WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15 DWLA SENA VDD VSS weiro_decoder
 xdecb QB_ADDR3 QB_ADDR2 QB_ADDR1 QB_ADDR0 RENB RENB WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 DWLB SENB VDD VSS weiro_decoder
 xdecc QC_ADDR3 QC_ADDR2 QC_ADDR1 QC_ADDR0 RENC RENC WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15 DWLC SENC VDD VSS weiro_decoder
 
@@ -60,7 +112,7 @@ xarray VDD VSS
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ DWLA DWLB DWLC SENA SENB SENC EQ IDLEA IDLEB IDLEC WEN RDA
++ DWLA DWLB DWLC SENA SENB SENC EQA EQB EQC RSTA IDLEA IDLEB IDLEC WEN RDA
 + QA_DIN0 QA_DIN1 QA_DIN2 QA_DIN3 QA_DIN4 QA_DIN5 QA_DIN6 QA_DIN7 QA_DIN8 QA_DIN9 QA_DIN10 QA_DIN11 QA_DIN12 QA_DIN13 QA_DIN14 QA_DIN15
 + OUTA0 OUTA1 OUTA2 OUTA3 OUTA4 OUTA5 OUTA6 OUTA7 OUTA8 OUTA9 OUTA10 OUTA11 OUTA12 OUTA13 OUTA14 OUTA15
 + OUTB0 OUTB1 OUTB2 OUTB3 OUTB4 OUTB5 OUTB6 OUTB7 OUTB8 OUTB9 OUTB10 OUTB11 OUTB12 OUTB13 OUTB14 OUTB15
