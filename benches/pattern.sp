@@ -4,6 +4,7 @@ Weiro 34-cycle pattern, whole macro with the control logic co-simulated
 .include $ROOT/spice/weiro_column.spice
 .include $ROOT/spice/weiro_array.spice
 .include $ROOT/spice/weiro_reservoir.spice
+.include $ROOT/spice/weiro_clkd.spice
 .include $ROOT/spice/weiro_macro.spice
 .include $ROOT/spice/weiro_ctrl_io.spice
 .include $ROOT/spice/weiro_ctrl_cosim.spice
@@ -14,6 +15,10 @@ Weiro 34-cycle pattern, whole macro with the control logic co-simulated
 .model weiro_ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 .model weiro_ctrl_dac_bias dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
 .model weiro_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/weiro_ctrl.vvp"] delay={tlogic}
+
+* BIAS START
+* VBN and VBP start near their settled levels (senseop, tt and ss_cold), which shortens the operating point.
+.nodeset v(xmacro.vbn)={vdd-0.15} v(xmacro.vbp)=0.14 v(xmacro.xbias.vbl)={vdd/2}
 
 * SUPPLY
 vdd VDD 0 {vdd}

@@ -5,10 +5,15 @@ Weiro supply current at 100 MHz, B and C reading and A writing, control logic as
 .include $ROOT/spice/weiro_column.spice
 .include $ROOT/spice/weiro_array.spice
 .include $ROOT/spice/weiro_reservoir.spice
+.include $ROOT/spice/weiro_clkd.spice
 .include $ROOT/spice/weiro_macro.spice
 .include $ROOT/spice/weiro_ctrl_io.spice
 .include $ROOT/spice/weiro_ctrl_kit.spice
 .include $ROOT/build/stim/power.spice
+
+* BIAS START
+* VBN and VBP start near their settled levels (senseop, tt and ss_cold), which shortens the operating point.
+.nodeset v(xmacro.vbn)={vdd-0.15} v(xmacro.vbp)=0.14 v(xmacro.xbias.vbl)={vdd/2}
 
 * SUPPLY
 vdd VDD 0 {vdd}

@@ -1,6 +1,6 @@
 Write driver: cell flip time and bitline restore after each write
 .include $ROOT/build/kit/sg13g2_stdcell.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 .csparam vdd={vdd}
 
 vdd VDD 0 {vdd}

@@ -31,6 +31,11 @@ Sense amplifier and bias
 - A boost threshold taken as a fraction of the reference current never tripped on VBP at ss_cold, because the tail itself collapses there. The VBP boost compares copies of one finger of each pair device instead.
 - Parking the VBP boost's sensor node high in standby leaked about 10 uA through the pair copies into the floating well. It is parked low.
 
+- A third cut of the amplifier with its output pull-down's source on SN let the parked OUT pull BL about 100 mV below VBL through MPB, MLNB, SN and the pull-down. Nothing may join SN to OUT.
+- In the same cut, a stored 1 never pulled OUT down while the pull-down's gate hung on DP, because DP balances at about 0.26 V at tt, well below a short NMOS threshold. A pull-down must mirror a load diode's geometry to conduct at balance.
+- Output devices of 0.13 um length starved at ss_cold, where the output stage then carried almost no standing current and a stored 1 left OUT on the wrong side of the latch threshold.
+- The senseop operating point lost a stored 0 with ``.nodeset`` on the cell nodes. The bench now sets the cells with ``.ic`` and reads the devices at the end of a 6 ns settling transient.
+
 Write driver, wordline driver and decoder
 -----------------------------------------
 

@@ -142,3 +142,93 @@ Review of the second-round changes
      - serious
      - Weak inversion with wide devices, the PMOS common-gate device in its own n-well tied to the bitline, VBL at or a little above 0.54 V
      - ``senseop`` at ss_cold, ``pattern`` at ss_cold and sf_cold
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read block by block, its pattern rerun at tt and ss_cold, its worst read broken down by stage, its control logic taken through the kit's stock flow, and the macro run on a read case that the pattern does not contain. Every finding below is serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A stored 0 read by ports A, B and C at once, right after a write of the same word, takes 5.25 ns at ss_cold while the pattern meets 4.96 ns
+     - serious
+     - Every read case is timed, and the time is recovered in the enables, the replica row and the sense start
+     - ``hazards`` ``access_ns`` with its own row at tt, ss_cold and ff_hot
+   * - Address to decoder enable takes 1.41 ns, because minimum AND and OR gates drive 20 to 50 um of gate
+     - serious
+     - Read enables are one ``and3_2`` from the read phase, port A's enable an ``or2_2``, the write enable a ``buf_8``
+     - stage times of ``pattern`` and ``hazards`` at ss_cold
+   * - Port A's dummy wordline leads its row by 0.31 ns, because the replica row skips the read-or-write OR2
+     - serious
+     - The replica row's enable passes through an identical ``or2_2``
+     - ``pattern`` ``dwl_lead_a_ns`` and its B and C twins, each with a row
+   * - The sense starts from railed gain nodes, a stored 1 is never driven, and data out swings the wrong way and back on repeated reads
+     - serious
+     - Gain nodes tied to their reference twins at the balance levels, released by SEN, OUT driven for both data, REF held at VBL with a matched load
+     - ``senseread`` margin for both data with its own row, ``hazards`` ``dout_glitches`` with its own row
+   * - Headroom was checked at balance only, and the common-gate NMOS sits 111 mV in triode with a stored 0 at ss_cold
+     - serious
+     - ``senseop`` takes three points (balance, a stored 0 read by two ports, a stored 1) on both stacks, and the PMOS wells on BL and REF are carried as wire load
+     - ``sense_headroom`` at every corner
+   * - One buffer drives EQ into 64 loads, EQ falls 0.49 ns into the read phase at ss_cold, and BLA is 19 mV off VBL when its wordline rises at ff_hot
+     - serious
+     - EQ is buffered per port, and the write drivers' restore line has its own buffer
+     - ``hazards`` ``bl_offset_at_wl_mv`` with its own row, also printed by ``pattern``
+   * - The long benches were not converged, and a 100 ps step with ``xtrtol`` 7 reads access 0.2 ns late at ss_cold
+     - serious
+     - Step and tolerances chosen where access and swing stop moving on the whole macro at ss_cold
+     - the study in the macro notes
+   * - A reset taken in standby reloads the wake count, so READY rises about 20 ns after the bias starts
+     - serious
+     - The wake count restarts when the bias turns on
+     - the Icarus reset test (``logic_reset``)
+   * - The supply current is 2.30 mA at tt against 2.0 mA
+     - serious
+     - A self-timed end of each port's read phase, held until CLK falls
+     - ``power`` at tt
+   * - The control logic's outputs arrive 0.78 to 0.94 ns after the CLK pin at the slow corner, later than the CLKD replica assumed
+     - serious
+     - The clock-tree stand-in gives the flow's latest figure at ss_cold, and CLKD is 25% later than the latest address at every corner
+     - ``clkd`` ``clkd_margin_pct`` with its own row
+
+Review of the changes after the first circuit
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A latch transparent for the whole read phase passes the parked OUT 0.8 ns before SEN at ss_cold, so a repeated read of a 1 on port B glitches
+     - serious
+     - Each latch opens on a tap of its replica row's delay, after SEN
+     - ``hazards`` ``dout_glitches`` at tt, ss_cold and ff_hot
+   * - A self-timed read end at 25% over the nominal sense cuts off a column at the 3-sigma offset limit
+     - serious
+     - The end tap covers the sense at 60% of the signal plus the latch's setup, and holds until CLK falls
+     - ``offset`` reading through the real end and latch (pending)
+   * - The first port-A read after a write would precondition on a bitline still at VSS, and drag REF below VBL
+     - serious
+     - A self-timed write pulse, and the write drivers restore both port-A bitlines in the rest of the write phase
+     - ``write`` ``write_pulse_ratio`` and ``restore_mv``, ``hazards`` reads after writes of both data, pattern cycle 33
+   * - The current budget was not rebuilt from measured rates
+     - minor
+     - The plan's table is rebuilt on 80 uA an amplifier for 25% of the cycle
+     - ``power`` at tt
+   * - The access budget dropped three lines without a change
+     - minor
+     - The measured buffer, decoder and latch figures are kept
+     - ``pattern`` and ``hazards`` ``access_ns``
+   * - The 30-minute CI aim was dropped silently
+     - minor
+     - The macro notes say that it is not met and record every whole-macro bench's CPU time
+     - the macro notes

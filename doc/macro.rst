@@ -6,7 +6,7 @@ The macro joins the array, three row decoders, the bitline bias, the clock phase
 Cycle
 -----
 
-CLK is high for the first half of the 10 ns cycle. The clock buffer drives CLKI, and CLKD is CLKI delayed by a replica chain (two ``sg13g2_dlygate4sd3_1`` and two ``sg13g2_dlygate4sd1_1``, 0.90 ns at tt, 1.19 ns at ss_cold and 0.75 ns at ff_hot in the ``clkd`` bench) that stands for the control logic's clock tree, register, output buffer and first predecoder gate.
+CLK is high for the first half of the 10 ns cycle. The clock buffer drives CLKI, and CLKD is CLKI delayed by a replica chain of kit delay cells that stands for the control logic's clock tree, register, output buffer and first predecoder gate.
 
 .. list-table::
    :header-rows: 1
@@ -16,15 +16,24 @@ CLK is high for the first half of the 10 ns cycle. The clock buffer drives CLKI,
      - What is on
    * - restore
      - CLK AND NOT CLKD
-     - EQ: sense outputs equalized, port-A bitlines restored to VBL
-   * - read
-     - CLK AND CLKD
-     - reading ports' wordlines, dummy wordlines, SEN, data-out latches transparent
-   * - write
-     - NOT CLK AND NOT CLKD
+     - EQA, EQB, EQC: amplifier gain nodes tied to their reference twins, OUT equalized; RSTA: write drivers' restore pairs
+   * - read, port X
+     - CLK AND CLKD AND X_RE AND NOT DONEX
+     - the port's wordline, dummy wordline and SEN; its data-out latch from the latch tap on
+   * - write pulse
+     - NOT CLK AND NOT CLKD AND A_WE, for the write delay
      - port A's wordline and write drivers (WEN)
+   * - write tail
+     - NOT CLK AND NOT CLKD AND A_WE, after the write delay
+     - RSTA: both port-A bitlines of every column restored to VBL
 
-Port A's decoder is enabled in the read phase when A reads and in the write phase when A writes, so a read-modify-write reads the old data first. The replica row of each decoder is enabled in its port's read phase only.
+Each port's read phase ends on its own. Its replica row's SEN runs through two taps of kit delay cells. The first tap opens the port's data-out latches (GATEX = RENX AND TAPX), so a latch never passes an equalized or parked OUT. The second tap clocks a ``sg13g2_dfrbp_1`` whose reset is CLKI, so DONEX holds the read phase off until CLK falls. The latches close one gate after the read enable falls, ahead of the decoder's wordlines, dummy wordline and SEN.
+
+The write pulse lasts for four ``sg13g2_dlygate4sd3_1`` cells after the write phase starts (1.29 ns at tt, ``write``, schematic). The rest of the write phase restores BLA and BLAB, so a port-A read of the opposite data in the next cycle starts from held bitlines.
+
+Port A's decoder is enabled in the read phase when A reads and in the write pulse when A writes, so a read-modify-write reads the old data first. Its replica row is enabled through an ``or2_2`` identical to the one that forms the real rows' enable, so the dummy wordline does not lead the row.
+
+IDLEX, which parks OUT at VSS, is NOR(RENX, EQX, GATEX). The read enable stands in for SEN because it rises about 0.25 ns earlier. EQ falls 0.08 ns before the read enable rises (tt, schematic), a gap that the NOR3 does not pass, so the amplifiers stay out of park from the restore phase into the read phase.
 
 Pins of weiro_macro
 -------------------

@@ -30,29 +30,44 @@ module weiro_ctrl #(
   localparam int WAKE_BITS = $clog2(WAKE_CYCLES + 1);
 
   logic                 standby_q;
+  logic                 standby_reset;   // STANDBY pin as RST_N rose
+  logic                 clocked;         // a clock edge since reset
+  logic                 restart;
+  logic [WAKE_BITS-1:0] wake_from;
   logic [WAKE_BITS-1:0] wake;
   logic                 accept;
 
+  // A reset released with the STANDBY pin high keeps the bias off until the
+  // first clock, even with the clock stopped, and that clock counts as the
+  // first after standby. A reset released with STANDBY low has had the bias on.
+  always_latch
+    if (!rst_n) standby_reset <= standby;
+
+  assign restart   = !clocked && standby_reset;
+  assign wake_from = restart ? '0 : wake;
+
   // READY rises at the clock that completes the wake count, and accesses
   // presented at that same clock are taken
-  assign accept = !standby && (wake >= WAKE_BITS'(WAKE_CYCLES - 1));
+  assign accept = !standby && (wake_from >= WAKE_BITS'(WAKE_CYCLES - 1));
 
   // bias stays off through a reset asserted while the STANDBY pin is high
-  assign bias_off = rst_n ? standby_q : standby;
+  assign bias_off = rst_n ? (clocked ? standby_q : standby_reset) : standby;
 
   // STANDBY AND WAKE COUNT
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       standby_q <= 1'b0;
+      clocked   <= 1'b0;
       wake      <= WAKE_BITS'(WAKE_CYCLES);
       ready     <= 1'b0;
     end else begin
       standby_q <= standby;
+      clocked   <= 1'b1;
       ready     <= accept;
       if (standby)
         wake <= '0;
-      else if (wake != WAKE_BITS'(WAKE_CYCLES))
-        wake <= wake + 1'b1;
+      else if (wake_from != WAKE_BITS'(WAKE_CYCLES))
+        wake <= wake_from + 1'b1;
     end
   end
 

@@ -1,9 +1,14 @@
 .subckt weiro_ctrl_tree CLK CTREE VDD VSS
-* three buffers give about 0.3 ns at ss_cold, standing for the routed clock tree
+* Stands for the routed clock tree. Sized so that the registered outputs reach
+* the QA_ADDR pins 0.94 ns after CLK at ss_cold, the routed flow's latest.
 xtree1 ctree1 CLK VDD VSS sg13g2_buf_2
 xtree2 ctree2 ctree1 VDD VSS sg13g2_buf_2
-xtree3 CTREE ctree2 VDD VSS sg13g2_buf_2
-xtreeload ctree_load CTREE VDD VSS sg13g2_inv_4
+xtree3 ctree3 ctree2 VDD VSS sg13g2_buf_2
+xtree4 CTREE ctree3 VDD VSS sg13g2_buf_2
+xtreeload1 ctree_load1 CTREE VDD VSS sg13g2_inv_4
+xtreeload2 ctree_load2 CTREE VDD VSS sg13g2_inv_4
+xtreeload3 ctree_load3 CTREE VDD VSS sg13g2_inv_4
+xtreewire CTREE VSS cparasitic C=3f
 .ends
 
 .subckt weiro_ctrl_outbuf

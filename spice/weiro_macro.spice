@@ -9,14 +9,11 @@
 
 * CLOCK AND CLKD REPLICA
 * The replica stands for the clock tree, register, output buffer and first
-* predecoder gate, with about 25% to spare, so CLKD rises after the new row address.
+* predecoder gate, with 25% to spare, so CLKD rises after the new row address.
 xclkbuf CLKI CLK VDD VSS sg13g2_buf_4
 xclkn CLKN CLKI VDD VSS sg13g2_inv_1
-* 0.90 ns at tt, 1.19 ns at ss_cold and 0.75 ns at ff_hot from CLKI (clkd bench)
-xrep1 crep1 CLKI VDD VSS sg13g2_dlygate4sd3_1
-xrep2 crep2 crep1 VDD VSS sg13g2_dlygate4sd3_1
-xrep3 crep3 crep2 VDD VSS sg13g2_dlygate4sd1_1
-xrep4 CLKD crep3 VDD VSS sg13g2_dlygate4sd1_1
+* 1.41 ns at ss_cold, 1.20 ns at sf_cold and 0.87 ns at ff_hot from the CLK pin (clkd bench, schematic)
+xclkd CLKI CLKD VDD VSS weiro_clkd
 
 * PHASES
 xread READ CLKI CLKD VDD VSS sg13g2_and2_2

@@ -15,12 +15,14 @@ module weiro_ctrl_reset_tb;
 
   int unknown_outputs = 0;
   int wake_cycles = 0;
+  int reset_wake_failures = 0;
   int seed = 7;
   bit checking = 1'b0;
+  bit clock_run = 1'b1;
 
   weiro_ctrl dut (.*);
 
-  always #5 clk = ~clk;
+  always #5 if (clock_run) clk = ~clk;
 
   function automatic bit has_unknown();
     // reduction XOR is unknown when any bit is, and Icarus 13 misreports $isunknown here
@@ -34,6 +36,18 @@ module weiro_ctrl_reset_tb;
     c_addr = $random(seed);
     a_din  = $random(seed);
     {a_re, a_we, b_re, c_re} = $random(seed);
+  endtask
+
+  // clocks from the fall of STANDBY to READY, which must be the full wake count
+  task automatic check_wake(input string name);
+    int clocks = 0;
+    while (!ready && clocks < 1000) begin
+      @(posedge clk) #1 clocks++;
+    end
+    if (clocks < dut.WAKE_CYCLES || !ready) begin
+      reset_wake_failures++;
+      $display("%s: READY after %0d clocks", name, clocks);
+    end
   endtask
 
   // count every sampled cycle with an unknown output, from the reset edge on
@@ -69,9 +83,50 @@ module weiro_ctrl_reset_tb;
     #1 if (has_unknown() || bias_off !== 1'b1) unknown_outputs++;
     #1000 rst_n = 1'b1;
 
+    // STANDBY FALLS AFTER THE RESET, CLOCK RUNNING
+    repeat (4) @(posedge clk);
+    #1 if (ready) reset_wake_failures++;
+    standby = 1'b0;
+    check_wake("reset in standby, clock running");
+
+    // STANDBY FALLS AFTER THE RESET, CLOCK STOPPED HIGH
+    @(posedge clk) #1 standby = 1'b1;
+    repeat (3) @(posedge clk);
+    #1 clock_run = 1'b0;
+    #100 rst_n = 1'b0;
+    #1000 rst_n = 1'b1;
+    #100 if (bias_off !== 1'b1 || ready) reset_wake_failures++;
+    standby = 1'b0;
+    #100 clock_run = 1'b1;
+    check_wake("reset in standby, clock stopped");
+
+    // STANDBY FALLS DURING THE RESET, CLOCK STOPPED HIGH
+    @(posedge clk) #1 standby = 1'b1;
+    repeat (3) @(posedge clk);
+    #1 clock_run = 1'b0;
+    #100 rst_n = 1'b0;
+    #50 standby = 1'b0;
+    #950 rst_n = 1'b1;
+    #100 clock_run = 1'b1;
+    @(posedge clk) #1 if (ready !== 1'b1 || bias_off !== 1'b0) begin
+      reset_wake_failures++;
+      $display("standby left during reset: READY not at the first clock");
+    end
+
+    // RESET WITH THE BIAS ON
+    repeat (3) @(posedge clk);
+    #2 rst_n = 1'b0;
+    #1 if (ready !== 1'b0 || bias_off !== 1'b0) reset_wake_failures++;
+    #30 rst_n = 1'b1;
+    @(posedge clk) #1 if (ready !== 1'b1) begin
+      reset_wake_failures++;
+      $display("reset with the bias on: READY not at the first clock");
+    end
+
     repeat (4) @(posedge clk);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("wake_cycles = %0d", wake_cycles);
+    $display("reset_wake_failures = %0d", reset_wake_failures);
     $finish;
   end
 
