@@ -116,11 +116,13 @@ xloadc15 C_DOUT15 VSS cparasitic C=20f
 .save v(xmacro.xarray.rblc1) v(xmacro.xarray.rblc2) v(xmacro.xarray.rblc3) v(xmacro.xarray.rblc4) v(xmacro.xarray.rblc5) v(xmacro.xarray.rblc6) v(xmacro.xarray.rblc7) v(xmacro.xarray.rblc8)
 .save v(xmacro.xarray.rblc9) v(xmacro.xarray.rblc10) v(xmacro.xarray.rblc11) v(xmacro.xarray.rblc12) v(xmacro.xarray.rblc13) v(xmacro.xarray.rblc14) v(xmacro.xarray.rblc15)
 
-.options method=gear reltol=1e-3 klu
+* Step limit, trtol and trapezoidal integration from the convergence study at ss_cold (macro notes);
+* the 2 ns limit lets the quiet standby stretch run in long steps.
+.options reltol=1e-3 klu
 .control
 * XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
-set xtrtol=7
-tran 100p 1300n 0 2n
+set xtrtol=2
+tran 50p 1300n 0 2n
 write hazards.raw
 .endc
 .end

@@ -116,12 +116,13 @@ xloadc15 C_DOUT15 VSS cparasitic C=20f
 .save v(xmacro.xarray.blab1) v(xmacro.xarray.blab2) v(xmacro.xarray.blab3) v(xmacro.xarray.blab4) v(xmacro.xarray.blab5) v(xmacro.xarray.blab6) v(xmacro.xarray.blab7) v(xmacro.xarray.blab8)
 .save v(xmacro.xarray.blab9) v(xmacro.xarray.blab10) v(xmacro.xarray.blab11) v(xmacro.xarray.blab12) v(xmacro.xarray.blab13) v(xmacro.xarray.blab14) v(xmacro.xarray.blab15)
 
-* Trapezoidal integration, because the gear run at tt did not finish in 55 minutes and this one took 33.
+* Trapezoidal integration, because the gear run at tt did not finish in 55 minutes.
+* Step and trtol from the convergence study on the whole macro at ss_cold (macro notes).
 .options reltol=1e-3 klu
 .control
 * XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
-set xtrtol=7
-tran 100p 350n
+set xtrtol=3
+tran 50p 350n
 write pattern.raw
 .endc
 .end

@@ -87,11 +87,10 @@ xloadc14 C_DOUT14 VSS cparasitic C=20f
 xloadc15 C_DOUT15 VSS cparasitic C=20f
 
 .save i(vdd) v(CLK) v(READY)
-.options method=gear reltol=1e-3 klu
+* settings of the pattern bench; this deck has no XSPICE bridge, so trtol is set directly
+.options reltol=1e-3 klu trtol=3
 .control
-* XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
-set xtrtol=7
-tran 100p 80n
+tran 50p 80n
 meas tran ivdd avg i(vdd) from=30n to=80n
 let idd_ma = -ivdd * 1e3
 echo "idd_ma = $&idd_ma"

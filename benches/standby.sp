@@ -87,11 +87,10 @@ xloadc14 C_DOUT14 VSS cparasitic C=20f
 xloadc15 C_DOUT15 VSS cparasitic C=20f
 
 .save i(vdd) v(CLK) v(READY)
-.options method=gear reltol=1e-3 klu
+* settings of the hazards bench; this deck has no XSPICE bridge, so trtol is set directly
+.options reltol=1e-3 klu trtol=2
 .control
-* XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
-set xtrtol=7
-tran 100p 200n 0 2n
+tran 50p 200n 0 2n
 meas tran ivdd avg i(vdd) from=170n to=200n
 let istby_ua = -ivdd * 1e6
 echo "istby_ua = $&istby_ua"

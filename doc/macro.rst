@@ -78,36 +78,84 @@ Netlist order
 Whole-macro runs
 ----------------
 
-The ``pattern``, ``hazards``, ``power`` and ``standby`` benches simulate the whole macro, about 5,800 transistors. The pattern bench uses trapezoidal integration, ``reltol=1e-3``, KLU and a 100 ps largest step, and sets ``xtrtol`` to 7 because the co-simulation bridges would otherwise lower ``trtol`` to 1 for the whole circuit.
+The ``pattern``, ``hazards``, ``power`` and ``standby`` benches simulate the whole macro, about 5,900 transistors. Each integrates trapezoidally with ``reltol=1e-3`` and KLU, and sets ``xtrtol`` because the co-simulation bridges would otherwise lower ``trtol`` to 1 for the whole circuit. A ``.nodeset`` puts VBN, VBP and VBL near their settled levels for the operating point.
+
+Step and truncation tolerance were chosen on the whole macro at ss_cold. We ran the first 80 ns of the hazards stimulus (reset, a write, reads on all three ports, a read-modify-write, a read of one word on every port and three repeated reads) with the present periphery and the committed amplifier, and compared the worst access and the worst bitline swing of its 17 reads with a reference run at a 20 ps step and ``xtrtol=1``. The aim is access within 2% and swing within 2 mV of the reference.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Time on one thread
-     - Conditions
-   * - pattern, tt
-     - 34 min (2,034 s of CPU, about 270 s of it in the operating point)
-     - the bench before the IDLE input and the new SEN driver, with ``rusage``, 26,856 Newton iterations over 4,836 time points, five to eleven runs sharing the machine
-   * - pattern, tt
-     - 38 min (wall time)
-     - the present design, seven runs sharing the machine
-   * - pattern, ss_cold
-     - 35 min (wall time)
-     - the present design, seven runs sharing the machine
-   * - hazards, ss_cold
-     - 18 min (wall time)
-     - the present design, seven runs sharing the machine
-   * - power, tt
-     - 24 min (wall time)
-     - the present design, seven runs sharing the machine
+   * - Largest step
+     - ``xtrtol``
+     - Access (ns)
+     - Swing (mV)
+     - Time points
+     - Newton iterations
+     - Wall time
+   * - 20 ps
+     - 1
+     - 4.603 (reference)
+     - 139.64 (reference)
+     - 4,201
+     - not recorded
+     - 10.7 min
+   * - 100 ps
+     - 7
+     - 4.763 (+3.5%)
+     - 136.38 (-3.3)
+     - 1,059
+     - not recorded
+     - 5.6 min
+   * - 50 ps
+     - 7
+     - 4.661 (+1.3%)
+     - 137.58 (-2.1)
+     - 1,739
+     - not recorded
+     - 6.0 min
+   * - 100 ps
+     - 3
+     - 4.659 (+1.2%)
+     - 137.47 (-2.2)
+     - 1,442
+     - 8,664
+     - 7.4 min
+   * - 50 ps
+     - 3
+     - 4.641 (+0.8%)
+     - 138.04 (-1.6)
+     - 1,868
+     - 8,620
+     - 7.4 min
+   * - 100 ps
+     - 2
+     - 4.616 (+0.3%)
+     - 138.81 (-0.8)
+     - 1,766
+     - 10,216
+     - 8.4 min
+   * - 100 ps
+     - 1
+     - 4.608 (+0.1%)
+     - 139.39 (-0.3)
+     - 2,432
+     - not recorded
+     - 9.5 min
+   * - 2 ns, 50 ps print step
+     - 2
+     - 4.668 (+1.4%)
+     - 138.28 (-1.4)
+     - 1,626
+     - 9,702
+     - 8.4 min
+   * - 2 ns, 50 ps print step
+     - 3
+     - 4.716 (+2.5%)
+     - 138.07 (-1.6)
+     - 1,323
+     - 8,398
+     - 7.4 min
 
-The plan allows 20 minutes for the pattern at any corner, and the bench does not meet it. Evaluating the 5,800 PSP devices takes about 90% of the time, about 70 ms a Newton iteration, so the run time is set by the number of iterations. We measured the following variants at tt on the whole macro, all reading every bit:
+Wall times were taken on a shared machine with five to nine runs at once and include the operating point, so the iteration count is the better measure of cost. The former setting (100 ps, ``xtrtol=7``) reads access 0.16 ns late and swing 3.3 mV low. The pattern and power benches now run at a 50 ps step with ``xtrtol=3`` (``trtol=3`` in the power bench, which has no bridge), the cheapest setting inside both bounds. The hazards and standby benches keep a 2 ns step limit for their 1 us quiet stretch in standby and run at ``xtrtol=2`` (``trtol=2`` in the standby bench), which is inside both bounds. The hazards bench used gear integration before and now integrates trapezoidally, as the study did. The power and standby settings were carried over without a study of their own.
 
-- A looser ``abstol`` (1e-10) and ``vntol`` (1e-5): 26,304 iterations, the same figures.
-- A 200 ps largest step: 24,944 iterations, access 29 ps earlier and swing 10 mV higher.
-- Both, with ``chgtol`` at 1e-13: 17,303 iterations (1,414 s of CPU), but access 200 ps earlier on every bit, so this was not taken.
-- Source stepping for the operating point: 109 s against about 270 s, with the same figures. It failed the operating point at ss_cold and in the power bench once the bias had its slew boosts, so the benches keep gmin stepping.
-
-A one-column slice of the macro (the pattern's stimulus for 120 ns, tt) compared the step settings against a 20 ps largest step. With ``trtol`` at 7 and a 100 ps step the data-out edges come 110 to 145 ps late on every read and the read bitline swing reads 9 to 14 mV low, because the slow internal edges of the CLKD replica and of SEN are integrated too coarsely. With ``trtol`` at 1 the same step agrees within 4 ps and 2 mV, but it needs 1.9 times the iterations, which would put the pattern near an hour. So the committed bench is pessimistic on access time by about 0.12 ns and optimistic on bitline swing by about 10 mV. This is written next to each figure that it affects.
-
+The study's 17 reads all came back right, and its access of 4.60 ns against the first circuit's 5.25 ns on a similar three-port read comes from the strong enables and the matched replica row. Its 73 data-out glitches come from the committed amplifier, which starts every read from railed gain nodes.
