@@ -1,0 +1,217 @@
+Operating-range crossings
+=========================
+
+The five locked corners cover the supply range (1.08 to 1.32 V) and the temperature range
+(-40 to 85 C) only in the pairings the specification chose. We ran the shortest bench of
+each block at four pairings that the ranges allow and the corners leave out. The benches
+were ``write``, ``decoder``, ``clkd``, ``startup``, ``stability``, ``rnm`` and ``wnm``, all
+on schematic, with ``--samples 0``, so the mismatch rows were not run. Every bench
+that contains the sense amplifier (``write``, ``startup``, ``stability``, ``rnm`` and
+``wnm``) ran on the netlists of the cells as committed at 7ff2d9c, with the amplifier of
+that commit. ``decoder`` and ``clkd`` contain no amplifier. The amplifier's own benches
+(``senseop`` and ``senseread``) were not run at the crossings, because the amplifier was
+redesigned after 7ff2d9c, and they remain to be run.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Run as
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ff_hot at 1.08 V
+     - ``--corner ff_hot --at vdd=1.08``
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - fs_hot at 1.32 V
+     - ``--corner fs_hot --at vdd=1.32``
+     - fs
+     - 1.32 V
+     - 85 C
+     - typical
+   * - sf_cold at 1.32 V
+     - ``--corner sf_cold --at vdd=1.32``
+     - sf
+     - 1.32 V
+     - -40 C
+     - typical
+   * - ff_wcs
+     - ff_hot with wcs resistors and capacitors
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+
+``--at`` sets only the supply, the temperature and deck parameters, so ff_wcs was run from
+a scratch copy of the configuration with one added corner, ff_hot with ``res`` and ``cap``
+set to wcs. ``signoff validate`` accepted the copy, and no row was changed. Every crossing
+keeps its corner's ``tlogic``, which matters for ``clkd`` (below).
+
+Results
+-------
+
+Every run finished without an operating-point, timestep or measurement failure. The
+limits are those of the rows that read each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 46 30
+
+   * - Bench
+     - Crossing
+     - Figures (schematic)
+     - Rows
+   * - write
+     - ff_hot at 1.08 V
+     - write_flip_ns = 0.603, write_pulse_ns = 1.477, write_pulse_ratio = 5.81, restore_mv = 3.63
+     - write_flip met (at most 2.5 ns), write_pulse met (at least 2), write_restore met (at most 10 mV)
+   * - write
+     - fs_hot at 1.32 V
+     - write_flip_ns = 0.523, write_pulse_ns = 1.242, write_pulse_ratio = 6.04, restore_mv = 2.27
+     - all three met
+   * - write
+     - sf_cold at 1.32 V
+     - write_flip_ns = 0.500, write_pulse_ns = 1.017, write_pulse_ratio = 4.54, restore_mv = 2.83
+     - all three met
+   * - write
+     - ff_wcs
+     - write_flip_ns = 0.448, write_pulse_ns = 1.149, write_pulse_ratio = 5.92, restore_mv = 2.27
+     - all three met
+   * - decoder
+     - ff_hot at 1.08 V
+     - dec_wl_ns = 0.222, dec_skew_ns = 0.0111, dec_sen_skew_ns = -0.0330, dec_drv_ns = 0.0593, dec_glitch_mv = 1.02
+     - replica_skew met (at least 0 ns)
+   * - decoder
+     - fs_hot at 1.32 V
+     - dec_wl_ns = 0.197, dec_skew_ns = 0.0096, dec_sen_skew_ns = -0.0331, dec_drv_ns = 0.0587, dec_glitch_mv = 1.22
+     - replica_skew met
+   * - decoder
+     - sf_cold at 1.32 V
+     - dec_wl_ns = 0.171, dec_skew_ns = 0.0086, dec_sen_skew_ns = -0.0202, dec_drv_ns = 0.0441, dec_glitch_mv = 1.08
+     - replica_skew met
+   * - decoder
+     - ff_wcs
+     - dec_wl_ns = 0.163, dec_skew_ns = 0.0090, dec_sen_skew_ns = -0.0241, dec_drv_ns = 0.0461, dec_glitch_mv = 1.17
+     - replica_skew met
+   * - clkd
+     - ff_hot at 1.08 V
+     - tree_ns = 0.267, address_ns = 0.593, clkd_ns = 1.146, clkd_margin_pct = 93.3
+     - clkd_margin met (at least 25%)
+   * - clkd
+     - fs_hot at 1.32 V
+     - tree_ns = 0.233, address_ns = 0.764, clkd_ns = 0.979, clkd_margin_pct = 28.2
+     - clkd_margin met
+   * - clkd
+     - sf_cold at 1.32 V
+     - tree_ns = 0.212, address_ns = 0.739, clkd_ns = 0.825, clkd_margin_pct = 11.7
+     - clkd_margin **missed**
+   * - clkd
+     - ff_wcs
+     - tree_ns = 0.194, address_ns = 0.489, clkd_ns = 0.869, clkd_margin_pct = 77.7
+     - clkd_margin met
+   * - startup
+     - ff_hot at 1.08 V
+     - settle_ramp_ns = 344, settle_wake_ns = 706, settle_ns = 706, vbl_final_mv = 609
+     - bias_startup met (at most 1000 ns)
+   * - startup
+     - fs_hot at 1.32 V
+     - settle_ramp_ns = 264, settle_wake_ns = 679, settle_ns = 679, vbl_final_mv = 724
+     - bias_startup met
+   * - startup
+     - sf_cold at 1.32 V
+     - settle_ramp_ns = 548, settle_wake_ns = 609, settle_ns = 609, vbl_final_mv = 700
+     - bias_startup met
+   * - startup
+     - ff_wcs
+     - settle_ramp_ns = 276, settle_wake_ns = 779, settle_ns = 779, vbl_final_mv = 724
+     - bias_startup met
+   * - stability
+     - ff_hot at 1.08 V
+     - pm_n_sense_deg = 94.4, pm_p_sense_deg = 103.9, unity_n_sense_mhz = 0.49, unity_p_sense_mhz = 0.54, phase_margin_deg = 94.4
+     - bias_stability met (at least 45 deg)
+   * - stability
+     - fs_hot at 1.32 V
+     - pm_n_sense_deg = 94.0, pm_p_sense_deg = 122.2, unity_n_sense_mhz = 0.55, unity_p_sense_mhz = 0.61, phase_margin_deg = 93.9
+     - bias_stability met
+   * - stability
+     - sf_cold at 1.32 V
+     - pm_n_sense_deg = 100.3, pm_p_sense_deg = 111.6, unity_n_sense_mhz = 0.77, unity_p_sense_mhz = 0.74, phase_margin_deg = 100.3
+     - bias_stability met
+   * - stability
+     - ff_wcs
+     - pm_n_sense_deg = 94.8, pm_p_sense_deg = 98.9, unity_n_sense_mhz = 0.52, unity_p_sense_mhz = 0.62, phase_margin_deg = 94.7
+     - bias_stability met
+   * - rnm
+     - ff_hot at 1.08 V
+     - rnm_data0_mv = 180.3, rnm_data1_mv = 214.9, rnm_mv = 180.3
+     - read_margin met (at least 150 mV)
+   * - rnm
+     - fs_hot at 1.32 V
+     - rnm_data0_mv = 188.8, rnm_data1_mv = 223.7, rnm_mv = 188.8
+     - read_margin met
+   * - rnm
+     - sf_cold at 1.32 V
+     - rnm_data0_mv = 325.3, rnm_data1_mv = 385.1, rnm_mv = 325.3
+     - read_margin met
+   * - rnm
+     - ff_wcs
+     - rnm_data0_mv = 189.7, rnm_data1_mv = 232.2, rnm_mv = 189.7
+     - read_margin met
+   * - wnm
+     - ff_hot at 1.08 V
+     - wnm_data0_mv = 198.2, wnm_data1_mv = 201.4, wnm_mv = 198.2
+     - write_margin met (at least 100 mV)
+   * - wnm
+     - fs_hot at 1.32 V
+     - wnm_data0_mv = 226.9, wnm_data1_mv = 227.8, wnm_mv = 226.9
+     - write_margin met
+   * - wnm
+     - sf_cold at 1.32 V
+     - wnm_data0_mv = 276.7, wnm_data1_mv = 306.3, wnm_mv = 276.7
+     - write_margin met
+   * - wnm
+     - ff_wcs
+     - wnm_data0_mv = 231.9, wnm_data1_mv = 234.5, wnm_mv = 231.9
+     - write_margin met
+
+The stability figures are the sense state of each loop and the worst of all six loop
+states. The idle and restore states agree with the sense state within 0.1 deg.
+
+CLKD margin at sf_cold and 1.32 V
+---------------------------------
+
+The ``clkd`` bench starts the registered address ``tlogic`` after the clock-tree output.
+Each locked corner sets ``tlogic`` from the kit's Liberty at its own supply, and ``--at
+vdd`` leaves it there. At sf_cold and 1.32 V the bench therefore times the register at
+0.40 ns, the slow-Liberty figure for 1.08 V, while the CLKD replica and every other gate
+run at 1.32 V. With ``tlogic`` at 0.18 ns, the fast-Liberty figure for 1.32 V and -40 C
+(``clkd``, sf_cold, ``--at vdd=1.32 --at tlogic=0.18e-9``, schematic), the margin is
+59.0% and the row is met. The address delay moves one for one with ``tlogic`` (0.739 ns
+against 0.519 ns), so the row holds for any ``tlogic`` up to about 0.32 ns. The same
+bench at the locked sf_cold corner gives 31.7% (``clkd``, sf_cold, schematic).
+
+At ff_hot and 1.08 V the error runs the other way, because the bench keeps the fast
+0.18 ns. With 0.40 ns (``clkd``, ff_hot, ``--at vdd=1.08 --at tlogic=0.40e-9``,
+schematic) the margin is 41.0%, still met.
+
+The miss comes from the register delay that the bench assumes, not from the CLKD
+replica. It stands until ``tlogic`` follows the supply at a crossing, which needs a
+``tlogic`` from the kit's Liberty at 1.32 V for a slow device mix.
+
+Not run
+-------
+
+- ``senseop`` and ``senseread``, because their decks are being rewritten with the
+  amplifier. The sense_headroom and sense_out_margin rows are therefore open at every
+  crossing.
+- The mismatch rows (read_margin_mismatch, write_margin_mismatch, sense_offset,
+  read_end_margin), because the runs took no samples.
+- The whole-macro benches (pattern, hazards, power, standby), which are outside this set
+  of block benches.
