@@ -208,8 +208,8 @@ replica. It stands until ``tlogic`` follows the supply at a crossing, which need
 Not run
 -------
 
-- ``senseop`` and ``senseread``, because their decks are being rewritten with the
-  amplifier. The sense_headroom and sense_out_margin rows are therefore open at every
+- ``senseop`` and ``senseread``, because the amplifier and its decks changed after
+  7ff2d9c. The sense_headroom and sense_out_margin rows are therefore open at every
   crossing.
 - The mismatch rows (read_margin_mismatch, write_margin_mismatch, sense_offset,
   read_end_margin), because the runs took no samples.
