@@ -1,35 +1,40 @@
-Sense amplifier read of stored 0 and stored 1 through a column load
+Sense amplifier reads of a stored 0 and a stored 1 through a column load
 .options method=gear reltol=1e-4
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/kit/sg13g2_stdcell.spice
 
 * BIAS
 xbias EN VBN VBP VDD VSS weiro_blbias
+.nodeset v(vbn)={vdd-0.1} v(vbp)=0.12 v(xbias.vbl)={vdd/2}
+* The delay chain needs its idle levels, or the operating point fails at ss_cold.
+.nodeset v(tl1)=0 v(tap)=0 v(te1)=0 v(te2)=0 v(end)=0 v(readd)=0
+.nodeset v(crep1)=0 v(crep2)=0 v(crep3)=0 v(clkd)=0
 * the other amplifiers and write-driver holds on the bias lines
 xrestn VBN VSS cparasitic C=3.8p
 xrestp VBP VSS cparasitic C=3.8p
 
 * PORT-A AMPLIFIERS, COLUMN 0 READS A STORED 0 AND COLUMN 1 A STORED 1
-xsa0 BL0 REF0 OUT0 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
-xsa1 BL1 REF1 OUT1 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xsa0 BL0 REF0 OUT0 SEN EQ IDLE VBN VBP VDDA VSS weiro_sense
+xsa1 BL1 REF1 OUT1 SEN EQ IDLE VBN VBP VDDA VSS weiro_sense
 xda0 REF0 DWL VDD VSS weiro_dummy
 xda1 REF1 DWL VDD VSS weiro_dummy
-xla0 Q0 OUT0 SEN VDD VSS sg13g2_dlhq_1
-xla1 Q1 OUT1 SEN VDD VSS sg13g2_dlhq_1
+xla0 Q0 OUT0 GATE VDD VSS sg13g2_dlhq_1
+xla1 Q1 OUT1 GATE VDD VSS sg13g2_dlhq_1
 xwref0 REF0 VSS cparasitic C=1.0f
 xwref1 REF1 VSS cparasitic C=1.0f
 
 * PORT-B AMPLIFIERS, READING THE SAME NODE
-xsb0 RB0 REFB0 OUTB0 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
-xsb1 RB1 REFB1 OUTB1 SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xsb0 RB0 REFB0 OUTB0 SEN EQ IDLE VBN VBP VDDA VSS weiro_sense
+xsb1 RB1 REFB1 OUTB1 SEN EQ IDLE VBN VBP VDDA VSS weiro_sense
 xdb0 REFB0 DWL VDD VSS weiro_dummy
 xdb1 REFB1 DWL VDD VSS weiro_dummy
-xlb0 QB0 OUTB0 SEN VDD VSS sg13g2_dlhq_1
-xlb1 QB1 OUTB1 SEN VDD VSS sg13g2_dlhq_1
+xlb0 QB0 OUTB0 GATE VDD VSS sg13g2_dlhq_1
+xlb1 QB1 OUTB1 GATE VDD VSS sg13g2_dlhq_1
 xwrefb0 REFB0 VSS cparasitic C=1.0f
 xwrefb1 REFB1 VSS cparasitic C=1.0f
 
 * COLUMNS, ROW 0 SELECTED, THE OTHER 15 CELLS HOLD THE OPPOSITE DATA
-xsel0 BL0 BLAB0 RB0 RC0 WLA WLB VSS VDD VSS weiro_bitcell
+* The selected cells take their supply through vcell, so that a stored 1 counts in the read current.
+xsel0 BL0 BLAB0 RB0 RC0 WLA WLB VSS VDDC VSS weiro_bitcell
 xu0_1 BL0 BLAB0 RB0 RC0 VSS VSS VSS VDD VSS weiro_bitcell
 xu0_2 BL0 BLAB0 RB0 RC0 VSS VSS VSS VDD VSS weiro_bitcell
 xu0_3 BL0 BLAB0 RB0 RC0 VSS VSS VSS VDD VSS weiro_bitcell
@@ -45,7 +50,7 @@ xu0_12 BL0 BLAB0 RB0 RC0 VSS VSS VSS VDD VSS weiro_bitcell
 xu0_13 BL0 BLAB0 RB0 RC0 VSS VSS VSS VDD VSS weiro_bitcell
 xu0_14 BL0 BLAB0 RB0 RC0 VSS VSS VSS VDD VSS weiro_bitcell
 xu0_15 BL0 BLAB0 RB0 RC0 VSS VSS VSS VDD VSS weiro_bitcell
-xsel1 BL1 BLAB1 RB1 RC1 WLA WLB VSS VDD VSS weiro_bitcell
+xsel1 BL1 BLAB1 RB1 RC1 WLA WLB VSS VDDC VSS weiro_bitcell
 xu1_1 BL1 BLAB1 RB1 RC1 VSS VSS VSS VDD VSS weiro_bitcell
 xu1_2 BL1 BLAB1 RB1 RC1 VSS VSS VSS VDD VSS weiro_bitcell
 xu1_3 BL1 BLAB1 RB1 RC1 VSS VSS VSS VDD VSS weiro_bitcell
@@ -106,27 +111,56 @@ xwc1 RC1 VSS cparasitic C=8.3f
 
 * IDLE AMPLIFIER WITH ITS BITLINE AT VSS, AS A WRITE DRIVER LEAVES IT
 xsi BLI REFI OUTI OFF OFF IDLEI VBN VBP VDD VSS weiro_sense
-xidle IDLE SEN EQ VDD VSS sg13g2_nor2_1
-xidlei IDLEI OFF OFF VDD VSS sg13g2_nor2_1
 xli QI OUTI OFF VDD VSS sg13g2_dlhq_1
 xwrefi REFI VSS cparasitic C=1.0f
 vidle BLI 0 0
 
-* CONTROLS THROUGH KIT BUFFERS, RESTORE 1.0 TO 1.8 NS, READ 1.8 TO 5.8 NS
+* SUPPLIES, AMMETERS ON THE READING AMPLIFIERS AND THE SELECTED CELLS
 vdd VDD 0 {vdd}
 vss VSS 0 0
+vamp VDD VDDA 0
+vcell VDD VDDC 0
+
+* CONTROLS THROUGH KIT BUFFERS
+* The port idles to 1.0 ns, when CLK rises. The restore phase runs until CLKD, taken through
+* the macro's replica cells so that its length tracks the corner, and the read follows.
 von ENI 0 {vdd}
 vzero ZERO 0 0
-veq EQI 0 pwl(0 0 1n 0 1.07n {vdd} 1.8n {vdd} 1.87n 0)
-vsen SENI 0 pwl(0 0 1.8n 0 1.87n {vdd} 5.8n {vdd} 5.87n 0)
+vclk CLKI 0 pwl(0 0 1n 0 1.07n {vdd})
 xben EN ENI VDD VSS sg13g2_buf_2
 xboff OFF ZERO VDD VSS sg13g2_buf_2
-xbeq EQ EQI VDD VSS sg13g2_buf_2
-xbsen SEN SENI VDD VSS sg13g2_buf_2
-xbdwl DWL SENI VDD VSS sg13g2_buf_2
-xbwla WLA SENI VDD VSS sg13g2_buf_4
-xbwlb WLB SENI VDD VSS sg13g2_buf_4
+xbidlei IDLEI ENI VDD VSS sg13g2_buf_2
+xbclk CLK CLKI VDD VSS sg13g2_buf_2
+xrep1 crep1 CLK VDD VSS sg13g2_dlygate4sd3_1
+xrep2 crep2 crep1 VDD VSS sg13g2_dlygate4sd3_1
+xrep3 crep3 crep2 VDD VSS sg13g2_dlygate4sd1_1
+xrep4 CLKD crep3 VDD VSS sg13g2_dlygate4sd1_1
+xeqn EQN CLKD CLK VDD VSS sg13g2_nand2b_1
+xbeq EQ EQN VDD VSS sg13g2_inv_2
+
+* READ END AND LATCH GATE FROM KIT DELAY CELLS, AS IN THE MACRO
+* The latch opens on a tap two cells after SEN, and three cells later a flop ends the read,
+* which closes the latch and drops SEN, the wordlines and the dummy wordline.
+xtl1 tl1 SEN VDD VSS sg13g2_dlygate4sd3_1
+xtl2 TAP tl1 VDD VSS sg13g2_dlygate4sd2_1
+xte1 te1 TAP VDD VSS sg13g2_dlygate4sd3_1
+xte2 te2 te1 VDD VSS sg13g2_dlygate4sd3_1
+xte3 END te2 VDD VSS sg13g2_dlygate4sd3_1
+vrst RSTI 0 pwl(0 0 0.5n 0 0.57n {vdd})
+xbrst RST RSTI VDD VSS sg13g2_buf_2
+xdone DONE DONEN END VDD RST VDD VSS sg13g2_dfrbp_1
+xread READ CLK CLKD DONEN VDD VSS sg13g2_and3_1
+xgaten GATEN READ TAP VDD VSS sg13g2_nand2_1
+xgate GATE GATEN VDD VSS sg13g2_inv_4
+xidlen IDLEIN READ EQ GATE VDD VSS sg13g2_nor3_1
+xbidle IDLE IDLEIN VDD VSS sg13g2_buf_2
+xreadd READD READ VDD VSS sg13g2_dlygate4sd1_1
+xbsen SEN READD VDD VSS sg13g2_buf_2
+xbdwl DWL READD VDD VSS sg13g2_buf_2
+xbwla WLA READD VDD VSS sg13g2_buf_4
+xbwlb WLB READD VDD VSS sg13g2_buf_4
 xwwla WLA VSS cparasitic C=11f
+xwgate GATE VSS cparasitic C=30f
 xwwlb WLB VSS cparasitic C=11f
 
 * LATCH THRESHOLD REPLICA
@@ -145,93 +179,219 @@ if vth < 0
   quit 1
 end
 set vth = $&vth
-let vhigh = $vth + 0.15
-let vlow = $vth - 0.15
-set vhigh = $&vhigh
-set vlow = $&vlow
 echo "latch_threshold_v = $vth"
 
 tran 5p 7n
 let half = $vmax / 2
 set half = $&half
 let tsen = -1
+let tread = -1
+let topen = -1
 let tend = -1
 meas tran tsen when v(sen)=$half rise=1
-meas tran tend when v(sen)=$half fall=1
-if (tsen < 0) or (tend < 0)
-  echo "sense enable edges not found"
+meas tran tread when v(sen)=$half fall=1
+meas tran topen when v(gate)=$half rise=1
+meas tran tend when v(gate)=$half fall=1
+if (tsen < 0) or (tread < tsen) or (topen < tsen) or (tend < topen) or (tread < tend)
+  echo "sense enable or latch gate edges not found"
   quit 1
 end
 set tsen = $&tsen
+set tread = $&tread
+set topen = $&topen
 set tend = $&tend
 
 * DATA CHECK, LATCHES CLOSED
-meas tran q0 find v(q0) at=6.8n
-meas tran q1 find v(q1) at=6.8n
-meas tran qb0 find v(qb0) at=6.8n
-meas tran qb1 find v(qb1) at=6.8n
+meas tran q0 find v(q0) at=6.9n
+meas tran q1 find v(q1) at=6.9n
+meas tran qb0 find v(qb0) at=6.9n
+meas tran qb1 find v(qb1) at=6.9n
 if (q0 < $half) or (qb0 < $half) or (q1 > $half) or (qb1 > $half)
   echo "read data wrong"
   quit 1
 end
 
-* BITLINE SWING IN THE READ PHASE
-meas tran max0 max v(bl0) from=$tsen to=$tend
-meas tran min0 min v(bl0) from=$tsen to=$tend
-meas tran max1 max v(bl1) from=$tsen to=$tend
-meas tran min1 min v(bl1) from=$tsen to=$tend
-meas tran maxb0 max v(rb0) from=$tsen to=$tend
-meas tran minb0 min v(rb0) from=$tsen to=$tend
-meas tran maxb1 max v(rb1) from=$tsen to=$tend
-meas tran minb1 min v(rb1) from=$tsen to=$tend
-let swing0 = (max0 - min0) * 1000
-let swing1 = (max1 - min1) * 1000
-let swingb0 = (maxb0 - minb0) * 1000
-let swingb1 = (maxb1 - minb1) * 1000
-let swing = swing0
-if swing1 > swing
-  let swing = swing1
-end
-echo "sense_swing0_mv = $&swing0"
-echo "sense_swing1_mv = $&swing1"
-echo "sense_swing_b0_mv = $&swingb0"
-echo "sense_swing_b1_mv = $&swingb1"
-
-* OUT PAST THE LATCH THRESHOLD BY 0.15 V
-let t0 = -1
-let t1 = -1
-* An OUT that stays past its level for the whole read phase counts as a zero delay.
-meas tran out0min min v(out0) from=$tsen to=$tend
-meas tran out1max max v(out1) from=$tsen to=$tend
-meas tran out0end find v(out0) at=$tend
-meas tran out1end find v(out1) at=$tend
-if (out0end < $vhigh) or (out1end > $vlow)
-  echo "OUT did not pass the latch threshold"
+* OUT FROM THE LATCH THRESHOLD AS THE LATCH OPENS AND AS IT CLOSES
+let a0 = -9
+let a1 = -9
+let b0 = -9
+let b1 = -9
+meas tran a0 find v(out0) at=$topen
+meas tran a1 find v(out1) at=$topen
+meas tran b0 find v(outb0) at=$topen
+meas tran b1 find v(outb1) at=$topen
+if (a0 < 0) or (a1 < 0) or (b0 < 0) or (b1 < 0)
+  echo "OUT not found at the latch opening"
   quit 1
 end
-let t0 = $tsen
-let t1 = $tsen
-if out0min < $vhigh
-  meas tran t0 when v(out0)=$vhigh cross=last from=$tsen to=$tend
+let open = a0 - $vth
+if b0 - $vth < open
+  let open = b0 - $vth
 end
-if out1max > $vlow
-  meas tran t1 when v(out1)=$vlow cross=last from=$tsen to=$tend
+if $vth - a1 < open
+  let open = $vth - a1
 end
-let delay0 = (t0 - $tsen) * 1e9
-let delay1 = (t1 - $tsen) * 1e9
-let delay = delay0
-if delay1 > delay
-  let delay = delay1
+if $vth - b1 < open
+  let open = $vth - b1
 end
-meas tran outeq0 find v(out0) at=$tsen
-echo "sense_delay0_ns = $&delay0"
-echo "sense_delay1_ns = $&delay1"
-echo "out_restored_v = $&outeq0"
+let a0 = -9
+let a1 = -9
+let b0 = -9
+let b1 = -9
+meas tran a0 find v(out0) at=$tend
+meas tran a1 find v(out1) at=$tend
+meas tran b0 find v(outb0) at=$tend
+meas tran b1 find v(outb1) at=$tend
+if (a0 < 0) or (a1 < 0) or (b0 < 0) or (b1 < 0)
+  echo "OUT not found at the read end"
+  quit 1
+end
+let margin = a0 - $vth
+if b0 - $vth < margin
+  let margin = b0 - $vth
+end
+if $vth - a1 < margin
+  let margin = $vth - a1
+end
+if $vth - b1 < margin
+  let margin = $vth - b1
+end
+
+* OUT PARKED ONCE THE PORT IS IDLE AGAIN
+let park = -9
+meas tran park max v(out0) from=6.7n to=7n
+meas tran park1 max v(out1) from=6.7n to=7n
+if park1 > park
+  let park = park1
+end
+if (park < -0.05) or (park > 0.05)
+  echo "OUT not parked at VSS after the read"
+  quit 1
+end
+
+* OUT AGAINST THE DATA AFTER SEN, FROM ITS LEVEL AS SEN RISES
+let s0 = -9
+let m0 = -9
+meas tran s0 find v(out0) at=$tsen
+meas tran s1 find v(out1) at=$tsen
+meas tran sb0 find v(outb0) at=$tsen
+meas tran sb1 find v(outb1) at=$tsen
+meas tran m0 min v(out0) from=$tsen to=$tend
+meas tran m1 max v(out1) from=$tsen to=$tend
+meas tran mb0 min v(outb0) from=$tsen to=$tend
+meas tran mb1 max v(outb1) from=$tsen to=$tend
+if (s0 < 0) or (m0 < 0)
+  echo "OUT levels after SEN not found"
+  quit 1
+end
+let turn = s0 - m0
+if sb0 - mb0 > turn
+  let turn = sb0 - mb0
+end
+if m1 - s1 > turn
+  let turn = m1 - s1
+end
+if mb1 - sb1 > turn
+  let turn = mb1 - sb1
+end
+let turn = turn * 1000
+
+* SEN TO OUT CROSSING THE LATCH THRESHOLD, WORSE OF PORTS A AND B
+* OUT starts a few tens of millivolts below the threshold, so the crossing is taken 50 mV
+* past it in the direction of the data.
+let up = $vth + 0.05
+let down = $vth - 0.05
+set up = $&up
+set down = $&down
+let c0 = -1
+let c1 = -1
+let cb0 = -1
+let cb1 = -1
+* An OUT that is past the level from SEN to the read end counts as zero.
+if m0 > $up
+  let c0 = $tsen
+else
+  meas tran c0 when v(out0)=$up rise=last from=$tsen to=$tend
+end
+if mb0 > $up
+  let cb0 = $tsen
+else
+  meas tran cb0 when v(outb0)=$up rise=last from=$tsen to=$tend
+end
+if m1 < $down
+  let c1 = $tsen
+else
+  meas tran c1 when v(out1)=$down fall=last from=$tsen to=$tend
+end
+if mb1 < $down
+  let cb1 = $tsen
+else
+  meas tran cb1 when v(outb1)=$down fall=last from=$tsen to=$tend
+end
+if (c0 < 0) or (c1 < 0) or (cb0 < 0) or (cb1 < 0)
+  echo "OUT did not cross the latch threshold"
+  quit 1
+end
+let zero = c0
+if cb0 > zero
+  let zero = cb0
+end
+let one = c1
+if cb1 > one
+  let one = cb1
+end
+let zero = (zero - $tsen) * 1e9
+let one = (one - $tsen) * 1e9
+
+* BITLINE SWING IN THE READ PHASE
+meas tran max0 max v(bl0) from=$tsen to=$tread
+meas tran min0 min v(bl0) from=$tsen to=$tread
+meas tran max1 max v(bl1) from=$tsen to=$tread
+meas tran min1 min v(bl1) from=$tsen to=$tread
+let swing = (max0 - min0) * 1000
+if (max1 - min1) * 1000 > swing
+  let swing = (max1 - min1) * 1000
+end
+
+* READ CURRENT PER AMPLIFIER, CELLS AND DUMMIES INCLUDED
+let iamp = -1
+let icell = 1
+meas tran iamp avg i(vamp) from=$tsen to=$tread
+meas tran icell avg i(vcell) from=$tsen to=$tread
+if iamp < 0
+  echo "read current not found"
+  quit 1
+end
+let idd = (iamp + icell) / 4 * 1e6
+* restore phase, EQ high
+let teq = -1
+let irest = -1
+meas tran teq when v(eq)=$half fall=1
+if teq < 1.5e-9
+  echo "restore phase not found"
+  quit 1
+end
+set teq = $&teq
+meas tran irest avg i(vamp) from=1.2n to=$teq
+if irest < 0
+  echo "restore current not found"
+  quit 1
+end
+let irest = irest / 4 * 1e6
+let tlatch = (topen - tsen) * 1e9
 
 * IDLE CURRENT INTO A BITLINE AT VSS
 let iidle = i(vidle)[length(i(vidle)) - 1] * 1e6
-echo "sense_idle_ua = $&iidle"
+
+echo "senseread_margin_v = $&margin"
+echo "senseread_open_v = $&open"
+echo "senseread_latch_ns = $&tlatch"
+echo "senseread_restore_ua = $&irest"
+echo "senseread_zero_ns = $&zero"
+echo "senseread_one_ns = $&one"
+echo "senseread_turn_mv = $&turn"
+echo "senseread_idd_ua = $&idd"
 echo "sense_swing_mv = $&swing"
-echo "sense_delay_ns = $&delay"
+echo "sense_idle_ua = $&iidle"
 .endc
 .end

@@ -12,30 +12,26 @@ Sense amplifier
 
 BL and its reference line REF are each held by a common-gate pair: an NMOS (MNB, MNR)
 with its gate on VBN and a PMOS (MPB, MPR) with its gate on VBP. The PMOS devices sit in
-their own n-wells tied to their sources, which removes their body effect from the gate
-budget. All four run in weak inversion at W/L = 16/0.2 um.
+their own n-wells tied to their lines, which removes their body effect from the gate
+budget. All four run in weak inversion at W/L = 16/0.2 um. Each line carries 12 fF of
+well capacitance as a ``cparasitic``, and REF also carries a 2.5 x 2.5 um ``cap_cmim`` so
+that it settles like the bitline.
 
-The reference side carries the diodes (MLPR, MLNR), and the bitline side gets the same
-two currents as current-source loads (MLPB, MLNB). No diode-connected device sits in the
-bitline's stack. When BL sinks more current than REF, MNB asks for more than MLPB gives
-and DN falls, while MPB passes less than MLNB takes and DP falls. DN drives the output
-pull-up MPO and DP the pull-down MNO, so OUT goes high for a stored 0.
+The cell has 36 transistors. The reference side carries the diodes MLPR and MLNR. On the bitline side MLNB is a diode
+as well, so DP stays at its balance level for both data, and only MLPB is a current-source
+load. When BL sinks more current than REF, MNB asks for more than MLPB gives and DN
+falls. When the cell sources current, REF alone moves, DNR falls with it and MLPB lifts
+DN. The decision is therefore made on DN against its twin DNR.
 
-A stored 0 sinks far more current than the load MLPB returns (I0 is 49 to 62 uA at tt
-with port B also reading, in the offset bench). Once DN has fallen far enough to turn
-MPO on and OUT is high, the clamp MCL (an NMOS from VDD with its gate on OUT and its
-source on DN) supplies the rest into DN. MNB then stays in saturation and carries the
-whole cell current, so BL stops moving. The clamp cannot conduct before OUT has risen
-well above the latch threshold, so the decision is made by the mirrors alone.
+The output stage compares the two nodes. MPO (gate DN) and MPM (gate DNR) are equal
+copies of the load at half its width, and MPM feeds the mirror MNM/MNO that pulls OUT
+down. While DN equals DNR, both halves carry the same current and OUT stays where it
+is. A stored 0 pulls DN down and OUT rises, a stored 1 lifts DN and OUT falls.
 
-The two halves of each mirror share one source switch (MSP on the PMOS side, MSN on the
-NMOS side), so the drop across a switch is common to the diode and its copy. MPO is
-supplied from the same switched node.
-
-We put the area where matching counts. The trip current is set by the two mirrors and the
-dummy, while a threshold error of a common-gate device only moves the line voltage. The
-loads are therefore large (32/0.35 um PMOS, 24/1.5 um NMOS) and the common-gate devices
-are short. The load sizes are also set by the stack headroom (below).
+Once OUT is high with a stored 0, the clamp MCL (an NMOS from VDD with its gate on OUT and
+its source on DN) feeds DN the cell current beyond the load, so BL stops moving. It needs
+OUT a threshold above DN, so it is off while OUT is near the latch threshold and adds
+nothing to the trip current.
 
 .. list-table::
    :header-rows: 1
@@ -54,13 +50,13 @@ are short. The load sizes are also set by the stack headroom (below).
      - to the data-out latch D input
    * - SEN
      - in
-     - read phase, amplifier on
+     - read phase, releases the preconditioning
    * - EQ
      - in
-     - restore phase
+     - restore phase (not used inside the cell)
    * - IDLE
      - in
-     - port idle (neither SEN nor EQ), OUT parked at VSS
+     - port idle, mirrors off and OUT parked at VSS
    * - VBN, VBP
      - in
      - gates of the common-gate pairs and holds, from ``weiro_blbias``
@@ -71,73 +67,56 @@ are short. The load sizes are also set by the stack headroom (below).
 Phases
 ~~~~~~
 
-- Read (SEN high). MSP and MSN close, the mirrors and the output stage are on.
-- Restore (EQ high). MRP pulls DN to VDD and MRN pulls DP to VSS, so MNB and MPB become a
-  push-pull follower pair at full width and return BL to VBL after a write. MEQ ties OUT
-  to the restored BL. Both mirror switches are open, so MPO and MNO are off.
-- Idle (SEN and EQ low). DN and DP have no path to either rail, so MNB and MPB carry no
-  current and only the hold pair (MHN, MHP) stays on BL. MQN parks OUT at VSS.
-- Standby (VBN at VSS, VBP at VDD). Every common-gate device and hold is off.
+- Idle (IDLE high). The mirror switches MSP and MSN are open and MQN parks OUT at VSS.
+  Only the hold pairs stay on the lines (MHN and MHP on BL, MHNR and MHPR on REF).
+- Restore (IDLE low, SEN low). The mirrors run and a local PRE = NOR(SEN, IDLE) is high.
+  MTN ties DN to DNR, MTM presets the pull-down mirror node NM to the NMOS diode level
+  DPR, and a transmission gate closes a small replica of the latch's input inverter
+  (MXP, MXN) on OUT. The stack thus settles at its own balance, and OUT settles a few
+  tens of millivolts below the latch threshold.
+- Read (SEN high). PRE falls, the ties open and the amplifier follows the data from
+  balance.
+- After the read the latch closes first. IDLE rises once the latch gate has fallen, so
+  the mirrors stop and MQN parks OUT again.
 
-The hold devices are long and narrow (0.15/2 um). A hold is a follower, so its current
-grows steeply when a write driver pulls BL toward VSS. A 1.6/0.5 um hold
-pushed about 210 uA into a BL at VSS (senseread, tt, schematic), and the long device
-limits this to about 6 uA. Its current at VBL is far below the 1 uA of the plan and has
-not been measured yet. A weak hold is acceptable because every read phase follows a
-restore phase, but its margin against the leakage of 16 unselected cells at ff_hot still
-needs a run.
+MSP is 32 um wide and is driven by a local inverter pair from IDLE, so that the port's
+IDLE line carries only small gates. The equalizer's replica has a narrowed PMOS, so OUT
+starts below the latch threshold. A stored 1 reaches OUT later than a stored 0, because
+its signal comes through the reference side and the slow diode node DNR, and without the
+skew OUT moved up by 40 to 80 mV at ss_cold before it turned.
 
-IDLE is a port that the plan does not have. It is the NOR of SEN, EQ and the port's
-latch gate, made once for each port in the macro (a kit ``sg13g2_nor3_1`` for 16
-amplifiers), and it gates MQN (0.5/0.13 um) to VSS. The latch gate is in the NOR because a
-NOR of SEN and EQ alone parked OUT before the latch had closed at ff_hot, and the second
-read after the standby reset lost 12 bits (hazards, ff_hot, schematic). A single device on the existing signals cannot be off in both the
-restore and the read phase and on in between. With its gate on SENB, MQN sank 7 to 9 uA
-from a restored BLA through MEQ and the restore ended about 10 mV low. With its gate on
-EQB and its source on SEN, it pulled OUT up in the read phase, and the read of a stored 1
-failed at tt in the senseread bench. A series pair on SENB and EQB would make 24 transistors.
+The hold devices are long and narrow (0.15/2 um), so a BL pulled to VSS by a write draws
+only about 7 uA from the idle amplifier (sense_idle_ua).
 
-The reference line has no hold of its own. It floats outside the read phase and is
-brought back by MNR and MPR through the reference diodes as soon as SEN rises.
+Sizes
+~~~~~
 
-The cell has 23 transistors. Two inverters (SENB, EQB) are local because the interface
-carries only SEN and EQ.
+- Common-gate pairs 16/0.2 um, loads MLPR and MLPB 16/0.25 um, NMOS diodes 24/1.5 um.
+  The PMOS loads were 32/0.35 um, but DNR then took about a nanosecond to follow the
+  dummy, and a stored 1 was still on the wrong side of the latch threshold when the
+  latch opened.
+- MPO and MPM 8/0.25 um, MNM and MNO 2/0.5 um. A mirror gain of two (MNO twice MNM)
+  slowed the NM node and made the stored 1 slower at tt and ss_cold.
+- MTM presets NM. Without it MPM charges NM from VSS with about 1 uA at ss_cold, which
+  takes several nanoseconds, so MNO was nearly off when SEN rose and OUT moved toward a 1
+  for a stored 1.
+- MTN 4/0.13 um. At ss_cold DN sits only about 0.64 V above VSS, and a 1 um tie left DN
+  14 mV below DNR when SEN rose.
 
 Stack headroom
 ~~~~~~~~~~~~~~
 
-At the trip current every device of the bitline stack must keep at least 50 mV of
-Vds - Vdsat (senseop). DN sits near the PMOS diode's gate (SP less one VSG of MLPR) and
-must stay far enough above BL for MNB. DP sits near the NMOS diode's gate (SN plus one VGS
-of MLNR) and must stay above the Vdsat of MLNB and far enough below BL for MPB. MNB and MPB
-are tightest at ss_cold, where the thresholds are high and BL sits about 55 mV below VBL
-at the trip current. MLNB is tightest at ff_hot, where the NMOS diode carries about 5 uA
-in deep weak inversion and its VGS is only 141 mV. The loads and the PMOS switch were
-resized as follows (senseop and senseread, schematic).
+Every device of both stacks should keep 50 mV of Vds - Vdsat at balance, with a stored 0
+read by two ports and with a stored 1 (senseop). The present circuit does not meet this.
 
-- PMOS loads 32/0.35 um (were 24/0.3 um). The lower VSG lifts DN at ss_cold. Wider loads
-  lift it further, but DN then has further to fall before MPO turns on, and the stored-0
-  delay at tt grew to 0.73 ns at 40/0.35 um and 0.84 ns at 48/0.3 um.
-- NMOS loads 24/1.5 um (were 24/0.5 um). A narrower W/L raises VGS more at ff_hot than at
-  ss_cold, because the weak-inversion slope grows with temperature, and a longer channel
-  lowers VGS at both corners by about the same amount. The two together raise DP at
-  ff_hot without raising it at ss_cold. Short NMOS loads did worse (8/0.3 um left MPB
-  with 5 mV at ss_cold).
-- The NMOS loads are not made longer still, because their gates hang on DPR, which floats
-  with SN and REF while the amplifier is idle, and the idle bitline then takes longer to
-  settle after power-up. At 32/2 um the loads gave 2 mV more at ss_cold, but settle_ns
-  rose to 870 ns at tt (startup), and at 24/1.5 um it is 880 ns at fs_hot against 600 ns
-  with the old loads.
-- MSP 32/0.13 um (was 8/0.13 um). Its drop at ss_cold falls from 10 mV to 2.4 mV, and the
-  read starts faster. With 8 um the stored-0 delay at ff_hot was 0.55 ns and MNB kept
-  50 mV at ss_cold (32/2 um NMOS loads). The wider switch adds about 0.06 uA to
-  sense_idle_ua at ss_cold and ff_hot.
-
-The margins depend on more than the diode levels. At the trip current BL sits below VBL,
-so the hold MHN supplies a little current that REF does not get. BL then settles about
-4 mV above REF, and DN ends 44 to 51 mV and DP 59 to 90 mV above the diode levels (senseop,
-ff_hot and ss_cold, schematic). This helps MNB and MLNB and costs MPB. Longer PMOS loads
-(24/0.5 and 32/0.6 um) shift more of this onto DP and left MPB with 23 mV at ss_cold.
+- MNB and MNR at balance. With DN tied to DNR, DN sits one VSG of MLPR below SP, and at
+  ss_cold VBN is only about 75 mV below VDD while BL rests near 0.53 V, so the NMOS drain
+  has little room. The 16/0.25 um loads cost about 25 mV of VSG against 32/0.35 um at
+  5 uA (DC sweep of single devices at ss and -40 C), which the read speed needed.
+- MLPB with a stored 1. Nothing clamps DN upward, so MLPB ends in triode once OUT is low.
+  This does not disturb the read, because MPO is then off and OUT is held by MNO.
+- MNB with a stored 0. MCL lets DN fall until OUT is a threshold above it, so MNB sits in
+  triode while the cell current flows.
 
 Bias generator
 --------------
@@ -269,10 +248,10 @@ Benches
      - bias, amplifier, dummy and latch, plus two cells with port B also reading that give I0 and I1 at VBL, and a DC sweep of a test current on BL for the trip current at the latch threshold
    * - senseop
      - senseop_min_margin_mv and Vds - Vdsat of each stack device, VBN and VBP against the rails
-     - amplifier balanced at its dummy current, read phase
+     - amplifier balanced at its dummy current, a stored 0 read by two ports and a stored 1, each settled by a 6 ns transient
    * - senseread
-     - sense_swing_mv, sense_delay_ns, sense_idle_ua
-     - bias, two columns of 16 bitcells with 8.3 fF of wire on each line, one reading a stored 0 and one a stored 1, port-A and port-B amplifiers with their dummies and ``sg13g2_dlhq_1`` latches, a 0.8 ns restore phase and a 4 ns read phase through kit buffers, and an idle amplifier whose BL is held at VSS
+     - senseread_margin_v, senseread_open_v, senseread_zero_ns, senseread_one_ns, senseread_turn_mv, senseread_idd_ua, senseread_restore_ua, sense_swing_mv, sense_idle_ua
+     - bias, two columns of 16 bitcells, port-A and port-B amplifiers with their dummies and ``sg13g2_dlhq_1`` latches, an idle port, a restore phase and a self-timed read, and an idle amplifier whose BL is held at VSS
    * - stability
      - phase_margin_deg, worst of both lines in three states
      - bias, four amplifiers with dummies, the rest lumped as 3.8 pF on each line, Middlebrook current injection
@@ -280,15 +259,24 @@ Benches
      - settle_ns, worse of supply ramp and standby release
      - bias, two amplifiers in idle, the rest lumped
 
-The offset and senseread benches find the latch threshold from a DC sweep of a
-``sg13g2_dlhq_1`` (the D input where its input inverter's output equals its input).
+The senseread controls are made as in the macro. CLK rises after 1 ns of idle, the
+restore phase lasts until CLKD from the macro's replica cells, and the read enable
+follows. SEN, the wordlines and the dummy wordline come 0.25 ns later through a kit delay
+cell. The latch opens on a tap one ``sg13g2_dlygate4sd3_1`` and one
+``sg13g2_dlygate4sd2_1`` after SEN, and three more ``sg13g2_dlygate4sd3_1`` clock a flop
+that ends the read, so the latch closes before SEN falls. IDLE is the NOR of the read
+enable, EQ and the latch gate. Both times therefore track the corner as the macro's do.
 
-In senseread, sense_swing_mv is the peak-to-peak voltage of the port-A bitline from SEN
-rising to SEN falling, worse of both data. sense_delay_ns runs from SEN rising to OUT
-passing the latch threshold by 0.15 V in the direction of the data, worse of both data.
-An OUT that is already past that level for the whole read phase counts as zero.
-sense_idle_ua is the current that the idle amplifier drives into a BL held at VSS, which
-is what a write driver must sink. The bench fails if any latch holds the wrong data.
+- senseread_margin_v is OUT's distance from the latch threshold as the latch closes,
+  worse of both data and both ports. senseread_open_v is the same as the latch opens.
+- senseread_zero_ns and senseread_one_ns run from SEN to OUT 50 mV past the threshold
+  for the last time. An OUT that is past that level from SEN to the read end counts as
+  zero.
+- senseread_turn_mv is the largest move of OUT against the data after SEN.
+- senseread_idd_ua is the read-phase current of one reading amplifier with its cell and
+  dummy, and senseread_restore_ua its current in the restore phase.
+- The bench fails if a latch holds the wrong data or OUT is not parked at VSS once IDLE is
+  high again.
 
 Results
 -------
@@ -303,135 +291,134 @@ schematics as they stand in the tree.
      - tt
      - ss_cold
      - ff_hot
+     - sf_cold
+     - fs_hot
+   * - senseread, senseread_margin_v
+     - 0.552 V
+     - 0.513 V
+     - 0.603 V
+     - 0.479 V
+     - 0.514 V
+   * - senseread, senseread_open_v
+     - 0.114 V
+     - 0.063 V
+     - 0.208 V
+     - 0.049 V
+     - 0.133 V
+   * - senseread, senseread_latch_ns (SEN to latch open)
+     - 0.68 ns
+     - 0.94 ns
+     - 0.55 ns
+     - 0.79 ns
+     - 0.87 ns
+   * - senseread, senseread_zero_ns
+     - 0.31 ns
+     - 0.46 ns
+     - 0.26 ns
+     - 0.37 ns
+     - 0.38 ns
+   * - senseread, senseread_one_ns
+     - 0.38 ns
+     - 0
+     - 0
+     - 0.80 ns
+     - 0.44 ns
+   * - senseread, senseread_turn_mv
+     - 23.5 mV
+     - 28.2 mV
+     - 24.1 mV
+     - 24.2 mV
+     - 20.6 mV
+   * - senseread, senseread_idd_ua
+     - 84.4 uA
+     - 42.5 uA
+     - 127.4 uA
+     - 52.5 uA
+     - 66.6 uA
+   * - senseread, senseread_restore_ua
+     - 119 uA
+     - 62 uA
+     - 205 uA
+     - 85 uA
+     - 81 uA
    * - senseread, sense_swing_mv
-     - 54.5 mV (stored 0)
-     - 86.6 mV (stored 0)
-     - 52.0 mV (stored 0)
-   * - senseread, sense_delay_ns
-     - 0.61 ns (stored 0)
-     - 1.25 ns (stored 0)
-     - 0.50 ns (stored 0)
+     - 104.2 mV
+     - 131.3 mV
+     - 103.0 mV
+     - 117.2 mV
+     - 102.6 mV
    * - senseread, sense_idle_ua
-     - 7.0 uA
      - 6.9 uA
-     - 7.0 uA
-   * - senseread, OUT as SEN rises
-     - 0.39 V
-     - 0.28 V
-     - 0.47 V
+     - 6.8 uA
+     - 7.1 uA
+     - 7.4 uA
+     - 4.6 uA
    * - senseread, latch_threshold_v
      - 0.607 V
      - 0.543 V
      - 0.665 V
+     - 0.580 V
+     - 0.516 V
    * - senseop, senseop_min_margin_mv
-     - 139 mV (MNB)
-     - 55.7 mV (MPB)
-     - 63.7 mV (MLNB)
+     - -128.5 mV (MLPB, stored 1)
+     - -119.9 mV (MNB, stored 0)
+     - -160.5 mV (MLPB, stored 1)
+     - -111.2 mV (MNB, stored 0)
+     - -136.3 mV (MLPB, stored 1)
+   * - senseop, MNB at balance
+     - 58.4 mV
+     - -20.7 mV
+     - 149.5 mV
+     - 33.5 mV
+     - 7.3 mV
    * - senseop, vbn_below_vdd_mv
-     - 220 mV
-     - 76 mV
-     - 356 mV
-   * - senseop, vbp_above_vss_mv
-     - 200 mV
-     - 71 mV
-     - 332 mV
-   * - stability, phase_margin_deg
-     - 97
-     - 123
-     - 94
-   * - startup, settle_ns
-     - 674
-     - 717
-     - 697
-   * - offset, offset_pct, 3 sigma of 30 samples
-     - -19.1 % to +16.5 %
-     - -33.6 % to +14.1 %
+     - 219 mV
+     - 75 mV
+     - 355 mV
+     - 94 mV
+     - 241 mV
+   * - offset, offset_pct, nominal
+     - 3.2 %
+     - -6.1 %
      -
-   * - offset, sigma of trip_ua, 30 samples
-     - 0.59 uA
-     - 0.46 uA
      -
-   * - offset, sigma of amp_offset_ua, 30 samples
-     - 0.48 uA
-     - 0.36 uA
      -
-   * - offset, sigma of i0_ua, 30 samples
-     - 3.4 uA
-     - 3.0 uA
+   * - offset, amp_offset_ua, nominal
+     - 0.11 uA
+     - 0.03 uA
+     -
+     -
+     -
+   * - offset, dummy_ua against (i0_ua + i1_ua)/2
+     - 28.3 against 29.3 uA
+     - 15.3 against 16.4 uA
+     -
+     -
      -
 
-At sf_cold the offset bench gives -31.7 % to +13.7 % (3 sigma of 30 samples) and
-senseop 77.8 mV (MPB). senseop gives 91.1 mV (MLNB) at fs_hot. startup gives 628 ns at
-sf_cold and fs_hot.
+Every corner reads both data on both ports, and OUT is on the side of the data when the
+latch opens. A zero in senseread_one_ns means that OUT started below the crossing level
+and stayed there. The turn is mostly a dip of OUT for a stored 0 just after SEN rises, and a stored 1
+rises by a similar amount before it turns.
 
-The resized loads and switch changed little outside the stack. From the old sizes to the
-new ones, sense_delay_ns moved from 0.68 to 0.61 ns at tt, 1.34 to 1.25 ns at ss_cold and
-0.51 to 0.50 ns at ff_hot, and sense_swing_mv from 56.4 to 54.5 mV at tt, 97.3 to 86.6 mV
-at ss_cold and 68.9 to 52.0 mV at ff_hot (senseread, schematic, same tree).
-
-The port-B bitline in senseread moves by the same amount as port A's (within 0.5 mV at
-every corner). The startup figure comes from the supply ramp at every corner except
-sf_cold, where the standby release takes longest because the weak hold must bring the
-idle lines into the 5 mV band.
-
-Before the bias rework described in the bias section, the replicas did not rest at VBL.
-An operating point of that earlier bias with one idle amplifier (schematic) gave the
-following offsets from VBL. The bias section gives the figures after the rework.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Node
-     - tt
-     - ss_cold
-     - ff_hot
-   * - NMOS replica source (SN)
-     - -28 mV
-     - -37 mV
-     - -22 mV
-   * - PMOS replica source (SP)
-     - +8 mV
-     - +16 mV
-     - +2 mV
-   * - idle BL, held by MHN and MHP
-     - +39 mV
-     - +27 mV
-     - +44 mV
-   * - supply current of bias and one amplifier
-     - 89 uA
-     - 58 uA
-     - 124 uA
+With this amplifier the bitcell keeps 249.8 mV of read margin (rnm, tt) and 253.9 mV of
+write margin (wnm, tt), both on the schematic.
 
 Open points
 -----------
 
-- Reference-side headroom. MNR, which the row does not cover, keeps only 9 mV at ss_cold
-  (senseop_mnr_mv), because REF has no hold and sits about 4 mV below BL. The reference
-  current is still the dummy's plus MPR's, so this lowers REF rather than moving the trip
-  current, but a larger dummy current or a lower VBN at ss_cold would push MNR further
-  into the linear region.
-- Bias replica offset. The two loop amplifiers leave SN 22 to 37 mV below VBL and SP up to
-  16 mV above it, and the idle hold rests another 27 to 44 mV higher because its long
-  device has a different threshold. Both amplifiers need more gain (longer loads) or a
-  folded stage before VBL can be trusted to 10 mV.
-- Stored 1 at the output. DP rises only slowly for a stored 1, because DN rails first and
-  BL then takes up most of the signal. OUT for a stored 1 therefore comes mainly from
-  its level below the latch threshold as SEN rises (0.28 V against 0.54 V at ss_cold),
-  after a downward kick of 0.2 to 0.4 V at the start of the read phase, not from MNO.
-  Since the park device is off in the restore phase, OUT now starts the read phase at the
-  restored BL, and a stored 1 leaves OUT at 0.51 V at tt and 0.43 V at ss_cold, only 0.10
-  and 0.11 V below the latch threshold (senseread, schematic). The latches capture the
-  right data at tt, ss_cold and ff_hot, but senseread asks for 0.15 V and stops, so this
-  margin is open.
-- Offset. With the first dummy the 3-sigma trip error was -34.9 % at tt and -46.3 % at ss_cold, against 40 %. With the re-centred dummy, the resized loads and the park device gated by IDLE it is -19.1/+16.5 % at tt, -33.6/+14.1 % at ss_cold and -31.7/+13.7 % at sf_cold (offset, 30 samples, schematic), which meets the row.
-  The amplifier's own spread is small (sigma of amp_offset_ua 0.36 uA at ss_cold). At tt
-  the mean trip sits within 1 % of the window centre, but at ss_cold it sits about 9 %
-  below, because the dummy sinks about 15 uA there against a window centre of about
-  16.5 uA. Most of the remaining spread is the cell's own I0.
-- The restore level follows SN. BLA and BLAB end a 0.7 ns restore 3.8 to 7.7 mV from VBL
-  over the five corners (write, schematic), against 10 mV.
-- The earlier bias loop drew about 89 uA at tt. After the rework it draws 76 uA with one
-  idle amplifier, inside the 80 uA budget (bias section).
-- The ``rppd`` models warn that their terminal voltages exceed the model's ``vmax``
-  against a body at VSS. The values are not affected in these runs, but the body
-  connection should be checked in layout.
+- Stack headroom, see above. The three points fail at every corner that was run.
+- The margin at the latch opening is only 49 mV at sf_cold and 63 mV at ss_cold. It comes
+  from the skewed equalizer, whose offset from the latch threshold moves with the corner
+  (about 100 mV at ff_hot, about 5 mV before the skew at sf_cold), so a replica that
+  holds a fixed offset would be better.
+- Read current. A reading amplifier with its cell and dummy draws 84.4 uA at tt against
+  about 80 uA, and 119 uA in the restore phase, where the replica inverter conducts at
+  mid-supply and every one of the 48 amplifiers preconditions. A long-channel replica
+  would cut this but tracks the latch threshold less well.
+- The IDLE line now carries about 3.5 um of gate per amplifier (was 0.5 um), so the
+  macro's NOR3 that drives 16 amplifiers needs checking.
+- EQ is no longer used inside the cell.
+- The dummy sinks 3 % (tt) and 7 % (ss_cold) less than the window centre with two
+  readers on the 0 node (offset, nominal, schematic). It has not been re-centred.
+- The offset bench has not yet been run with 30 samples on this circuit.

@@ -92,9 +92,9 @@ xbias BIAS_EN VBN VBP VDD VSS weiro_blbias
 * AMPLIFIER PARK, HIGH WHILE A PORT IS NEITHER RESTORING NOR READING
 * The read enable stands for SEN, so that IDLE stays low from the restore phase into the read,
 * and the latch gate is an input, so OUT is parked only after its latch has closed.
-xidlea IDLEA RENA EQA GATEA VDD VSS sg13g2_nor3_1
-xidleb IDLEB RENB EQB GATEB VDD VSS sg13g2_nor3_1
-xidlec IDLEC RENC EQC GATEC VDD VSS sg13g2_nor3_1
+xidlea IDLEA RENA EQA GATEA VDD VSS sg13g2_nor3_2
+xidleb IDLEB RENB EQB GATEB VDD VSS sg13g2_nor3_2
+xidlec IDLEC RENC EQC GATEC VDD VSS sg13g2_nor3_2
 
 * BIAS RESERVOIR
 xreservoir VBN VBP VDD VSS weiro_reservoir

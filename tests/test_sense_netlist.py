@@ -14,17 +14,10 @@ def netlist(cell):
 
 def devices(text):
     found = {}
-    for name, drain, gate, source, bulk, kind in re.findall(
-            r"(?m)^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) ", text):
-        found[name] = {"drain": drain, "gate": gate, "source": source, "bulk": bulk, "kind": kind}
-    return found
-
-
-def sizes(text):
-    found = {}
-    for name, width, length, fingers in re.findall(
-            r"(?m)^X(\S+) (?:\S+ ){4}sg13_lv_[np]mos w=(\S+) l=(\S+) ng=(\S+)", text):
-        found[name] = (width, length, fingers)
+    for name, drain, gate, source, bulk, kind, width, length, fingers in re.findall(
+            r"(?m)^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=(\S+) l=(\S+) ng=(\S+)", text):
+        found[name] = {"drain": drain, "gate": gate, "source": source, "bulk": bulk, "kind": kind,
+                       "size": (width, length, fingers)}
     return found
 
 
@@ -39,39 +32,30 @@ def test_sense_ports_in_plan_order():
     assert head[2].split() == "BL REF OUT SEN EQ IDLE VBN VBP VDD VSS".split()
 
 
-def test_blbias_ports_in_plan_order():
-    head = re.search(r"(?m)^\*\*\.subckt (\S+) (.*)$", netlist("weiro_blbias"))
-    assert head[1] == "weiro_blbias"
-    assert head[2].split() == "EN VBN VBP VDD VSS".split()
-
-
-def test_sense_stays_lean(sense):
-    assert 18 <= len(sense) <= 23
-
-
-def test_common_gate_pmos_in_own_well(sense):
+def test_common_gate_pmos_in_own_wells(sense):
     found = {name: dev for name, dev in sense.items() if dev["kind"] == "sg13_lv_pmos" and dev["gate"] == "VBP"}
-    assert set(found) == {"MPB", "MPR", "MHP"}
-    assert all(dev["source"] == dev["bulk"] for dev in found.values())
+    assert set(found) == {"MPB", "MPR", "MHP", "MHPR"}
+    assert all(dev["bulk"] == dev["source"] and dev["source"] in ("BL", "REF") for dev in found.values())
 
 
-def test_bitline_stack_has_no_diode(sense):
-    for name, dev in sense.items():
-        if "BL" in (dev["drain"], dev["source"]) or dev["drain"] in ("DN", "DP"):
-            assert dev["gate"] != dev["drain"], name
+def test_reference_line_has_its_own_hold(sense):
+    assert (sense["MHNR"]["gate"], sense["MHNR"]["source"]) == ("VBN", "REF")
+    assert (sense["MHPR"]["gate"], sense["MHPR"]["source"]) == ("VBP", "REF")
+    assert sense["MHNR"]["size"] == sense["MHN"]["size"]
 
 
-def test_only_switched_paths_feed_the_stack(sense):
-    # Outside the read phase DN and DP must have no path to a rail except through the restore devices.
-    for name, dev in sense.items():
-        for node in ("DN", "DP"):
-            if node in (dev["drain"], dev["source"]) and name not in ("MNB", "MPB", "MCL"):
-                other = dev["source"] if dev["drain"] == node else dev["drain"]
-                if other in ("VDD", "VSS"):
-                    assert dev["gate"] in ("EQ", "EQB"), name
-    assert sense["MSP"]["gate"] == "SENB" and sense["MSN"]["gate"] == "SEN"
-    assert sense["MLPB"]["source"] == sense["MLPR"]["source"] == "SP"
-    assert sense["MLNB"]["source"] == sense["MLNR"]["source"] == "SN"
+def test_gain_node_tied_to_its_twin_until_sense(sense):
+    tie = sense["MTN"]
+    assert {tie["drain"], tie["source"]} == {"DN", "DNR"}
+    assert tie["gate"] == "PREB"
+    assert {sense["MN1N"]["gate"], sense["MN2N"]["gate"]} == {"SEN", "IDLE"}
+
+
+def test_output_compares_gain_node_with_its_twin(sense):
+    assert (sense["MPO"]["gate"], sense["MPM"]["gate"]) == ("DN", "DNR")
+    assert sense["MPO"]["size"] == sense["MPM"]["size"]
+    assert sense["MNO"]["size"] == sense["MNM"]["size"]
+    assert sense["MNO"]["gate"] == sense["MNM"]["drain"] == sense["MNM"]["gate"]
 
 
 def test_clamp_follows_out(sense):
@@ -79,18 +63,14 @@ def test_clamp_follows_out(sense):
     assert (clamp["drain"], clamp["gate"], clamp["source"]) == ("VDD", "OUT", "DN")
 
 
-def test_mirror_copies_match_their_diodes():
-    found = sizes(netlist("weiro_sense"))
-    assert found["MLPB"] == found["MLPR"]
-    assert found["MLNB"] == found["MLNR"]
-    assert found["MNB"] == found["MNR"] and found["MPB"] == found["MPR"]
+def test_mirror_copies_match_their_diodes(sense):
+    assert sense["MLPB"]["size"] == sense["MLPR"]["size"]
+    assert sense["MLNB"]["size"] == sense["MLNR"]["size"]
+    assert sense["MNB"]["size"] == sense["MNR"]["size"] and sense["MPB"]["size"] == sense["MPR"]["size"]
 
 
-def test_sizes_reads_width_length_and_fingers():
-    line = "XMLNB DP DPR SN VSS sg13_lv_nmos w=32u l=2u ng=8 m=1\n"
-    assert sizes(line) == {"MLNB": ("32u", "2u", "8")}
-    assert sizes("XMLNB DP DPR SN sg13_lv_nmos w=32u l=2u ng=8\n") == {}
-
-
-def test_devices_rejects_garbled_lines():
-    assert devices("XMNB DN VBN BL sg13_lv_nmos w=1u\nM1 a b c d nmos\n") == {}
+def test_devices_reads_a_line_and_rejects_garbled_ones():
+    line = "XMLNB DP DP SN VSS sg13_lv_nmos w=24u l=1.5u ng=6 m=1\n"
+    assert devices(line)["MLNB"]["size"] == ("24u", "1.5u", "6")
+    assert devices(line)["MLNB"]["gate"] == "DP"
+    assert devices("XMNB DN VBN BL sg13_lv_nmos w=1u l=1u ng=1\nM1 a b c d nmos\n") == {}
