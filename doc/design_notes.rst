@@ -36,6 +36,15 @@ Sense amplifier and bias
 - Output devices of 0.13 um length starved at ss_cold, where the output stage then carried almost no standing current and a stored 1 left OUT on the wrong side of the latch threshold.
 - The senseop operating point lost a stored 0 with ``.nodeset`` on the cell nodes. The bench now sets the cells with ``.ic`` and reads the devices at the end of a 6 ns settling transient.
 
+- With the 32 um MSP gate directly on the port's IDLE line, IDLE rose slowly after the read and OUT was not parked. A local inverter pair now drives MSP, and the macro's IDLE gates are ``sg13g2_nor3_2``.
+- A stored 1 was still on the wrong side of the latch threshold when the latch opened, because DNR, loaded by about 25 um2 of PMOS gate, followed the dummy in about 1 ns. The loads went from 32/0.35 um to 16/0.25 um. This costs about 25 mV of VSG and with it stack headroom.
+- Output mirrors with gain (MPO:MPM and MNO:MNM at 4:1 or 2:1) slowed the pull-down mirror node and the stored 1. The mirrors are 1:1.
+- At ss_cold the pull-down mirror node started each read near VSS, because MPM charges it with about 1 uA, so MNO was nearly off and OUT rose for a stored 1. MTM presets that node to DPR until SEN rises.
+- A 1 um DN tie left DN 14 mV below DNR when SEN rose at ss_cold. The tie is 4 um.
+- A switched PMOS clamp on DN conducted near the latch threshold once the equalizer's replica was skewed, and moved the trip current by 12 uA (offset 49.7% at tt). The NMOS clamp MCL from VDD, gated by OUT, replaced it (3.2%, offset, tt, schematic).
+- In the sense benches, IDLE glitched high between EQ falling and the read enable rising, and partly parked OUT. The benches, like the macro, start the read enable from CLKD.
+- Operating points that contain kit delay cells failed at ss_cold (NaN, or timestep too small in the offset bench, and 3 of 30 mismatch samples there). The benches set ``.nodeset`` levels on the delay chains and control nodes, and the write bench uses ``noopiter``.
+
 Write driver, wordline driver and decoder
 -----------------------------------------
 
@@ -49,6 +58,10 @@ Write driver, wordline driver and decoder
 - The read bitline swing was 177 to 302 mV over the corners, against 150 mV (pattern, clean-clone CI run). On a one-column slice of the pattern at tt the wordline reached the rail while SEN was still at 0.2 V, and a stored 0 pulled the bitline from 0.60 to 0.36 V before the amplifier took the cell current. SEN came from a row's driver, but it carries 16 amplifiers' enable gates, about ten times a row's load, and rose in 0.75 ns. SEN is now REN OR the replica row, from a NOR2 and a 24/12 um inverter, so it rises 19 to 76 ps before the slowest wordline (decoder bench), and the amplifier's own enable inverter went to 1 um to turn on the 32 um MSP. The swing is 114.5 mV at tt and 139.0 mV at ss_cold (pattern, schematic).
 - With the park device off in the restore phase, OUT is equalized to BL itself, not pulled below it. A stored 1 then leaves OUT at 0.51 V at tt, 0.10 V below the latch threshold, where the park device used to leave 0.15 V (senseread, schematic). The latches still capture the right data at every corner that was run, but the margin is open.
 - A measure named ``dwl`` in the decoder bench hid the node DWL, since ngspice names are case-insensitive. The measures were renamed.
+
+- Port A's dummy wordline led its row by 0.31 ns at ss_cold, because the replica row took the read enable while the real rows took the read-or-write OR2. The replica row's enable now passes through an identical ``or2_2``, and the dummy trails the row by 0.02 to 0.03 ns (hazards, tt and ss_cold, schematic, committed amplifier).
+- The read enables went through minimum AND and OR gates into 20 to 50 um of gate, and address to decoder enable took 1.41 ns at ss_cold. The read enables are now single ``and3_2`` gates with the self-timed read end as their third input. A three-port read after a write came back in 4.72 ns at ss_cold, against 5.25 ns before (hazards, ss_cold, schematic, committed amplifier).
+- A write pulse of three ``sg13g2_dlygate4sd3_1`` cells was only 1.2 times the flip time at ss_cold, measured from the write enable. Four cells give 3.96 times (write, ss_cold, schematic).
 
 Whole macro
 -----------

@@ -26,36 +26,46 @@ make test             # the tests alone
 | Block | View | File |
 |---|---|---|
 | weiro_bitcell, weiro_dummy, weiro_sense, weiro_blbias, weiro_wdrv, weiro_wldrv | xschem, sg13_lv devices | `xschem/` |
-| weiro_decoder, weiro_column, weiro_array, weiro_macro | hand-written SPICE | `spice/` |
+| weiro_decoder, weiro_column, weiro_array, weiro_macro, weiro_clkd | hand-written SPICE | `spice/` |
 | weiro_ctrl | SystemVerilog, synthesized by Yosys to sg13g2_stdcell | `rtl/`, `synth/` |
 | control logic harnesses (d_cosim with bridges, or the synthesized netlist as kit transistors) | SPICE | `spice/weiro_ctrl_*.spice` |
 
-The interfaces, the cycle and the design of each block are described in `doc/` (`bitcell.rst`, `sense.rst`, `periphery.rst`, `macro.rst`). Design failures are kept in `doc/design_notes.rst` and the plan's review in `doc/design_review.rst`.
+The interfaces, the cycle and the design of each block are described in `doc/` (`bitcell.rst`, `sense.rst`, `periphery.rst`, `macro.rst`), and the block benches at the crossings of the supply and temperature ranges in `crossings.rst`. Design failures are kept in `doc/design_notes.rst` and the plan's review in `doc/design_review.rst`.
 
 ## Status and results
 
-Every leaf cell, the decoder, column, array and macro exist as transistors, and the 34-cycle pattern bench simulates all of them with the control logic co-simulated in Icarus through d_cosim. The pattern reads back all 1,056 bits at every corner. It takes about 34 minutes on one thread against the plan's 20, and its 100 ps step with ``trtol`` 7 reads access about 0.12 ns late and bitline swing about 10 mV low against a 20 ps step (one-column slice, tt, `doc/macro.rst`). Every row that is not met stands in `signoff/pending` with its reason, and CI prints that list.
+Every leaf cell, the decoder, column, array and macro exist as transistors, and the 34-cycle pattern simulates all of them with the control logic co-simulated in Icarus through d_cosim. The pattern reads back all 1,056 bits at every corner. Each port's read phase ends on its own after a replica delay, the data-out latches open on a tap of that delay, and a self-timed write pulse leaves the rest of the write phase to restore port A's bitlines. The sense amplifier (third cut) ties its gain nodes to their reference twins until SEN rises and drives OUT for both data. Every row that is not met stands in `signoff/pending` with its reason, and CI prints that list.
 
-All figures below are from the schematic (no layout exists yet), from `signoff sim signoff/weiro.toml BENCH --corner CORNER` runs made while designing, unless the run column says otherwise. The pattern figures come from the runs before the latch gate joined the park NOR; the clean-clone CI run of the final design gives 4.96 ns access and 138.3 mV swing at ss_cold.
+All figures below are from the schematic (no layout exists yet), from `signoff sim signoff/weiro.toml BENCH --corner CORNER` runs of commit a42a68c, with the benches' converged step settings (`doc/macro.rst`).
 
-| Row | Figure | Limit | Run | View |
+| Row | Figure | Limit | Run | Status |
 |---|---|---|---|---|
-| pattern_typical | 0 bit errors at tt | 0 | pattern, tt | schematic |
-| pattern | 0 bit errors at every corner | 0 at every corner | pattern, five corners | schematic |
-| read_access | 3.09 ns tt, 4.96 ss_cold, 2.22 ff_hot, 3.88 sf_cold, 3.90 fs_hot | at most 5 ns | pattern, five corners | schematic |
-| bitline_swing | 114.5 mV tt, 139.0 ss_cold, 113.6 ff_hot, 128.1 sf_cold, 108.8 fs_hot | at most 150 mV | pattern, five corners | schematic |
-| hazards (own) | 0 bit errors at every corner | 0 | hazards, five corners (ff_hot with the latch gate in the park NOR) | schematic |
-| read_margin (RNM, worse stored value) | 252.4 mV tt, 278.2 ss_cold, 189.4 ff_hot, 175.3 fs_hot, 282.3 sf_cold | at least 150 mV | rnm, five corners | schematic |
-| write_margin (WNM, worse data value) | 273.2 mV tt, 248.6 ss_cold, 230.7 ff_hot, 187.9 fs_hot, 195.6 sf_cold | at least 100 mV | wnm, five corners | schematic |
-| sense_offset (mean minus and plus 3 sigma of 30 samples) | -19.1/+16.5% tt, -33.6/+14.1% ss_cold, -31.7/+13.7% sf_cold | within 40% | offset | schematic |
-| sense_headroom (own) | 138.7 mV tt, 55.6 ss_cold, 64.0 ff_hot, 77.7 sf_cold, 91.3 fs_hot | at least 50 mV | senseop, five corners | schematic |
-| bias_stability | 97 deg tt, 123 ss_cold, 94 ff_hot, 110 sf_cold, 96 fs_hot | at least 45 deg | stability, with the macro's bias reservoir | schematic |
-| bias_startup | 674 ns tt, 717 ss_cold, 697 ff_hot, 628 sf_cold, 628 fs_hot | at most 1000 ns | startup, with the macro's bias reservoir | schematic |
-| logic_reset | 0 unknown outputs | 0 | logic (Icarus) | RTL |
-| write_flip (own) | 0.45 ns ss_cold, worst of five corners | at most 2.5 ns | write, five corners | schematic |
-| write_restore (own) | 5.4 mV tt, 3.8 ss_cold, 7.7 ff_hot, 5.4 sf_cold, 7.0 fs_hot | at most 10 mV | write, five corners | schematic |
-| replica_skew (own) | 0.009 ns ff_hot, least of five corners | at least 0 | decoder, five corners | schematic |
-| supply_current | 2.30 mA at tt, averaged over cycles 3 to 7 | at most 2.0 mA | power, tt, clean-clone CI run | schematic |
+| pattern_typical | 0 bit errors at tt | 0 | pattern, tt | met |
+| pattern | 0 bit errors at every corner | 0 at every corner | pattern, five corners | met |
+| read_access | 2.70 ns tt, 4.21 ss_cold, 2.14 ff_hot, 3.25 sf_cold, 3.44 fs_hot | at most 5 ns | pattern, five corners | met |
+| bitline_swing | 113.9 mV tt, 143.1 ss_cold, 117.4 ff_hot, 131.9 sf_cold, 111.2 fs_hot | at most 150 mV | pattern, five corners | met |
+| dummy_lead_a, _b, _c (own) | largest lead 0.0001 ns (ss_cold, ports B and C); port A's dummy trails its row at every corner | at most 0.05 ns | pattern, five corners | met |
+| hazards (own) | 0 bit errors | 0 | hazards, tt, ss_cold, ff_hot | met |
+| hazards_access (own) | 2.69 ns tt, 4.26 ss_cold, 2.11 ff_hot | at most 5 ns | hazards, three corners | met |
+| dout_glitches (own) | 0 tt, 26 ss_cold, 0 ff_hot; 0 in the pattern at every corner | 0 | hazards, three corners | missed at ss_cold |
+| restore_at_wordline (own) | 25.2 mV tt, 22.5 ss_cold, 29.4 ff_hot | at most 10 mV | hazards, three corners | missed |
+| read_margin (RNM, worse stored value) | 249.8 mV tt, 278.5 ss_cold, 183.5 ff_hot, 282.6 sf_cold, 168.3 fs_hot | at least 150 mV | rnm, five corners | met |
+| write_margin (WNM, worse data value) | 253.9 mV tt, 229.8 ss_cold, 234.2 ff_hot, 186.5 sf_cold, 190.0 fs_hot | at least 100 mV | wnm, five corners | met |
+| sense_offset (3 sigma of 30 samples) | -31.7% ss_cold | within 40% | offset, ss_cold | met |
+| read_end_margin (own, mean minus 3 sigma of 30 samples) | 1.46 ns ss_cold | at least 0 | offset, ss_cold | met |
+| sense_out_margin (own) | 0.552 V tt, 0.513 ss_cold, 0.603 ff_hot, 0.479 sf_cold, 0.514 fs_hot | at least 0.15 V | senseread, five corners | met |
+| sense_headroom (own) | -128.5 mV tt, -119.9 ss_cold, -160.5 ff_hot, -111.2 sf_cold, -136.3 fs_hot | at least 50 mV | senseop, five corners | missed |
+| bias_stability | 96.7 deg tt, 123.3 ss_cold, at least 94 at the other corners | at least 45 deg | stability, five corners | met |
+| bias_startup | 716 ns tt, 740 ss_cold, 636 ff_hot, 645 sf_cold, 749 fs_hot | at most 1000 ns | startup, five corners | met |
+| logic_reset, reset_wake (own) | 0 unknown outputs, 0 wake failures | 0 | logic (Icarus) | met |
+| clkd_margin (own) | 54.9% tt, 38.9 ss_cold, 77.9 ff_hot, 31.7 sf_cold, 48.4 fs_hot | at least 25% | clkd, five corners | met |
+| write_flip (own) | 0.94 ns ss_cold, worst of five corners | at most 2.5 ns | write, five corners | met |
+| write_pulse (own) | 3.96 ss_cold, lowest of five corners | at least 2 | write, five corners | met |
+| write_restore (own) | 12.8 mV tt, 37.9 ss_cold, 8.7 ff_hot, 18.6 sf_cold, 17.6 fs_hot | at most 10 mV | write, five corners | missed |
+| replica_skew (own) | 0.009 ns ff_hot, least of five corners | at least 0 | decoder, five corners | met |
+| supply_current | 2.67 mA at tt | at most 2.0 mA | power, tt | missed |
+
+The third-cut amplifier reads with margin everywhere but has three open faults, all in `signoff/pending`. Its stack has no headroom at the three operating points, it holds its lines up to 38 mV from VBL once preconditioned, and it draws about 119 uA in the restore phase, where all 48 amplifiers precondition. The second cut with the same periphery drew 2.17 mA (power, tt) and restored within 2.5 mV (write, ss_cold), but data out glitched on up to 125 pins in a run (hazards, ss_cold; 16 in the pattern at ss_cold), all schematic runs of the second cut at 9e258df to 6f9fb20. In earlier senseread runs it left a stored 1 only 0.10 V from the latch threshold.
 
 The first whole-macro runs read nothing back, because ngspice had left the whole array unpowered: a node spelt like a deck parameter (`vdd`) past about the 99th node of an instance line becomes a new, unconnected node. The array now takes its supplies first, and a test guards every instance line (see `doc/design_notes.rst` and `doc/macro.rst`, which also records the run times).
 
