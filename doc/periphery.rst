@@ -98,20 +98,21 @@ Write driver
 
 ``weiro_wdrv`` has five functions, each in its own group of devices.
 
-- Write (WEN high). Two NMOS stacks pull BLA to VSS for D = 0 and BLAB to VSS for D = 1.
+- Write (WEN high, a self-timed pulse of 1.3 ns at tt and 1.6 ns at ss_cold from the write phase's start). Two NMOS stacks pull BLA to VSS for D = 0 and BLAB to VSS for D = 1.
   Each has a 4.0/0.13 um device on WEN next to the bitline, because D settles first, and
   a 2.0/0.13 um device on the data. A small inverter makes the data complement.
 - Hold. A push-pull pair on VBN and VBP (0.15/2 um each, the same devices as the sense
   amplifier's hold) keeps BLAB near VBL with well under 1 uA. The pair's sources meet at
   their own node, and a PMOS switch gated by RDA connects that node to BLAB. While RDA is
   high the switch is off and BLAB floats, while the pair keeps its node near VBL.
-- Restore (EQ high). A follower pair on VBN and VBP with the W/L of the bias replica
+- Restore (the EQ pin high, driven by the macro's RSTA line in the write tail after the pulse and in the restore phase). A follower pair on VBN and VBP with the W/L of the bias replica
   (16/0.2 um in four fingers) is connected to BLAB. A PMOS switch on EQB ties the NMOS
   follower's drain to VDD, and an NMOS switch on EQ ties the PMOS follower's drain to VSS.
   Because the pair copies the replica in ``weiro_blbias``, it comes to rest at the bias
   generator's VBL.
 - Equalize (EQ high). An NMOS switch of 2.0/0.13 um ties BLA to BLAB, so the restore
-  pair here also works on BLA, which the sense amplifier restores on its own.
+  pair here also works on BLA. Both lines are back near VBL before the restore phase
+  starts, because the write tail is about 2 ns or longer at every corner.
 - Standby. With VBN at VSS and VBP at VDD both pairs are off and BLAB floats.
 
 BLA is held and restored by the port-A sense amplifier. The driver has 16 transistors.
@@ -136,7 +137,7 @@ BLA is held and restored by the port-A sense amplifier. The driver has 16 transi
      - port-A read phase, BLAB floats
    * - EQ
      - in
-     - restore phase
+     - restore, from RSTA (write tail of a writing port A, and the restore phase)
    * - VBN, VBP
      - in
      - from ``weiro_blbias``
@@ -147,10 +148,9 @@ BLA is held and restored by the port-A sense amplifier. The driver has 16 transi
 After a write, one line of the pair enters the restore phase at VSS and the other near
 VBL. The late line is BLA. Its restore used to settle about 10 mV low however long EQ was
 held, because the sense amplifier's OUT park device stayed on while EQ connected OUT to
-BL and sank several microamperes from BLA. The park device is now gated by the amplifier's
-IDLE input (NOR of SEN, EQ and the latch gate), so it is off in the restore phase. The worst case is now ff_hot, where both
-lines rest about 8 mV above VBL after the write of a 1. That is the offset of the restore
-pairs against the bias generator's own VBL, not settling.
+BL and sank several microamperes from BLA. The third-cut amplifier preconditions in the
+restore phase and then holds BLA at its own balance level, up to 38 mV below VBL at
+ss_cold, so the restore row is open again (write, five corners, schematic).
 
 The write stacks are sized by the write margin when a 0 is written, which is set in the
 first nanosecond of the write phase. When BLA falls, the idle amplifier's MNB pulls DN
