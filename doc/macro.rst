@@ -159,3 +159,35 @@ Step and truncation tolerance were chosen on the whole macro at ss_cold. We ran 
 Wall times were taken on a shared machine with five to nine runs at once and include the operating point, so the iteration count is the better measure of cost. The former setting (100 ps, ``xtrtol=7``) reads access 0.16 ns late and swing 3.3 mV low. The pattern and power benches now run at a 50 ps step with ``xtrtol=3`` (``trtol=3`` in the power bench, which has no bridge), the cheapest setting inside both bounds. The hazards and standby benches keep a 2 ns step limit for their 1 us quiet stretch in standby and run at ``xtrtol=2`` (``trtol=2`` in the standby bench), which is inside both bounds. The hazards bench used gear integration before and now integrates trapezoidally, as the study did. The power and standby settings were carried over without a study of their own.
 
 The study's 17 reads all came back right, and its access of 4.60 ns against the first circuit's 5.25 ns on a similar three-port read comes from the strong enables and the matched replica row. Its 73 data-out glitches come from the committed amplifier, which starts every read from railed gain nodes.
+
+Run times of the present design, commit a42a68c, nine whole-macro runs sharing the machine's eight cores with three to five short runs (wall time of the simulation, operating point included):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - pattern (350 ns)
+     - 46.5 min
+     - 40.7 min
+     - 49.0 min
+     - 42.7 min
+     - 41.5 min
+   * - hazards (1,300 ns, of which 1 us in standby)
+     - 30.1 min
+     - 27.8 min
+     - 30.1 min
+     - not run
+     - not run
+   * - power (80 ns)
+     - 18.1 min
+     - not run
+     - not run
+     - not run
+     - not run
+
+The plan allows 20 minutes for the pattern and the specification aims CI at 30 minutes. Neither is met at the converged settings. The pattern at five corners, hazards at three, power and standby make ten whole-macro runs, so CI needs two rounds on eight cores.
