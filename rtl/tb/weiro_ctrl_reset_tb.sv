@@ -24,6 +24,14 @@ module weiro_ctrl_reset_tb;
 
   always #5 if (clock_run) clk = ~clk;
 
+  // standby with the clock stopped high, then RST_N asserted
+  task automatic stop_in_standby();
+    @(posedge clk) #1 standby = 1'b1;
+    repeat (3) @(posedge clk);
+    #1 clock_run = 1'b0;
+    #100 rst_n = 1'b0;
+  endtask
+
   function automatic bit has_unknown();
     // reduction XOR is unknown when any bit is, and Icarus 13 misreports $isunknown here
     return (^{a_addr_q, a_re_q, a_we_q, a_din_q, b_addr_q, b_re_q,
@@ -90,10 +98,7 @@ module weiro_ctrl_reset_tb;
     check_wake("reset in standby, clock running");
 
     // STANDBY FALLS AFTER THE RESET, CLOCK STOPPED HIGH
-    @(posedge clk) #1 standby = 1'b1;
-    repeat (3) @(posedge clk);
-    #1 clock_run = 1'b0;
-    #100 rst_n = 1'b0;
+    stop_in_standby();
     #1000 rst_n = 1'b1;
     #100 if (bias_off !== 1'b1 || ready) reset_wake_failures++;
     standby = 1'b0;
@@ -101,10 +106,7 @@ module weiro_ctrl_reset_tb;
     check_wake("reset in standby, clock stopped");
 
     // STANDBY FALLS DURING THE RESET, CLOCK STOPPED HIGH
-    @(posedge clk) #1 standby = 1'b1;
-    repeat (3) @(posedge clk);
-    #1 clock_run = 1'b0;
-    #100 rst_n = 1'b0;
+    stop_in_standby();
     #50 standby = 1'b0;
     #950 rst_n = 1'b1;
     #100 clock_run = 1'b1;
