@@ -215,7 +215,7 @@ Review of the changes after the first circuit
    * - A self-timed read end at 25% over the nominal sense cuts off a column at the 3-sigma offset limit
      - serious
      - The end tap covers the sense at 60% of the signal plus the latch's setup, and holds until CLK falls
-     - ``offset`` reading through the real end and latch (pending)
+     - ``offset`` ``read_end_margin_ns``, reading through the real end and latch, with its own row
    * - The first port-A read after a write would precondition on a bitline still at VSS, and drag REF below VBL
      - serious
      - A self-timed write pulse, and the write drivers restore both port-A bitlines in the rest of the write phase
