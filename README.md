@@ -51,8 +51,8 @@ All figures below are from the schematic (no layout exists yet), from `signoff s
 | restore_at_wordline (own) | 25.2 mV tt, 22.5 ss_cold, 29.4 ff_hot | at most 10 mV | hazards, three corners | missed |
 | read_margin (RNM, worse stored value) | 249.8 mV tt, 278.5 ss_cold, 183.5 ff_hot, 282.6 sf_cold, 168.3 fs_hot | at least 150 mV | rnm, five corners | met |
 | write_margin (WNM, worse data value) | 253.9 mV tt, 229.8 ss_cold, 234.2 ff_hot, 186.5 sf_cold, 190.0 fs_hot | at least 100 mV | wnm, five corners | met |
-| sense_offset (3 sigma of 30 samples) | -31.7% ss_cold | within 40% | offset, ss_cold | met |
-| read_end_margin (own, mean minus 3 sigma of 30 samples) | 1.46 ns ss_cold | at least 0 | offset, ss_cold | met |
+| sense_offset (3 sigma of 30 samples) | -15.7/+22.8% tt, -31.7/+19.9 ss_cold, -28.8/+21.2 sf_cold | within 40% | offset, three corners | met |
+| read_end_margin (own, mean minus 3 sigma of 30 samples) | 1.10 ns tt, 1.46 ss_cold, 1.22 sf_cold | at least 0 | offset, three corners | met |
 | sense_out_margin (own) | 0.552 V tt, 0.513 ss_cold, 0.603 ff_hot, 0.479 sf_cold, 0.514 fs_hot | at least 0.15 V | senseread, five corners | met |
 | sense_headroom (own) | -128.5 mV tt, -119.9 ss_cold, -160.5 ff_hot, -111.2 sf_cold, -136.3 fs_hot | at least 50 mV | senseop, five corners | missed |
 | bias_stability | 96.7 deg tt, 123.3 ss_cold, at least 94 at the other corners | at least 45 deg | stability, five corners | met |
@@ -64,6 +64,7 @@ All figures below are from the schematic (no layout exists yet), from `signoff s
 | write_restore (own) | 12.8 mV tt, 37.9 ss_cold, 8.7 ff_hot, 18.6 sf_cold, 17.6 fs_hot | at most 10 mV | write, five corners | missed |
 | replica_skew (own) | 0.009 ns ff_hot, least of five corners | at least 0 | decoder, five corners | met |
 | supply_current | 2.67 mA at tt | at most 2.0 mA | power, tt | missed |
+| standby_current (stretch) | 64.3 uA at ff_hot | at most 1 uA | standby, ff_hot | missed, gates nothing |
 
 The third-cut amplifier reads with margin everywhere but has three open faults, all in `signoff/pending`. Its stack has no headroom at the three operating points, it holds its lines up to 38 mV from VBL once preconditioned, and it draws about 119 uA in the restore phase, where all 48 amplifiers precondition. The second cut with the same periphery drew 2.17 mA (power, tt) and restored within 2.5 mV (write, ss_cold), but data out glitched on up to 125 pins in a run (hazards, ss_cold; 16 in the pattern at ss_cold), all schematic runs of the second cut at 9e258df to 6f9fb20. In earlier senseread runs it left a stored 1 only 0.10 V from the latch threshold.
 
