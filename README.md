@@ -66,7 +66,7 @@ All figures below are from the schematic (no layout exists yet), from `signoff s
 | supply_current | 2.67 mA at tt | at most 2.0 mA | power, tt | missed |
 | standby_current (stretch) | 64.3 uA at ff_hot | at most 1 uA | standby, ff_hot | missed, gates nothing |
 
-The third-cut amplifier reads with margin everywhere but has three open faults, all in `signoff/pending`. Its stack has no headroom at the three operating points, it holds its lines up to 38 mV from VBL once preconditioned, and it draws about 119 uA in the restore phase, where all 48 amplifiers precondition. The second cut with the same periphery drew 2.17 mA (power, tt) and restored within 2.5 mV (write, ss_cold), but data out glitched on up to 125 pins in a run (hazards, ss_cold; 16 in the pattern at ss_cold), all schematic runs of the second cut at 9e258df to 6f9fb20. In earlier senseread runs it left a stored 1 only 0.10 V from the latch threshold.
+The mismatch rows of rnm and wnm (30 samples at tt) were not rerun on the third cut outside CI. The third-cut amplifier reads with margin everywhere but has three open faults, all in `signoff/pending`. Its stack has no headroom at the three operating points, it holds its lines up to 38 mV from VBL once preconditioned, and it draws about 119 uA in the restore phase, where all 48 amplifiers precondition. The second cut with the same periphery drew 2.17 mA (power, tt) and restored within 2.5 mV (write, ss_cold), but data out glitched on up to 125 pins in a run (hazards, ss_cold; 16 in the pattern at ss_cold), all schematic runs of the second cut at 9e258df to 6f9fb20. In earlier senseread runs it left a stored 1 only 0.10 V from the latch threshold.
 
 The first whole-macro runs read nothing back, because ngspice had left the whole array unpowered: a node spelt like a deck parameter (`vdd`) past about the 99th node of an instance line becomes a new, unconnected node. The array now takes its supplies first, and a test guards every instance line (see `doc/design_notes.rst` and `doc/macro.rst`, which also records the run times).
 
