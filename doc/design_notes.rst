@@ -63,6 +63,15 @@ Write driver, wordline driver and decoder
 - The read enables went through minimum AND and OR gates into 20 to 50 um of gate, and address to decoder enable took 1.41 ns at ss_cold. The read enables are now single ``and3_2`` gates with the self-timed read end as their third input. A three-port read after a write came back in 4.72 ns at ss_cold, against 5.25 ns before (hazards, ss_cold, schematic, committed amplifier).
 - A write pulse of three ``sg13g2_dlygate4sd3_1`` cells was only 1.2 times the flip time at ss_cold, measured from the write enable. Four cells give 3.96 times (write, ss_cold, schematic).
 
+Control logic and clock
+-----------------------
+
+- A reset taken with STANDBY high reloaded the wake count, so READY rose at the first clock after reset while the bias needed up to 0.72 us. A latch now keeps the STANDBY pin while RST_N is low, and a reset released in standby restarts the count at the first clock (reset test, 2 failures on the old logic and 0 on the new).
+- Three ``sg13g2_buf_2`` stood for the routed clock tree and gave 0.81 ns from the CLK pin to the registered address at ss_cold, against the flow's 0.94 ns. A fourth buffer and added load give 0.94 ns (clkd, ss_cold, schematic).
+- With that tree the old CLKD chain (two ``dlygate4sd3`` and two ``dlygate4sd1``) left 26% over the latest address at sf_cold, too close to 25%. The third cell is now a ``dlygate4sd2``, which gives 31.7% (clkd, sf_cold, schematic).
+- In the clkd bench a failed ``meas`` inside ``.control`` set its vector to 0, not to the preset -1, so the bench printed zeros. Every measure is now checked against zero. A vector named ``clkd`` also hid the node CLKD, so measure vectors are named ``d_*``.
+- The clkd operating point ended in NaN at ss_cold whenever ``dlygate4sd1`` or ``dlygate4sd2`` cells were in the deck, while one cell alone converged. The bench uses ``noopiter``.
+
 Whole macro
 -----------
 

@@ -24,6 +24,14 @@ module weiro_ctrl_reset_tb;
 
   always #5 if (clock_run) clk = ~clk;
 
+  // READY and the bias on at the first clock after a reset
+  task automatic expect_ready_first_clock(string name);
+    @(posedge clk) #1 if (ready !== 1'b1 || bias_off !== 1'b0) begin
+      reset_wake_failures++;
+      $display("%s: READY not at the first clock", name);
+    end
+  endtask
+
   // standby with the clock stopped high, then RST_N asserted
   task automatic stop_in_standby();
     @(posedge clk) #1 standby = 1'b1;
@@ -110,20 +118,14 @@ module weiro_ctrl_reset_tb;
     #50 standby = 1'b0;
     #950 rst_n = 1'b1;
     #100 clock_run = 1'b1;
-    @(posedge clk) #1 if (ready !== 1'b1 || bias_off !== 1'b0) begin
-      reset_wake_failures++;
-      $display("standby left during reset: READY not at the first clock");
-    end
+    expect_ready_first_clock("standby left during reset");
 
     // RESET WITH THE BIAS ON
     repeat (3) @(posedge clk);
     #2 rst_n = 1'b0;
     #1 if (ready !== 1'b0 || bias_off !== 1'b0) reset_wake_failures++;
     #30 rst_n = 1'b1;
-    @(posedge clk) #1 if (ready !== 1'b1) begin
-      reset_wake_failures++;
-      $display("reset with the bias on: READY not at the first clock");
-    end
+    expect_ready_first_clock("reset with the bias on");
 
     repeat (4) @(posedge clk);
     $display("unknown_outputs = %0d", unknown_outputs);
