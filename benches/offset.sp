@@ -60,7 +60,7 @@ xportre PORTRE ON VDD VSS sg13g2_buf_2
 * IDLE LEVELS
 * The operating point fails at ss_cold without them, in some mismatch samples even with the bias lines set.
 .nodeset v(vbna)={vdd-0.1} v(vbpa)=0.12 v(xreadbias.vbl)={vdd/2}
-.nodeset v(tap1)=0 v(tap)=0 v(end1)=0 v(end2)=0 v(end)=0
+.nodeset v(tap1)=0 v(tap)=0 v(end)=0
 .nodeset v(clki)=0 v(clkd)=0 v(clkn)={vdd} v(read)=0 v(restore)=0 v(eqg)=0 v(eqa)=0
 .nodeset v(doneb)={vdd} v(done)=0 v(ren)=0 v(sena)=0 v(gate_n)={vdd} v(gatea)=0 v(idlea)={vdd}
 .nodeset v(wla)=0 v(wlb)=0 v(dwla)=0
@@ -76,9 +76,7 @@ xwsen SENA VSS cparasitic C=11f
 * REPLICA TAPS
 xtap1 tap1 SENA VDD VSS sg13g2_dlygate4sd3_1
 xtap2 TAP tap1 VDD VSS sg13g2_dlygate4sd2_1
-xend1 end1 TAP VDD VSS sg13g2_dlygate4sd3_1
-xend2 end2 end1 VDD VSS sg13g2_dlygate4sd3_1
-xend3 END end2 VDD VSS sg13g2_dlygate4sd3_1
+xend1 END TAP VDD VSS sg13g2_dlygate4sd3_1
 
 * LATCH GATE
 xgate gate_n REN TAP VDD VSS sg13g2_nand2_1

@@ -6,7 +6,7 @@ Sense amplifier reads of a stored 0 and a stored 1 through a column load
 xbias EN VBN VBP VDD VSS weiro_blbias
 .nodeset v(vbn)={vdd-0.1} v(vbp)=0.12 v(xbias.vbl)={vdd/2}
 * The delay chain needs its idle levels, or the operating point fails at ss_cold.
-.nodeset v(tl1)=0 v(tap)=0 v(te1)=0 v(te2)=0 v(end)=0 v(readd)=0
+.nodeset v(tl1)=0 v(tap)=0 v(end)=0 v(readd)=0
 .nodeset v(crep1)=0 v(crep2)=0 v(crep3)=0 v(clkd)=0
 * the other amplifiers and write-driver holds on the bias lines
 xrestn VBN VSS cparasitic C=3.8p
@@ -139,13 +139,11 @@ xeqn EQN CLKD CLK VDD VSS sg13g2_nand2b_1
 xbeq EQ EQN VDD VSS sg13g2_inv_2
 
 * READ END AND LATCH GATE FROM KIT DELAY CELLS, AS IN THE MACRO
-* The latch opens on a tap two cells after SEN, and three cells later a flop ends the read,
+* The latch opens on a tap two cells after SEN, and one cell later a flop ends the read,
 * which closes the latch and drops SEN, the wordlines and the dummy wordline.
 xtl1 tl1 SEN VDD VSS sg13g2_dlygate4sd3_1
 xtl2 TAP tl1 VDD VSS sg13g2_dlygate4sd2_1
-xte1 te1 TAP VDD VSS sg13g2_dlygate4sd3_1
-xte2 te2 te1 VDD VSS sg13g2_dlygate4sd3_1
-xte3 END te2 VDD VSS sg13g2_dlygate4sd3_1
+xte1 END TAP VDD VSS sg13g2_dlygate4sd3_1
 vrst RSTI 0 pwl(0 0 0.5n 0 0.57n {vdd})
 xbrst RST RSTI VDD VSS sg13g2_buf_2
 xdone DONE DONEN END VDD RST VDD VSS sg13g2_dfrbp_1

@@ -16,7 +16,7 @@ CLK is high for the first half of the 10 ns cycle. The clock buffer drives CLKI,
      - What is on
    * - restore
      - CLK AND NOT CLKD
-     - EQA, EQB, EQC: amplifier gain nodes tied to their reference twins, OUT equalized; RSTA: write drivers' restore pairs
+     - EQX for each port that reads: amplifier gain nodes tied to their reference twins, OUT equalized; RSTA: write drivers' restore pairs
    * - read, port X
      - CLK AND CLKD AND X_RE AND NOT DONEX
      - the port's wordline, dummy wordline and SEN; its data-out latch from the latch tap on
@@ -27,11 +27,13 @@ CLK is high for the first half of the 10 ns cycle. The clock buffer drives CLKI,
      - NOT CLK AND NOT CLKD AND A_WE, after the write delay
      - RSTA: both port-A bitlines of every column restored to VBL
 
-Each port's read phase ends on its own. Its replica row's SEN runs through two taps of kit delay cells. The first tap opens the port's data-out latches (GATEX = RENX AND TAPX), so a latch never passes an equalized or parked OUT. The second tap clocks a ``sg13g2_dfrbp_1`` whose reset is CLKI, so DONEX holds the read phase off until CLK falls. The latches close one gate after the read enable falls, ahead of the decoder's wordlines, dummy wordline and SEN.
+Each port's read phase ends on its own. Its replica row's SEN runs through two taps of kit delay cells. The first tap opens the port's data-out latches (GATEX = RENX AND TAPX), so a latch never passes an equalized or parked OUT. The second tap, one ``sg13g2_dlygate4sd3_1`` later, clocks a ``sg13g2_dfrbp_1`` whose reset is CLKI, so DONEX holds the read phase off until CLK falls. The latches close one gate after the read enable falls, ahead of the decoder's wordlines, dummy wordline and SEN.
 
 The write pulse lasts for four ``sg13g2_dlygate4sd3_1`` cells after the write phase starts (1.29 ns at tt, ``write``, schematic). The rest of the write phase restores BLA and BLAB, so a port-A read of the opposite data in the next cycle starts from held bitlines.
 
 Port A's decoder is enabled in the read phase when A reads and in the write pulse when A writes, so a read-modify-write reads the old data first. Its replica row is enabled through an ``or2_2`` identical to the one that forms the real rows' enable, so the dummy wordline does not lead the row.
+
+A port's amplifiers wake only when the port reads. EQX is the restore phase AND the port's registered read enable, which still holds the previous cycle's value until the new one arrives (0.94 ns after CLK at ss_cold). A port that reads in consecutive cycles therefore restores from the clock edge, one that starts to read after an idle cycle restores from its enable on, and a port that does not read stays parked. The write drivers' RSTA is not gated, because BLAB must be restored after any port-A read or write.
 
 IDLEX, which parks OUT at VSS, is NOR(RENX, EQX, GATEX). The read enable stands in for SEN because it rises about 0.25 ns earlier. EQ falls 0.08 ns before the read enable rises (tt, schematic), a gap that the NOR3 does not pass, so the amplifiers stay out of park from the restore phase into the read phase.
 

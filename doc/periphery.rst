@@ -96,7 +96,7 @@ The decoder has 160 transistors of its own and 17 wordline drivers, 194 in all.
 Write driver
 ------------
 
-``weiro_wdrv`` has five functions, each in its own group of devices.
+``weiro_wdrv`` has four functions, each in its own group of devices.
 
 - Write (WEN high, a self-timed pulse of 1.3 ns at tt and 1.6 ns at ss_cold from the write phase's start). Two NMOS stacks pull BLA to VSS for D = 0 and BLAB to VSS for D = 1.
   Each has a 4.0/0.13 um device on WEN next to the bitline, because D settles first, and
@@ -105,17 +105,17 @@ Write driver
   amplifier's hold) keeps BLAB near VBL with well under 1 uA. The pair's sources meet at
   their own node, and a PMOS switch gated by RDA connects that node to BLAB. While RDA is
   high the switch is off and BLAB floats, while the pair keeps its node near VBL.
-- Restore (the EQ pin high, driven by the macro's RSTA line in the write tail after the pulse and in the restore phase). A follower pair on VBN and VBP with the W/L of the bias replica
-  (16/0.2 um in four fingers) is connected to BLAB. A PMOS switch on EQB ties the NMOS
-  follower's drain to VDD, and an NMOS switch on EQ ties the PMOS follower's drain to VSS.
-  Because the pair copies the replica in ``weiro_blbias``, it comes to rest at the bias
-  generator's VBL.
-- Equalize (EQ high). An NMOS switch of 2.0/0.13 um ties BLA to BLAB, so the restore
-  pair here also works on BLA. Both lines are back near VBL before the restore phase
-  starts, because the write tail is about 2 ns or longer at every corner.
-- Standby. With VBN at VSS and VBP at VDD both pairs are off and BLAB floats.
+- Restore (the EQ pin high, driven by the macro's RSTA line in the write tail after the
+  pulse and in the restore phase). Each line has its own follower pair on VBN and VBP. The
+  BLA pair copies the bias replica (16/0.2 um in four fingers), and the BLAB pair is half
+  of it, because BLAB is not read. A PMOS switch on EQB feeds the NMOS followers' drains
+  through PMOS diodes, and an NMOS switch on EQ takes the PMOS followers' drains to VSS
+  through NMOS diodes. The diodes copy the sense amplifier's loads at the pair's current,
+  so every follower's drain sits where the amplifier's and the replica's do, and both
+  lines come to rest at VBL.
+- Standby. With VBN at VSS and VBP at VDD every pair is off and BLAB floats.
 
-BLA is held and restored by the port-A sense amplifier. The driver has 16 transistors.
+BLA is held by the port-A sense amplifier while it reads.
 
 .. list-table::
    :header-rows: 1
@@ -145,12 +145,16 @@ BLA is held and restored by the port-A sense amplifier. The driver has 16 transi
      - supply
      -
 
-After a write, one line of the pair enters the restore phase at VSS and the other near
-VBL. The late line is BLA. Its restore used to settle about 10 mV low however long EQ was
-held, because the sense amplifier's OUT park device stayed on while EQ connected OUT to
-BL and sank several microamperes from BLA. The third-cut amplifier preconditions in the
-restore phase and then holds BLA at its own balance level, up to 38 mV below VBL at
-ss_cold, so the restore row is open again (write, five corners, schematic).
+After a write, one line of the pair is at VSS and the other near VBL when the write tail
+starts. Each pair brings its own line back, so BLA and BLAB never share charge. A tie
+between them (an NMOS on EQ) was used before. Near mid-supply at ss_cold its overdrive is
+a few tens of millivolts, so BLA still ended the write tail about 100 mV low, and after
+every port-A read, which leaves the floating BLAB discharged, the tie pulled BLA down by
+about 100 mV in the restore phase. The two pairs' drains must not be shared either. In a
+write the followers then conduct in reverse through the common floating drain, BLA
+follows BLAB down, and a written 1 took 2.3 ns to flip at ss_cold (write, schematic).
+
+The driver has 20 transistors.
 
 The write stacks are sized by the write margin when a 0 is written, which is set in the
 first nanosecond of the write phase. When BLA falls, the idle amplifier's MNB pulls DN
@@ -160,16 +164,9 @@ through MNB and held it at 0.26 V at 1 ns and above 0.1 V for 2.5 ns (sf_cold, a
 the wnm circuit at a write noise of 62.5 mV, schematic). The cell settled halfway and the
 write failed. The larger SP of the resized amplifier (wider MSP and PMOS loads) is what
 made this worse. With the earlier amplifier OUT peaked at 0.58 V and the write margin at
-sf_cold was 131 mV, against 58 mV with the resized one, while the equalizer changed
+sf_cold was 131 mV, against 58 mV with the resized one, while the BLA-BLAB tie of that time changed
 nothing. A 0.5/0.13 um park device alone keeps OUT low and gives 111 mV in the same
 trial, and the 4.0/2.0 um stacks bring the margin to 167.7 mV (wnm, sf_cold, schematic).
-
-The equalizer's channel charge goes onto both lines when EQ falls, at the start of the
-read phase. A 4.0/0.13 um switch gained little more and gave a deeper dip on BLA there,
-so it stays at 2.0 um. A switch on EQB (a PMOS alone, or beside the NMOS as a
-transmission gate) helped less, because EQB arrives after the inverter and the PMOS
-conducts poorly near mid-supply. A stronger EQ inverter and a wider drain switch for the
-NMOS follower left the figure unchanged, since BLAB is not the late line.
 
 Write bench and write margin at the two corners missing from the results table
 (schematic):

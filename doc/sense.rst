@@ -79,8 +79,10 @@ Phases
 - After the read the latch closes first. IDLE rises once the latch gate has fallen, so
   the mirrors stop and MQN parks OUT again.
 
-MSP is 32 um wide and is driven by a local inverter pair from IDLE, so that the port's
-IDLE line carries only small gates. The equalizer's replica has a narrowed PMOS, so OUT
+MSP (8 um) and MSN (4 um) are driven by a local inverter pair from IDLE, so that the
+port's IDLE line carries only small gates, and MSP turns on together with MSN when the
+amplifier wakes. A 32 um MSP drew about 100 fC of gate charge per read, a third of the
+amplifier's charge per cycle at tt. The equalizer's replica has a narrowed PMOS, so OUT
 starts below the latch threshold. A stored 1 reaches OUT later than a stored 0, because
 its signal comes through the reference side and the slow diode node DNR, and without the
 skew OUT moved up by 40 to 80 mV at ss_cold before it turned.
@@ -102,6 +104,10 @@ Sizes
   for a stored 1.
 - MTN 4/0.13 um. At ss_cold DN sits only about 0.64 V above VSS, and a 1 um tie left DN
   14 mV below DNR when SEN rose.
+- MCL 4/0.13 um. The stored 0's bitline settles where MCL holds DN, one VGS below OUT,
+  and with 2 um a stored 0 pulled BL 143 mV below VBL at ss_cold (senseread). With 4 um
+  the swing there is 121 mV, and the stored 1 reaches OUT 0.14 ns sooner (senseread,
+  ss_cold, scratch variant of the schematic).
 
 Stack headroom
 ~~~~~~~~~~~~~~
@@ -118,12 +124,26 @@ read by two ports and with a stored 1 (senseop). The present circuit does not me
 - MNB with a stored 0. MCL lets DN fall until OUT is a threshold above it, so MNB sits in
   triode while the cell current flows.
 
+The balance point cannot be mended by sizing at ss_cold. Between VDD (1.08 V) and VSS the
+stack holds the PMOS diode (about 0.47 V of VSG at the reference current), MNB and MPB
+with 50 mV over Vdsat each (about 0.15 V each) and the NMOS diode (about 0.33 V), which
+leaves about -0.02 V. The PMOS loads have 0.4 V to spare there, but a diode cannot give
+them up. A load that is not a diode, preconditioned to a level from the bias generator,
+would free that room (senseop, ss_cold, schematic).
+
 Bias generator
 --------------
 
-A kit ``rppd`` resistor on an NMOS diode sets the reference current (10.2 uA at tt),
+A kit ``rppd`` resistor (0.5/52 um) on an NMOS diode sets the reference current (7.9 uA at tt, 5.8 uA at ss_cold and 10.4 uA at ff_hot, operating point),
 which follows VDD less one threshold, so the sense current is largest at ff_hot where the
-cell current is. VBL comes from an ``rppd`` divider at 0.506 VDD (82 um over 80 um, 3.6 uA
+cell current is. Each replica's drain sits on a copy of the amplifier's diode at that
+current (a 16/0.25 um PMOS diode above the NMOS replica, a 24/1.5 um NMOS diode below the
+PMOS replica), so the replicas see the drain voltages of the amplifier's common-gate
+devices. With the drains at the rails, drain-induced barrier lowering made the replicas
+carry the reference current at a lower gate drive than the amplifier's devices, and the
+amplifier held its lines 11 to 15 mV below VBL. With the diodes the offset is 1.0 to
+1.9 mV at the five corners (operating point of the bias and one amplifier in the restore
+phase, scratch deck, schematic). VBL comes from an ``rppd`` divider at 0.506 VDD (82 um over 80 um, 3.6 uA
 at tt), which shares the headroom of the NMOS and PMOS halves of the stack at ss_cold. Two
 replicas of the common-gate devices (16/0.2 um), each fed by a mirrored copy of the
 reference current, are driven as source followers. A five-device amplifier with an NMOS
@@ -263,7 +283,7 @@ The senseread controls are made as in the macro. CLK rises after 1 ns of idle, t
 restore phase lasts until CLKD from the macro's replica cells, and the read enable
 follows. SEN, the wordlines and the dummy wordline come 0.25 ns later through a kit delay
 cell. The latch opens on a tap one ``sg13g2_dlygate4sd3_1`` and one
-``sg13g2_dlygate4sd2_1`` after SEN, and three more ``sg13g2_dlygate4sd3_1`` clock a flop
+``sg13g2_dlygate4sd2_1`` after SEN, and one more ``sg13g2_dlygate4sd3_1`` clocks a flop
 that ends the read, so the latch closes before SEN falls. IDLE is the NOR of the read
 enable, EQ and the latch gate. Both times therefore track the corner as the macro's do.
 

@@ -51,19 +51,13 @@ xdrena DRENA RENA VSS VDD VSS sg13g2_or2_2
 * the 3-sigma offset limit has settled in its latch.
 xtla1 tla1 SENA VDD VSS sg13g2_dlygate4sd3_1
 xtla2 TAPA tla1 VDD VSS sg13g2_dlygate4sd2_1
-xtea1 tea1 TAPA VDD VSS sg13g2_dlygate4sd3_1
-xtea2 tea2 tea1 VDD VSS sg13g2_dlygate4sd3_1
-xtea3 ENDA tea2 VDD VSS sg13g2_dlygate4sd3_1
+xtea1 ENDA TAPA VDD VSS sg13g2_dlygate4sd3_1
 xtlb1 tlb1 SENB VDD VSS sg13g2_dlygate4sd3_1
 xtlb2 TAPB tlb1 VDD VSS sg13g2_dlygate4sd2_1
-xteb1 teb1 TAPB VDD VSS sg13g2_dlygate4sd3_1
-xteb2 teb2 teb1 VDD VSS sg13g2_dlygate4sd3_1
-xteb3 ENDB teb2 VDD VSS sg13g2_dlygate4sd3_1
+xteb1 ENDB TAPB VDD VSS sg13g2_dlygate4sd3_1
 xtlc1 tlc1 SENC VDD VSS sg13g2_dlygate4sd3_1
 xtlc2 TAPC tlc1 VDD VSS sg13g2_dlygate4sd2_1
-xtec1 tec1 TAPC VDD VSS sg13g2_dlygate4sd3_1
-xtec2 tec2 tec1 VDD VSS sg13g2_dlygate4sd3_1
-xtec3 ENDC tec2 VDD VSS sg13g2_dlygate4sd3_1
+xtec1 ENDC TAPC VDD VSS sg13g2_dlygate4sd3_1
 
 * LATCH GATES, 16 LATCHES EACH
 xgatea gatea_n RENA TAPA VDD VSS sg13g2_nand2_1
@@ -74,12 +68,18 @@ xgbbuf GATEB gateb_n VDD VSS sg13g2_inv_4
 xgcbuf GATEC gatec_n VDD VSS sg13g2_inv_4
 
 * RESTORE AND WRITE DRIVES
-* EQ is split by port so that each buffer drives 16 amplifiers, and the write drivers'
-* restore pairs get their own line, held on through the write tail.
+* A port's amplifiers precondition only when the port reads, so a port that does not read stays
+* parked. Its enable comes from the previous cycle until the new one arrives, so a port reading
+* in consecutive cycles restores from the clock edge, and one that starts to read restores from
+* its registered enable on. The write drivers' restore pairs get their own line, held on through
+* the write tail.
 xeqg EQG RESTORE BIAS_EN VDD VSS sg13g2_and2_2
-xeqabuf EQA EQG VDD VSS sg13g2_buf_4
-xeqbbuf EQB EQG VDD VSS sg13g2_buf_4
-xeqcbuf EQC EQG VDD VSS sg13g2_buf_4
+xeqa eqa_i EQG QA_RE VDD VSS sg13g2_and2_2
+xeqb eqb_i EQG QB_RE VDD VSS sg13g2_and2_2
+xeqc eqc_i EQG QC_RE VDD VSS sg13g2_and2_2
+xeqabuf EQA eqa_i VDD VSS sg13g2_buf_4
+xeqbbuf EQB eqb_i VDD VSS sg13g2_buf_4
+xeqcbuf EQC eqc_i VDD VSS sg13g2_buf_4
 xrsta rsta_i EQG WTAIL VDD VSS sg13g2_or2_2
 xrstabuf RSTA rsta_i VDD VSS sg13g2_buf_8
 xwenbuf WEN WENA VDD VSS sg13g2_buf_8

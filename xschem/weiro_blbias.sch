@@ -22,10 +22,10 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=ENB}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=RT}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=VDD}
 T {reference switch} 840 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RREF w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RREF w=0.5u l=52u model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=RT}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=NB}
-T {sets the reference current for replicas and amplifiers} 1240 -20 0 0 0.2 0.2 {}
+T {sets the reference current for replicas and amplifiers, about 8 uA at tt. 52 um rather than 40 um saves about 0.08 mA of supply at tt} 1240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNBD l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l15 lab=NB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l16 lab=NB}
@@ -63,11 +63,11 @@ C {devices/lab_pin.sym} 420 430 0 0 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l38 lab=VSS}
 T {replica current sink} 440 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNRP l=0.2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l39 lab=RDN}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l40 lab=VBN}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l41 lab=SN}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l42 lab=VSS}
-T {replica of the sense common-gate NMOS} 840 380 0 0 0.2 0.2 {}
+T {replica of the sense common-gate NMOS, drain on a copy of the amplifier's load diode} 840 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MPSC l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l44 lab=PB}
@@ -77,9 +77,9 @@ T {replica current source} 1240 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPRP l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l47 lab=SP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l48 lab=VBP}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l49 lab=VSS}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l49 lab=RDP}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l50 lab=SP}
-T {replica of the sense common-gate PMOS, own n-well} 40 580 0 0 0.2 0.2 {}
+T {replica of the sense common-gate PMOS, own n-well, drain on a copy of the amplifier's NMOS diode} 40 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MTN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l51 lab=TN}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l52 lab=NB}
@@ -294,6 +294,18 @@ C {devices/lab_pin.sym} 1180 2400 0 0 {name=l188 lab=GP}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l189 lab=BP1}
 C {devices/lab_pin.sym} 1220 2400 0 0 {name=l190 lab=VSS}
 T {VBP boost switch, half the VBN switch because NMOS conducts better near VSS} 1240 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MRDN l=0.25u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 0 0 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l192 lab=RDN}
+C {devices/lab_pin.sym} 20 2630 0 0 {name=l193 lab=RDN}
+C {devices/lab_pin.sym} 20 2600 0 0 {name=l194 lab=VDD}
+T {drain level of MNRP at the amplifier's DN, copy of MLPR, so that DIBL does not move the held lines off VBL} 40 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=MRDP l=1.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2570 0 0 {name=l195 lab=RDP}
+C {devices/lab_pin.sym} 380 2600 0 0 {name=l196 lab=RDP}
+C {devices/lab_pin.sym} 420 2630 0 0 {name=l197 lab=VSS}
+C {devices/lab_pin.sym} 420 2600 0 0 {name=l198 lab=VSS}
+T {drain level of MPRP at the amplifier's DP, copy of MLNR} 440 2580 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=EN}
 C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=VBN}
 C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=VBP}

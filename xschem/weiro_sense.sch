@@ -52,18 +52,18 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=DP}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=SN}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l32 lab=VSS}
 T {bitline-side diode, matches MLNR, so DP stays at its balance level for every datum} 1240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MSP l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MSP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l34 lab=IDLEP}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l35 lab=SP}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l36 lab=VDD}
-T {mirror source switch, on whenever the port is not idle, wide for DN headroom} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MSN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror source switch, on whenever the port is not idle. 8 um drops 5 mV at the stack current. 32 um cost about 100 fC of gate charge in every read} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MSN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l37 lab=SN}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l38 lab=IDLEB}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l40 lab=VSS}
-T {mirror source switch, on whenever the port is not idle} 440 380 0 0 0.2 0.2 {}
+T {mirror source switch, on whenever the port is not idle, half of MSP} 440 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MTN l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l41 lab=DNR}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l42 lab=PREB}
@@ -130,12 +130,12 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l82 lab=PREB}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l83 lab=OUT}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l84 lab=VDD}
 T {as MEN} 40 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MCL l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MCL l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l86 lab=OUT}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l87 lab=DN}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l88 lab=VSS}
-T {clamp, feeds DN the cell current beyond the load once OUT is high with a stored 0, so BL stops moving. It needs OUT a threshold above DN, so it stays off near the latch threshold and adds no offset} 440 980 0 0 0.2 0.2 {}
+T {clamp, feeds DN the cell current beyond the load once OUT is high with a stored 0, so BL stops moving. It needs OUT a threshold above DN, so it stays off near the latch threshold and adds no offset. 4 um, because 2 um let a stored 0 pull BL 143 mV down at ss_cold} 440 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MHN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 970 0 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l90 lab=VBN}
@@ -208,18 +208,18 @@ C {devices/lab_pin.sym} 380 1600 0 0 {name=l134 lab=IDLE}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l136 lab=VSS}
 T {IDLE inverter for MSN and the MSP driver} 440 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MIDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MIDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1570 0 0 {name=l137 lab=VDD}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l138 lab=IDLEB}
 C {devices/lab_pin.sym} 820 1630 0 0 {name=l139 lab=IDLEP}
 C {devices/lab_pin.sym} 820 1600 0 0 {name=l140 lab=VDD}
-T {local driver of the 32 um MSP gate, so that the shared IDLE line carries only small gates} 840 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MIDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {local driver of the MSP gate, so that the shared IDLE line carries only small gates} 840 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MIDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1570 0 0 {name=l141 lab=IDLEP}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l142 lab=IDLEB}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 1220 1600 0 0 {name=l144 lab=VSS}
-T {local driver of the 32 um MSP gate, so that the shared IDLE line carries only small gates} 1240 1580 0 0 0.2 0.2 {}
+T {local driver of the MSP gate, 2 um so that SP rises with SN on waking} 1240 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CREF model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l145 lab=REF}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l146 lab=VSS}

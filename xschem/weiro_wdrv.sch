@@ -73,33 +73,63 @@ T {minimum, one gate of load} 840 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MPE l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l46 lab=EQB}
-C {devices/lab_pin.sym} 1220 330 0 0 {name=l47 lab=DN}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l47 lab=DNS}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l48 lab=VDD}
-T {PMOS keeps the follower drain at VDD. An NMOS switch left it in triode and the line 50 mV low} 1240 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MNR l=0.2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS switch to the NMOS follower's diode. An NMOS switch here left the follower in triode and the line 50 mV low} 1240 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MNR l=0.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l49 lab=DN}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l50 lab=VBN}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l51 lab=BLAB}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l52 lab=VSS}
-T {restore pair, copies of the bias replica, so it rests at VBL} 40 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 450 0 0 {name=MPR l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {BLAB's restore pair, half the bias replica, because BLAB is not read} 40 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 450 0 0 {name=MPR l=0.2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 420 0 0 {name=l53 lab=BLAB}
 C {devices/lab_pin.sym} 380 450 0 0 {name=l54 lab=VBP}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l55 lab=DP}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l56 lab=BLAB}
 T {same as the PMOS replica, own n-well on BLAB} 440 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=MNF l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l57 lab=DP}
+C {devices/lab_pin.sym} 820 420 0 0 {name=l57 lab=DPS}
 C {devices/lab_pin.sym} 780 450 0 0 {name=l58 lab=EQ}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 820 450 0 0 {name=l60 lab=VSS}
-T {4u, holds the PMOS follower drain near VSS} 840 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=MNEQ l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 420 0 0 {name=l61 lab=BLA}
-C {devices/lab_pin.sym} 1180 450 0 0 {name=l62 lab=EQ}
-C {devices/lab_pin.sym} 1220 480 0 0 {name=l63 lab=BLAB}
+T {4u, switches the PMOS follower's diode to VSS} 840 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=MNRA l=0.2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 420 0 0 {name=l61 lab=DNA}
+C {devices/lab_pin.sym} 1180 450 0 0 {name=l62 lab=VBN}
+C {devices/lab_pin.sym} 1220 480 0 0 {name=l63 lab=BLA}
 C {devices/lab_pin.sym} 1220 450 0 0 {name=l64 lab=VSS}
-T {lends BLA this restore pair, since the sense amplifier alone settles low. 4u deepens the kick at EQ's fall for little gain} 1240 430 0 0 0.2 0.2 {}
+T {BLA's own restore pair, a copy of the bias replica with its own diodes, full size because BLA is read and must settle in the write tail. A tie to BLAB was too weak at ss_cold and shared BLAB's read discharge with BLA, and shared drains joined BLA to BLAB in a write} 1240 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 450 0 0 {name=MPRA l=0.2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 420 0 0 {name=l73 lab=BLA}
+C {devices/lab_pin.sym} 1580 450 0 0 {name=l74 lab=VBP}
+C {devices/lab_pin.sym} 1620 480 0 0 {name=l75 lab=DPA}
+C {devices/lab_pin.sym} 1620 450 0 0 {name=l76 lab=BLA}
+T {as MPR, own n-well on BLA} 1640 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MDN l=0.25u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l65 lab=DNS}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l66 lab=DN}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l67 lab=DN}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l68 lab=VDD}
+T {half the amplifier's load diode at half its current, so the NMOS follower's drain sits at the amplifier's DN and the pair rests at VBL like the bias replica} 40 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MDP l=1.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l69 lab=DP}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l70 lab=DP}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l71 lab=DPS}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l72 lab=VSS}
+T {half the amplifier's NMOS diode, for the PMOS follower} 440 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=MDNA l=0.25u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1370 0 0 {name=l77 lab=DNS}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l78 lab=DNA}
+C {devices/lab_pin.sym} 820 1430 0 0 {name=l79 lab=DNA}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=l80 lab=VDD}
+T {diode of BLA's NMOS follower, a copy of the amplifier's load diode} 840 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MDPA l=1.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l81 lab=DPA}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l82 lab=DPA}
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=l83 lab=DPS}
+C {devices/lab_pin.sym} 1220 1400 0 0 {name=l84 lab=VSS}
+T {diode of BLA's PMOS follower, a copy of the amplifier's NMOS diode} 1240 1380 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=BLA}
 C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=BLAB}
 C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=D}
