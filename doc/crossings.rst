@@ -9,8 +9,7 @@ on schematic, with ``--samples 0``, so the mismatch rows were not run. Every ben
 that contains the sense amplifier (``write``, ``startup``, ``stability``, ``rnm`` and
 ``wnm``) ran on the netlists of the cells as committed at 7ff2d9c, with the amplifier of
 that commit. ``decoder`` and ``clkd`` contain no amplifier. The amplifier's own benches
-(``senseop`` and ``senseread``) were not run at the crossings, because the amplifier was
-redesigned after 7ff2d9c, and they remain to be run.
+(``senseop`` and ``senseread``) ran later on the netlists of 359d5b0 (below).
 
 Crossings
 ---------
@@ -183,6 +182,46 @@ limits are those of the rows that read each figure.
 
 The stability figures are the sense state of each loop and the worst of all six loop
 states. The idle and restore states agree with the sense state within 0.1 deg.
+
+Sense amplifier at the crossings
+--------------------------------
+
+``senseop`` and ``senseread`` ran at the same four crossings on the cells as committed at
+359d5b0, with ``--samples 0`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - senseop_min_margin_mv (worst device)
+     - senseread_margin_v
+     - senseread_zero_ns, senseread_one_ns
+     - sense_swing_mv
+   * - ff_hot at 1.08 V
+     - -137.8 (MLPB, stored 1)
+     - 0.464
+     - 0.363, 0.219
+     - 92.2
+   * - fs_hot at 1.32 V
+     - -154.2 (MLPB, stored 1)
+     - 0.584
+     - 0.300, 0
+     - 113.1
+   * - sf_cold at 1.32 V
+     - -112.2 (MLPB, stored 1)
+     - 0.484
+     - 0.262, 0.341
+     - 96.2
+   * - ff_wcs
+     - -162.2 (MLPB, stored 1)
+     - 0.577
+     - 0.293, 0
+     - 108.7
+
+senseread meets its row (at least 0.15 V) at every crossing. senseop misses the headroom
+row there as it does at the five corners, with the same device (MLPB, which nothing clamps
+upward with a stored 1), and the row stays in ``signoff/pending``. A zero in
+senseread_one_ns means that OUT was past the level from SEN on.
 
 CLKD margin at sf_cold and 1.32 V
 ---------------------------------

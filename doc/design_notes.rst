@@ -47,6 +47,7 @@ Sense amplifier and bias
 
 - The third-cut amplifier held its lines 11 to 15 mV below VBL at balance. The bias replicas had their drains at the rails and the amplifier's common-gate devices at the diode levels, so drain-induced barrier lowering gave them different currents at the same gate drive. The replicas now sit on copies of the amplifier's diodes, and the offset is 1.0 to 1.9 mV (restore-phase operating point, five corners, scratch deck).
 - On waking, SN fell about 0.2 ns before SP rose, because the 32 um MSP was driven by a 1 um NMOS, so the stack's PMOS half pulled BL down first. The gate charge of that MSP and of its driver was also about 100 fC per read, a third of the amplifier's charge per cycle at tt. MSP is now 8 um and MSN 4 um, with a 2 um driver, and one amplifier's charge over a wake, 2 ns of restore and a park fell from 221 to 147 fC at tt and from 146 to 85 fC at ss_cold (scratch deck, one amplifier on 100 fF).
+- The smaller MSP drops a few millivolts of SP at the stack current, and DN and a stored 0's bitline follow it. The stored-0 swing at ss_cold rose from 134 to 144 mV (senseread) and to 157 mV in the pattern, against 150 mV. A 4 um clamp MCL holds DN one smaller VGS below OUT, which gives 121 mV in senseread and 132.2 mV in the pattern at ss_cold (pattern, ss_cold, schematic, with the 52 um reference resistor).
 - A weak always-on device beside each supply switch (0.15/4 um PMOS, 0.15/8 um NMOS) was tried, to keep the idle amplifier's nodes near their levels and make waking cheaper. The wake charge rose from 115 to 144 fC at tt and the idle BL moved from 66 mV above VBL to 69 mV below it, so the idea was dropped (same deck).
 - A reference current lowered by 23% (52 um reference resistor) cut the read current by only 4% at tt, because the wake and the cell and dummy currents dominate, and raised the stored-0 swing at ss_cold from 134 to 146 mV (senseread). The resistor stays at 40 um.
 

@@ -173,9 +173,10 @@ to VSS and VBP to VDD, and the amplifiers' mirror nodes are pulled to their off 
 Bias results
 ~~~~~~~~~~~~
 
-All runs on the schematic. The replica and hold levels come from an operating point of the
-bias with one idle amplifier and 3.8 pF on each line (scratch bias operating point, not a
-committed bench).
+All runs on the schematic. The replica, restore and hold levels and the bias current come
+from an operating point of the bias with one amplifier in the restore phase and one idle
+(scratch deck, netlists of 359d5b0). Stability, startup and the write restore come from the
+clean-clone CI run of 359d5b0.
 
 .. list-table::
    :header-rows: 1
@@ -187,49 +188,59 @@ committed bench).
      - sf_cold
      - fs_hot
    * - SN from VBL
-     - -4.7 mV
-     - -11.2 mV
-     - +3.7 mV
-     - -8.3 mV
-     - -3.6 mV
+     - -5.0 mV
+     - -13.0 mV
+     - +3.5 mV
+     - -8.8 mV
+     - -4.2 mV
    * - SP from VBL
-     - +3.3 mV
-     - +11.7 mV
-     - -5.9 mV
-     - +8.1 mV
-     - +2.0 mV
+     - +2.3 mV
+     - +10.9 mV
+     - -7.2 mV
+     - +7.2 mV
+     - +0.8 mV
+   * - BL from VBL, amplifier in the restore phase
+     - -1.9 mV
+     - -1.6 mV
+     - -2.0 mV
+     - -1.6 mV
+     - -1.5 mV
    * - idle BL from VBL (hold)
-     - +51 mV
-     - +41 mV
-     - +57 mV
-     - +35 mV
-     - +63 mV
-   * - supply current of bias and one idle amplifier
-     - 76 uA
-     - 49 uA
-     - 106 uA
-     - 60 uA
-     - 66 uA
+     - +64 mV
+     - +53 mV
+     - +68 mV
+     - +46 mV
+     - +81 mV
+   * - supply current of the bias and the dummies
+     - 64 uA
+     - 42 uA
+     - 90 uA
+     - 51 uA
+     - 56 uA
    * - stability, phase_margin_deg (with the macro's reservoir)
-     - 97
-     - 123
-     - 94
-     - 110
-     - 96
+     - 96.5
+     - 120.7
+     - 95.4
+     - 108.9
+     - 95.9
    * - startup, settle_ns (with the reservoir and the slew boosts)
-     - 674
-     - 717
-     - 697
-     - 628
-     - 628
-   * - write, restore_mv (with the write driver's equalizer)
-     - 5.4 mV
-     - 3.8 mV
-     - 7.7 mV
-     - 5.4 mV
-     - 7.0 mV
+     - 852
+     - 859
+     - 752
+     - 756
+     - 899
+   * - write, restore_mv
+     - 5.0 mV
+     - 5.1 mV
+     - 4.5 mV
+     - 3.5 mV
+     - 7.6 mV
 
-VBN rests 76 mV below VDD and VBP 71 mV above VSS at ss_cold. The startup bench carries
+SN and SP err in opposite directions, and the amplifier's balance lies between them. The
+startup figure is set by the idle bitline, which settles through the weak hold devices,
+and it was 749 ns at fs_hot on a42a68c, before the reference current was lowered.
+
+VBN rests 51 mV below VDD at ss_cold (senseop). The startup bench carries
 the macro's 35 pF reservoir on each line, and the standby release sets the figure at every
 corner (startup, schematic). Without the slew boosts described in the periphery notes the
 release took 3.7 us at ss_cold.
@@ -243,15 +254,13 @@ into AN.
 Bias open points
 ~~~~~~~~~~~~~~~~
 
-- SN and SP are still 11 to 12 mV from VBL at ss_cold, where both amplifier outputs sit
+- SN and SP are still 11 to 13 mV from VBL at ss_cold, where both amplifier outputs sit
   within 80 mV of a rail. A second gain stage whose input device matches the mirror diode
   would remove the systematic error, but it needs compensation against the 4 pF line load.
-- The write bench's port-A restore ends 3.8 to 7.7 mV from VBL. At ff_hot both lines rest
-  about 8 mV above VBL after a 1 is written, which is the offset of the restore pairs
-  against the bias generator, not settling.
-- The idle hold rests 35 to 63 mV above VBL, because the long, narrow hold devices do not
-  match the replicas. Centring the replicas made this larger, since VBN rose by about
-  25 mV.
+- Under the macro's activity SN moves 8 to 20 mV below VBL at tt, because the loop's unity
+  gain lies at 0.4 to 0.5 MHz, and every held line follows (row restore_at_wordline).
+- The idle hold rests 46 to 81 mV above VBL, because the long, narrow hold devices do not
+  match the replicas.
 - Supply current with EN low is not zero (see above).
 
 Benches
@@ -301,8 +310,8 @@ enable, EQ and the latch gate. Both times therefore track the corner as the macr
 Results
 -------
 
-All runs on the schematic, with the ``weiro_dummy``, ``weiro_bitcell`` and ``weiro_blbias``
-schematics as they stand in the tree.
+All runs on the schematic, from the clean-clone CI run of 359d5b0, with the
+``weiro_dummy``, ``weiro_bitcell`` and ``weiro_blbias`` schematics of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -314,17 +323,17 @@ schematics as they stand in the tree.
      - sf_cold
      - fs_hot
    * - senseread, senseread_margin_v
-     - 0.552 V
-     - 0.513 V
-     - 0.603 V
-     - 0.479 V
-     - 0.514 V
+     - 0.491 V
+     - 0.328 V
+     - 0.574 V
+     - 0.314 V
+     - 0.468 V
    * - senseread, senseread_open_v
-     - 0.114 V
+     - 0.119 V
+     - 0.085 V
+     - 0.196 V
      - 0.063 V
-     - 0.208 V
-     - 0.049 V
-     - 0.133 V
+     - 0.136 V
    * - senseread, senseread_latch_ns (SEN to latch open)
      - 0.68 ns
      - 0.94 ns
@@ -332,47 +341,47 @@ schematics as they stand in the tree.
      - 0.79 ns
      - 0.87 ns
    * - senseread, senseread_zero_ns
-     - 0.31 ns
-     - 0.46 ns
-     - 0.26 ns
-     - 0.37 ns
+     - 0.32 ns
+     - 0.47 ns
+     - 0.28 ns
      - 0.38 ns
+     - 0.40 ns
    * - senseread, senseread_one_ns
-     - 0.38 ns
+     - 0.36 ns
      - 0
      - 0
-     - 0.80 ns
-     - 0.44 ns
+     - 0.73 ns
+     - 0.40 ns
    * - senseread, senseread_turn_mv
-     - 23.5 mV
-     - 28.2 mV
-     - 24.1 mV
-     - 24.2 mV
-     - 20.6 mV
+     - 25.3 mV
+     - 32.4 mV
+     - 25.6 mV
+     - 27.1 mV
+     - 22.3 mV
    * - senseread, senseread_idd_ua
-     - 84.4 uA
-     - 42.5 uA
-     - 127.4 uA
-     - 52.5 uA
-     - 66.6 uA
+     - 84.6 uA
+     - 42.4 uA
+     - 127.5 uA
+     - 52.7 uA
+     - 67.2 uA
    * - senseread, senseread_restore_ua
-     - 119 uA
-     - 62 uA
-     - 205 uA
-     - 85 uA
-     - 81 uA
+     - 71 uA
+     - 35 uA
+     - 132 uA
+     - 49 uA
+     - 50 uA
    * - senseread, sense_swing_mv
-     - 104.2 mV
-     - 131.3 mV
+     - 102.2 mV
+     - 122.5 mV
      - 103.0 mV
-     - 117.2 mV
-     - 102.6 mV
+     - 105.5 mV
+     - 108.1 mV
    * - senseread, sense_idle_ua
-     - 6.9 uA
-     - 6.8 uA
-     - 7.1 uA
-     - 7.4 uA
-     - 4.6 uA
+     - 7.3 uA
+     - 7.2 uA
+     - 7.3 uA
+     - 7.8 uA
+     - 4.9 uA
    * - senseread, latch_threshold_v
      - 0.607 V
      - 0.543 V
@@ -380,65 +389,43 @@ schematics as they stand in the tree.
      - 0.580 V
      - 0.516 V
    * - senseop, senseop_min_margin_mv
-     - -128.5 mV (MLPB, stored 1)
-     - -119.9 mV (MNB, stored 0)
-     - -160.5 mV (MLPB, stored 1)
-     - -111.2 mV (MNB, stored 0)
-     - -136.3 mV (MLPB, stored 1)
+     - -124.0 mV (MLPB, stored 1)
+     - -121.0 mV (MNB, stored 0)
+     - -158.9 mV (MLPB, stored 1)
+     - -107.2 mV (MNB, stored 0)
+     - -131.3 mV (MLPB, stored 1)
    * - senseop, MNB at balance
-     - 58.4 mV
-     - -20.7 mV
-     - 149.5 mV
-     - 33.5 mV
-     - 7.3 mV
+     - 20.0 mV
+     - -51.9 mV
+     - 115.9 mV
+     - 4.4 mV
+     - -32.6 mV
    * - senseop, vbn_below_vdd_mv
-     - 219 mV
+     - 198 mV
+     - 51 mV
+     - 342 mV
      - 75 mV
-     - 355 mV
-     - 94 mV
-     - 241 mV
-   * - offset, offset_pct, nominal
-     - 3.2 %
-     - -6.1 %
-     -
-     -
-     -
-   * - offset, amp_offset_ua, nominal
-     - 0.11 uA
-     - 0.03 uA
-     -
-     -
-     -
-   * - offset, dummy_ua against (i0_ua + i1_ua)/2
-     - 28.3 against 29.3 uA
-     - 15.3 against 16.4 uA
-     -
-     -
-     -
+     - 217 mV
 
 Every corner reads both data on both ports, and OUT is on the side of the data when the
 latch opens. A zero in senseread_one_ns means that OUT started below the crossing level
 and stayed there. The turn is mostly a dip of OUT for a stored 0 just after SEN rises, and a stored 1
 rises by a similar amount before it turns.
 
-With this amplifier the bitcell keeps 249.8 mV of read margin (rnm, tt) and 253.9 mV of
-write margin (wnm, tt), both on the schematic.
+The bitcell's read and write margins with this amplifier are in the README (rnm and
+wnm, schematic).
 
 Open points
 -----------
 
 - Stack headroom, see above. The three points fail at every corner that was run.
-- The margin at the latch opening is only 49 mV at sf_cold and 63 mV at ss_cold. It comes
-  from the skewed equalizer, whose offset from the latch threshold moves with the corner
-  (about 100 mV at ff_hot, about 5 mV before the skew at sf_cold), so a replica that
-  holds a fixed offset would be better.
-- Read current. A reading amplifier with its cell and dummy draws 84.4 uA at tt against
-  about 80 uA, and 119 uA in the restore phase, where the replica inverter conducts at
-  mid-supply and every one of the 48 amplifiers preconditions. A long-channel replica
-  would cut this but tracks the latch threshold less well.
-- The IDLE line now carries about 3.5 um of gate per amplifier (was 0.5 um), so the
-  macro's NOR3 that drives 16 amplifiers needs checking.
+- The margin at the latch opening is 63 mV at sf_cold and 85 mV at ss_cold. It comes
+  from the skewed equalizer, whose offset from the latch threshold moves with the corner,
+  so a replica that holds a fixed offset would be better.
+- Read current. A reading amplifier with its cell and dummy draws 84.6 uA at tt in the
+  read phase and 71 uA in the restore phase, most of which is the wake of its stack and
+  switches. Only the amplifiers of reading ports wake.
 - EQ is no longer used inside the cell.
-- The dummy sinks 3 % (tt) and 7 % (ss_cold) less than the window centre with two
-  readers on the 0 node (offset, nominal, schematic). It has not been re-centred.
-- The offset bench has not yet been run with 30 samples on this circuit.
+- The dummy sinks 2.2 % (tt), 5.2 % (ss_cold) and 3.8 % (sf_cold) less than the window
+  centre with two readers on the 0 node (offset, means of dummy_ua and (i0_ua + i1_ua)/2
+  over 30 samples, CI run of 359d5b0). It has not been re-centred.
