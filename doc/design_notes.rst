@@ -49,7 +49,7 @@ Sense amplifier and bias
 - On waking, SN fell about 0.2 ns before SP rose, because the 32 um MSP was driven by a 1 um NMOS, so the stack's PMOS half pulled BL down first. The gate charge of that MSP and of its driver was also about 100 fC per read, a third of the amplifier's charge per cycle at tt. MSP is now 8 um and MSN 4 um, with a 2 um driver, and one amplifier's charge over a wake, 2 ns of restore and a park fell from 221 to 147 fC at tt and from 146 to 85 fC at ss_cold (scratch deck, one amplifier on 100 fF).
 - The smaller MSP drops a few millivolts of SP at the stack current, and DN and a stored 0's bitline follow it. The stored-0 swing at ss_cold rose from 134 to 144 mV (senseread) and to 157 mV in the pattern, against 150 mV. A 4 um clamp MCL holds DN one smaller VGS below OUT, which gives 121 mV in senseread and 132.2 mV in the pattern at ss_cold (pattern, ss_cold, schematic, with the 52 um reference resistor).
 - A weak always-on device beside each supply switch (0.15/4 um PMOS, 0.15/8 um NMOS) was tried, to keep the idle amplifier's nodes near their levels and make waking cheaper. The wake charge rose from 115 to 144 fC at tt and the idle BL moved from 66 mV above VBL to 69 mV below it, so the idea was dropped (same deck).
-- A reference current lowered by 23% (52 um reference resistor) cut the read current by only 4% at tt, because the wake and the cell and dummy currents dominate, and raised the stored-0 swing at ss_cold from 134 to 146 mV (senseread). The resistor stays at 40 um.
+- A reference current lowered by 23% (52 um reference resistor) cut the read current by only 4% at tt, because the wake and the cell and dummy currents dominate, and with the 2 um clamp it raised the stored-0 swing at ss_cold from 134 to 146 mV (senseread), so it was first set aside. With the 4 um clamp (below) the same resistor moves the swing by 2 mV (121 to 123 mV, senseread, ss_cold), and it was taken for the supply current. It lengthened the bias startup to 899 ns at fs_hot against 1000 ns, because the idle bitline settles through the weak holds (startup, schematic).
 
 - With the replicas and restore pairs centred, every held line of every port was still 8 to 11 mV below VBL at tt and 14 to 17 mV at ff_hot when a wordline rose (hazards, schematic). The lines follow VBN and VBP, and in a scratch hazards run with the bias nodes saved the replicas sat 8.5 mV (SN) and 1 mV (SP) below VBL before the first read and 12 to 20 mV below it once all three ports read, while the loop's unity gain lies at 0.4 to 0.5 MHz. The reference lines move with the bitlines, so the reads are unaffected, but the row restore_at_wordline stays open at tt and ff_hot.
 - The supply current at tt was 2.67 mA, of which 1.64 mA went to the amplifiers (power bench with each block on its own supply, scratch copy). Waking only the amplifiers of reading ports, the smaller MSP and MSN, one delay cell less in the read end, and the centred bias brought it to 2.05 mA. A reference current lowered by 23% (52 um reference resistor), which the wider clamp MCL allows without raising the ss_cold swing, gives 1.97 mA (power, tt, schematic). The aim of 1.8 mA is not reached. The amplifiers still take about 1.1 mA, a third of it in the wake and park of every read, and the write drivers' restore pairs 0.25 mA.
@@ -74,6 +74,7 @@ Write driver, wordline driver and decoder
 
 - With the replicas on diode drains, the write driver's restore pair, whose drains were at the rails, rested 9 to 15 mV above VBL. Its drains now sit on copies of the amplifier's diodes too (0.9 to 2.5 mV below VBL, operating point, five corners).
 - BLA was restored through a 2.0/0.13 um NMOS tie to BLAB's pair. Near mid-supply at ss_cold the tie has a few tens of millivolts of overdrive, and BLA ended the write tail 103 mV low (write, ss_cold). A port-A read leaves the floating BLAB discharged, and in the next restore phase the tie shared that charge with BLA, which fell from 0.53 to 0.43 V at ss_cold and was 20 to 30 mV low when the wordline rose. The read then started off balance, a stored 1 first moved OUT the wrong way, and 26 data-out pins of port A glitched at ss_cold (hazards, schematic). BLA now has its own restore pair and there is no tie.
+- A half-size BLA restore pair (8/0.2 um) left BLA 10.2 mV from VBL at the end of the restore phase at ss_cold, because near balance its small current settles the line slowly in the write tail (write, ss_cold). BLA's pair is full size, and only BLAB's, which is not read, is half size.
 - The first version of the two pairs shared their follower drains. In a write the followers conduct in reverse through the floating common drain, so BLA followed BLAB down, and a written 1 took 2.31 ns to flip at ss_cold instead of 0.94 ns (write). Each pair now has its own diodes. The restore then ends 2.4 to 5.7 mV from VBL at the five corners (write, schematic).
 
 Control logic and clock

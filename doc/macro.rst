@@ -33,7 +33,7 @@ The write pulse lasts for four ``sg13g2_dlygate4sd3_1`` cells after the write ph
 
 Port A's decoder is enabled in the read phase when A reads and in the write pulse when A writes, so a read-modify-write reads the old data first. Its replica row is enabled through an ``or2_2`` identical to the one that forms the real rows' enable, so the dummy wordline does not lead the row.
 
-A port's amplifiers wake only when the port reads. EQX is the restore phase AND the port's registered read enable, which still holds the previous cycle's value until the new one arrives (0.94 ns after CLK at ss_cold). A port that reads in consecutive cycles therefore restores from the clock edge, one that starts to read after an idle cycle restores from its enable on, and a port that does not read stays parked. The write drivers' RSTA is not gated, because BLAB must be restored after any port-A read or write.
+A port's amplifiers wake only when the port reads. EQX is the restore phase AND the port's registered read enable, which still holds the previous cycle's value until the new one arrives (0.94 ns after CLK at ss_cold, clkd, schematic). A port that reads in consecutive cycles therefore restores from the clock edge, one that starts to read after an idle cycle restores from its enable on, and a port that does not read stays parked. The write drivers' RSTA is not gated, because BLAB must be restored after any port-A read or write.
 
 IDLEX, which parks OUT at VSS, is NOR(RENX, EQX, GATEX). The read enable stands in for SEN because it rises about 0.25 ns earlier. EQ falls 0.08 ns before the read enable rises (tt, schematic), a gap that the NOR3 does not pass, so the amplifiers stay out of park from the restore phase into the read phase.
 

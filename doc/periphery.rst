@@ -148,7 +148,7 @@ BLA is held by the port-A sense amplifier while it reads.
 After a write, one line of the pair is at VSS and the other near VBL when the write tail
 starts. Each pair brings its own line back, so BLA and BLAB never share charge. A tie
 between them (an NMOS on EQ) was used before. Near mid-supply at ss_cold its overdrive is
-a few tens of millivolts, so BLA still ended the write tail about 100 mV low, and after
+a few tens of millivolts, so BLA still ended the write tail about 100 mV low (write, ss_cold, schematic), and after
 every port-A read, which leaves the floating BLAB discharged, the tie pulled BLA down by
 about 100 mV in the restore phase. The two pairs' drains must not be shared either. In a
 write the followers then conduct in reverse through the common floating drain, BLA
@@ -169,7 +169,7 @@ nothing. A 0.5/0.13 um park device alone keeps OUT low and gives 111 mV in the s
 trial, and the 4.0/2.0 um stacks bring the margin to 167.7 mV (wnm, sf_cold, schematic).
 
 Write bench and write margin at the two corners missing from the results table
-(schematic):
+(schematic, runs of b8ece81, with the write driver and amplifier of that commit):
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +287,9 @@ phase, after each write.
 Results
 -------
 
-Schematic, measured with the benches above.
+Schematic, measured with the benches above on b8ece81, with the write driver and amplifier
+of that commit. The write figures of the present circuit are in the README (CI run of
+359d5b0).
 
 .. list-table::
    :header-rows: 1

@@ -82,7 +82,8 @@ Phases
 MSP (8 um) and MSN (4 um) are driven by a local inverter pair from IDLE, so that the
 port's IDLE line carries only small gates, and MSP turns on together with MSN when the
 amplifier wakes. A 32 um MSP drew about 100 fC of gate charge per read, a third of the
-amplifier's charge per cycle at tt. The equalizer's replica has a narrowed PMOS, so OUT
+amplifier's charge per cycle at tt (wake, 2 ns of restore and park of one amplifier on
+100 fF, scratch deck, schematic). The equalizer's replica has a narrowed PMOS, so OUT
 starts below the latch threshold. A stored 1 reaches OUT later than a stored 0, because
 its signal comes through the reference side and the slow diode node DNR, and without the
 skew OUT moved up by 40 to 80 mV at ss_cold before it turned.
@@ -134,7 +135,7 @@ would free that room (senseop, ss_cold, schematic).
 Bias generator
 --------------
 
-A kit ``rppd`` resistor (0.5/52 um) on an NMOS diode sets the reference current (7.9 uA at tt, 5.8 uA at ss_cold and 10.4 uA at ff_hot, operating point),
+A kit ``rppd`` resistor (0.5/52 um) on an NMOS diode sets the reference current (7.9 uA at tt, 5.8 uA at ss_cold and 10.4 uA at ff_hot, operating point, scratch deck, schematic),
 which follows VDD less one threshold, so the sense current is largest at ff_hot where the
 cell current is. Each replica's drain sits on a copy of the amplifier's diode at that
 current (a 16/0.25 um PMOS diode above the NMOS replica, a 24/1.5 um NMOS diode below the
@@ -295,6 +296,9 @@ cell. The latch opens on a tap one ``sg13g2_dlygate4sd3_1`` and one
 ``sg13g2_dlygate4sd2_1`` after SEN, and one more ``sg13g2_dlygate4sd3_1`` clocks a flop
 that ends the read, so the latch closes before SEN falls. IDLE is the NOR of the read
 enable, EQ and the latch gate. Both times therefore track the corner as the macro's do.
+The macro gates each port's EQ with the port's registered read enable through one more
+``and2_2``. The benches leave that gate out, so their EQ falls about one gate delay earlier
+against the read enable than the macro's.
 
 - senseread_margin_v is OUT's distance from the latch threshold as the latch closes,
   worse of both data and both ports. senseread_open_v is the same as the latch opens.
@@ -419,11 +423,12 @@ Open points
 -----------
 
 - Stack headroom, see above. The three points fail at every corner that was run.
-- The margin at the latch opening is 63 mV at sf_cold and 85 mV at ss_cold. It comes
+- The margin at the latch opening is 63 mV at sf_cold and 85 mV at ss_cold (senseread,
+  CI run of 359d5b0). It comes
   from the skewed equalizer, whose offset from the latch threshold moves with the corner,
   so a replica that holds a fixed offset would be better.
 - Read current. A reading amplifier with its cell and dummy draws 84.6 uA at tt in the
-  read phase and 71 uA in the restore phase, most of which is the wake of its stack and
+  read phase and 71 uA in the restore phase (senseread, CI run of 359d5b0), most of which is the wake of its stack and
   switches. Only the amplifiers of reading ports wake.
 - EQ is no longer used inside the cell.
 - The dummy sinks 2.2 % (tt), 5.2 % (ss_cold) and 3.8 % (sf_cold) less than the window

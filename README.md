@@ -66,7 +66,7 @@ All figures below are from the schematic (no layout exists yet), from the clean-
 | supply_current | 1.97 mA at tt | at most 2.0 mA | power, tt | met |
 | standby_current (stretch) | 62.4 uA at ff_hot | at most 1 uA | standby, ff_hot | missed, gates nothing |
 
-The bias replicas sit on copies of the amplifier's diodes and the write driver has a restore pair on each line, so the amplifiers and restore pairs hold their lines within about 2 mV of VBL in an operating point. Under the macro's activity the bias lines drift, and the held lines are 11.5 mV (tt) and 18.1 mV (ff_hot) below VBL when a wordline rises (pattern), so restore_at_wordline stays open. The stack still has no headroom at the three operating points, which at ss_cold needs a load that is not a diode (`doc/sense.rst`). The supply current meets its row, but not the aim of 1.8 mA, and the amplifiers take about 1.1 mA of it (`doc/design_notes.rst`). The mismatch rows of rnm and wnm give 222.8 mV and 174.8 mV for the mean minus three sigma at tt (30 samples each, same CI run).
+The bias replicas sit on copies of the amplifier's diodes and the write driver has a restore pair on each line, so the amplifiers and restore pairs hold their lines within about 2 mV of VBL in an operating point (scratch deck, schematic). Under the macro's activity the bias lines drift, and the held lines are 11.5 mV (tt) and 18.1 mV (ff_hot) below VBL when a wordline rises (pattern), so restore_at_wordline stays open. The stack still has no headroom at the three operating points, which at ss_cold needs a load that is not a diode (`doc/sense.rst`). The supply current meets its row, but not the aim of 1.8 mA, and the amplifiers take about 1.1 mA of it (`doc/design_notes.rst`). The mismatch rows of rnm and wnm give 222.8 mV and 174.8 mV for the mean minus three sigma at tt (30 samples each, same CI run).
 
 The first whole-macro runs read nothing back, because ngspice had left the whole array unpowered: a node spelt like a deck parameter (`vdd`) past about the 99th node of an instance line becomes a new, unconnected node. The array now takes its supplies first, and a test guards every instance line (see `doc/design_notes.rst` and `doc/macro.rst`, which also records the run times).
 
