@@ -54,6 +54,9 @@ Sense amplifier and bias
 - With the replicas and restore pairs centred, every held line of every port was still 8 to 11 mV below VBL at tt and 14 to 17 mV at ff_hot when a wordline rose (hazards, schematic). The lines follow VBN and VBP, and in a scratch hazards run with the bias nodes saved the replicas sat 8.5 mV (SN) and 1 mV (SP) below VBL before the first read and 12 to 20 mV below it once all three ports read, while the loop's unity gain lies at 0.4 to 0.5 MHz. The reference lines move with the bitlines, so the reads are unaffected, but the row restore_at_wordline stays open at tt and ff_hot.
 - The supply current at tt was 2.67 mA, of which 1.64 mA went to the amplifiers (power bench with each block on its own supply, scratch copy). Waking only the amplifiers of reading ports, the smaller MSP and MSN, one delay cell less in the read end, and the centred bias brought it to 2.05 mA. A reference current lowered by 23% (52 um reference resistor), which the wider clamp MCL allows without raising the ss_cold swing, gives 1.97 mA (power, tt, schematic). The aim of 1.8 mA is not reached. The amplifiers still take about 1.1 mA, a third of it in the wake and park of every read, and the write drivers' restore pairs 0.25 mA.
 
+- The held lines were 11.5 to 18.1 mV from VBL when a wordline rose (hazards, tt and ff_hot). A short bench that wakes and parks all 48 amplifiers every cycle (biasload) reads 22.7, 15.0 and 35.8 mV at tt, ss_cold and ff_hot, about twice the hazards figure, because every port reads in every cycle. It shows that the bias is only part of the cause. A parked line sits 63 mV above VBL in the operating point and drifts to about 100 mV below it on the weak holds once the amplifier parks, and the restore phase has not brought it back when SEN rises. VBP steps 17 mV down at the first wake, coupled through the PMOS wells on the lines, and the loop's few microamperes need about 200 ns to return it from 40 pF. Two bias-side attempts were made (biasload, tt, schematic). A doubled VBN tail left the boost threshold unscaled, so the boost stayed on and SN sat 56 mV above VBL (27.8 mV on the lines). About 19 pF more MOS decoupling per line (250/5 um MCN and MCP) gave 20.8 mV at a cost of about 2,500 um2. Neither was kept. The lines must park near VBL.
+- The bias loop holds SN 7.9 mV (tt) to 14 mV (ss_cold) below VBL even in the operating point, because its transconductance of about 110 uS also supplies the reservoir's gate leakage (about 27 nA per 50/5 um device at tt, 150 nA at ff_hot), on top of the mirror's systematic offset (scratch operating point, schematic). A second gain stage would be needed.
+
 Write driver, wordline driver and decoder
 -----------------------------------------
 
