@@ -43,10 +43,10 @@ let worst = ramp_ns
 if wake_ns > ramp_ns
   let worst = wake_ns
 end
-let vbl_mv = vend2 * 1000
+let bl_mv = vend2 * 1000
 echo "settle_ramp_ns = $&ramp_ns"
 echo "settle_wake_ns = $&wake_ns"
-echo "vbl_final_mv = $&vbl_mv"
+echo "bl_final_mv = $&bl_mv"
 echo "settle_ns = $&worst"
 .endc
 .end

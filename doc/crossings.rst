@@ -117,19 +117,19 @@ limits are those of the rows that read each figure.
      - clkd_margin met
    * - startup
      - ff_hot at 1.08 V
-     - settle_ramp_ns = 344, settle_wake_ns = 706, settle_ns = 706, vbl_final_mv = 609
+     - settle_ramp_ns = 344, settle_wake_ns = 706, settle_ns = 706, bl_final_mv = 609
      - bias_startup met (at most 1000 ns)
    * - startup
      - fs_hot at 1.32 V
-     - settle_ramp_ns = 264, settle_wake_ns = 679, settle_ns = 679, vbl_final_mv = 724
+     - settle_ramp_ns = 264, settle_wake_ns = 679, settle_ns = 679, bl_final_mv = 724
      - bias_startup met
    * - startup
      - sf_cold at 1.32 V
-     - settle_ramp_ns = 548, settle_wake_ns = 609, settle_ns = 609, vbl_final_mv = 700
+     - settle_ramp_ns = 548, settle_wake_ns = 609, settle_ns = 609, bl_final_mv = 700
      - bias_startup met
    * - startup
      - ff_wcs
-     - settle_ramp_ns = 276, settle_wake_ns = 779, settle_ns = 779, vbl_final_mv = 724
+     - settle_ramp_ns = 276, settle_wake_ns = 779, settle_ns = 779, bl_final_mv = 724
      - bias_startup met
    * - stability
      - ff_hot at 1.08 V

@@ -98,7 +98,7 @@ Write driver
 
 ``weiro_wdrv`` has four functions, each in its own group of devices.
 
-- Write (WEN high, a self-timed pulse of 1.3 ns at tt and 1.6 ns at ss_cold from the write phase's start). Two NMOS stacks pull BLA to VSS for D = 0 and BLAB to VSS for D = 1.
+- Write (WEN high, a self-timed pulse of 1.29 ns at tt and 1.59 ns at ss_cold (write, schematic) from the write phase's start). Two NMOS stacks pull BLA to VSS for D = 0 and BLAB to VSS for D = 1.
   Each has a 4.0/0.13 um device on WEN next to the bitline, because D settles first, and
   a 2.0/0.13 um device on the data. A small inverter makes the data complement.
 - Hold. A push-pull pair on VBN and VBP (0.15/2 um each, the same devices as the sense
@@ -334,7 +334,7 @@ of that commit. The write figures of the present circuit are in the README (CI r
 SEN now rises 19 to 76 ps before the slowest wordline (38 ps at tt), so the amplifier
 holds its bitline when the cell turns on. The bitline swing of the pattern fell from 247 to
 114.5 mV at tt and from 302 to 139.0 mV at ss_cold, and it is 108.8 to 128.1 mV at the other three corners (pattern, schematic). The price is
-access time at ss_cold, 4.96 ns against 4.75 ns before (pattern, schematic), because a
+access time at ss_cold, 4.96 ns against 4.75 ns before (pattern, schematic), because
 the slowest bits, port-A reads of a stored 0, come up to 0.29 ns later. The cause is not
 analysed yet.
 

@@ -212,7 +212,7 @@ clean-clone CI run of 359d5b0.
      - +68 mV
      - +46 mV
      - +81 mV
-   * - supply current of the bias and the dummies
+   * - supply current of that operating point
      - 64 uA
      - 42 uA
      - 90 uA
