@@ -57,6 +57,11 @@ Sense amplifier and bias
 - The held lines were 11.5 to 18.1 mV from VBL when a wordline rose (hazards, tt and ff_hot). A short bench that wakes and parks all 48 amplifiers every cycle (biasload) reads 22.7, 15.0 and 35.8 mV at tt, ss_cold and ff_hot, about twice the hazards figure, because every port reads in every cycle. It shows that the bias is only part of the cause. A parked line sits 63 mV above VBL in the operating point and drifts to about 100 mV below it on the weak holds once the amplifier parks, and the restore phase has not brought it back when SEN rises. VBP steps 17 mV down at the first wake, coupled through the PMOS wells on the lines, and the loop's few microamperes need about 200 ns to return it from 40 pF. Two bias-side attempts were made (biasload, tt, schematic). A doubled VBN tail left the boost threshold unscaled, so the boost stayed on and SN sat 56 mV above VBL (27.8 mV on the lines). About 19 pF more MOS decoupling per line (250/5 um MCN and MCP) gave 20.8 mV at a cost of about 2,500 um2. Neither was kept. The lines must park near VBL.
 - The bias loop holds SN 7.9 mV (tt) to 14 mV (ss_cold) below VBL even in the operating point, because its transconductance of about 110 uS also supplies the reservoir's gate leakage (about 27 nA per 50/5 um device at tt, 150 nA at ff_hot), on top of the mirror's systematic offset (scratch operating point, schematic). A second gain stage would be needed.
 
+- At rest, with the reservoir, SN sat 7.9 mV (tt), 13.5 mV (ss_cold) and 8.7 mV (ff_hot) below VBL and SP up to 11.2 mV above it (operating point of the bias and reservoir, scratch deck). NMOS cascodes on the VBN pair's drains, gates on AP, and 20/4 um VBP loads brought SN to -4.3 and -7.2 mV at tt and ss_cold and the held lines from 22.7 to 20.9 mV at tt and from 15.0 to 12.0 mV at ss_cold (biasload). At ff_hot SN went from -8.7 to -12.1 mV, because the pair's offset had partly cancelled the error from the reservoir's gate leakage (about 1.3 uA on VBN), and the held lines stayed at 36.2 mV. The startup slowed by about 30 ns at tt and ss_cold. PMOS cascodes on the VBP pair moved SP by less than 0.4 mV, because its error comes from the NMOS loads' diode node sitting 0.24 V above the output. A doubled VBN tail with its boost threshold scaled cut SN at ff_hot to -7.4 mV for 10 uA more. None was kept. A single stage gains only 10 to 30 with its output load at the edge of triode, and a Miller-compensated second stage needs about 50 pF against the 40 pF line, so the leakage error calls for a slow trim of limited range beside the present amplifier.
+- Hold devices of 0.3/0.2 um in place of 0.15/2 um on BL and REF kept parked lines nearer VBL and brought the held lines from 22.7 to 17.6 mV at tt, and the replicas' error under load from 8.2 to 4.6 mV (SN) and from 13.8 to 6.8 mV (SP), for 1 uA more supply current (biasload, tt, scratch copy). 1/0.2 um holds gave 17.3 mV for 52 uA more. Neither was kept, because a port-A bitline written to VSS turns the NMOS hold fully on, and at twenty times the present W/L it would draw over 100 uA per column through each write pulse (the present hold draws about 7 uA). In that run the worst lines were BLAB, which sags when the write driver's restore ends (write driver notes), and the B and C bitlines, which fell a little further from VBL with each cycle as the bias lines drifted.
+- Three attempts at the stack headroom replaced the four load diodes by kit ``rppd`` resistors from SP to DN and DNR and from DP and DPR to SN, with the bias replicas' drain diodes replaced to match (senseop, schematic, scratch variants). With 10 kOhm loads MNB fell into triode with a stored 0 at tt (7.1 mV) and ff_hot (-65.2 mV), because the stored-0 current grows from 32.7 uA at ss_cold to 56.8 uA at tt while VDD - VBL grows far less. A PMOS diode across each load mended MNB but itself ran in weak inversion with a stored 1, at about 80 mV of VSD (-37.7 mV at tt, -48.7 mV at ff_hot). With 8 kOhm loads and no diode every stack device keeps at least 55 mV (219.3 mV at ss_cold, 204.4 at sf_cold, 110.3 at tt, 55.1 at ff_hot, MNB with a stored 0 the worst), and DN - DNR is -0.135 V for a stored 0 and +0.105 V for a stored 1 at ss_cold. That first stage needs a second one, and an NMOS pair with PMOS diode loads has no room at 1.08 V: VGS plus VSG is 1.07 V, the pair sits in triode, OUT drifts up for both data, and a stored 1 never crosses the latch threshold at ss_cold (senseread margin 0.116 V at tt, failing at ss_cold). The committed amplifier is kept. A second stage that does not stack an NMOS VGS on a PMOS VSG (resistor-loaded pair into a common-source output) is the next step.
+- The dummy's lowest device at 0.17 um left the dummy 3.8 % above the window centre (I0 - I1)/2 at tt and 5.8 % below it at ss_cold, where the 3-sigma offset was the worst of all corners (-35.3 %). At 0.13 um it sits +6.5 % (tt), -3.7 % (ss_cold) and -1.8 % (sf_cold) from the centre (offset, nominal, schematic), which evens out the 3-sigma extremes (-33.9 / +32.4 % at ss_cold, against -35.3 / +29.6 % before, offset, 30 samples, schematic).
+
 Write driver, wordline driver and decoder
 -----------------------------------------
 
@@ -79,6 +84,8 @@ Write driver, wordline driver and decoder
 - BLA was restored through a 2.0/0.13 um NMOS tie to BLAB's pair. Near mid-supply at ss_cold the tie has a few tens of millivolts of overdrive, and BLA ended the write tail 103 mV low (write, ss_cold). A port-A read leaves the floating BLAB discharged, and in the next restore phase the tie shared that charge with BLA, which fell from 0.53 to 0.43 V at ss_cold and was 20 to 30 mV low when the wordline rose. The read then started off balance, a stored 1 first moved OUT the wrong way, and 26 data-out pins of port A glitched at ss_cold (hazards, schematic). BLA now has its own restore pair and there is no tie.
 - A half-size BLA restore pair (8/0.2 um) left BLA 10.2 mV from VBL at the end of the restore phase at ss_cold, because near balance its small current settles the line slowly in the write tail (write, ss_cold). BLA's pair is full size, and only BLAB's, which is not read, is half size.
 - The first version of the two pairs shared their follower drains. In a write the followers conduct in reverse through the floating common drain, so BLA followed BLAB down, and a written 1 took 2.31 ns to flip at ss_cold instead of 0.94 ns (write). Each pair now has its own diodes. The restore then ends 2.4 to 5.7 mV from VBL at the five corners (write, schematic).
+
+- The write drivers take 0.24 mA at tt, 12.0 uA each over a write cycle (write bench with the driver on its own supply, scratch copy): about 15 to 17 uA of standing current in each while RSTA is high, and about 100 fC a write to recharge the written line and the follower drains, which the write pulls to VSS through MNRA. Four attempts to shorten or gate RSTA failed (write, schematic, scratch copies). When RSTA falls, the followers' drains float and the PMOS followers charge them from their lines, so BLA and BLAB sag 20 to 30 mV within about 1 ns. A tail ended three delay cells after the pulse saved 0.7 uA per driver but left 10.9 mV at tt and 19.9 mV at ss_cold. Restoring in the restore phase only when port A reads gave 58.9 mV, because the read enable arrives late in that phase. Switches between each diode and its follower, with the diodes on the rails, left 469 mV at ss_cold, because the PMOS switch near mid-supply with its well on VDD hardly conducts. Only the PMOS side moved gave 24.7 mV. The RSTA on-time can shrink only once the followers' drains are kept near their levels while it is off.
 
 Control logic and clock
 -----------------------

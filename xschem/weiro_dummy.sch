@@ -52,12 +52,12 @@ C {devices/lab_pin.sym} 20 1020 0 0 {name=l29 lab=S7}
 C {devices/lab_pin.sym} -20 1050 0 0 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 20 1080 0 0 {name=l31 lab=S8}
 C {devices/lab_pin.sym} 20 1050 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MDA9 l=0.17u w=0.45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MDA9 l=0.13u w=0.45u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l33 lab=S8}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l35 lab=S9}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l36 lab=VSS}
-T {lowest stack device 0.17 um long, centres the current on (I0 - I1)/2 with two readers between tt and ss_cold} 40 1180 0 0 0.2 0.2 {}
+T {lowest stack device at minimum length like the rest. At 0.17 um the dummy sat 3.8 % above (I0 - I1)/2 at tt and 5.8 % below at ss_cold, and the 3-sigma offset at ss_cold was the worst of all corners} 40 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MDS l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1320 0 0 {name=l37 lab=S9}
 C {devices/lab_pin.sym} -20 1350 0 0 {name=l38 lab=DWL}
