@@ -232,3 +232,37 @@ Review of the changes after the first circuit
      - minor
      - The macro notes say that it is not met and record every whole-macro bench's CPU time
      - the macro notes
+
+Review of the held lines and the supply margin
+----------------------------------------------
+
+The held lines, the bias loop and the supply were read again against the rows that stayed open after the read path was closed, with a short bench that wakes and parks all 48 amplifiers in every cycle and with each block of the power run on its own supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every port reading in every cycle leaves the held lines 15 to 36 mV from VBL at SEN, because a parked line drifts on its weak holds and the restore phase does not bring it back in time
+     - minor, because each reference line moves with its bitline
+     - Open. Stronger holds help the read ports but would draw over 100 uA per column while a port-A bitline is written to VSS
+     - ``biasload`` ``bl_offset_at_sen_mv`` with its own row, ``hazards`` ``bl_offset_at_wl_mv``
+   * - The bias loop holds its replicas 8 to 14 mV below VBL at rest, because a single stage with its output load near triode must also supply the reservoir's gate leakage
+     - minor
+     - Open. Cascodes on the VBN pair help at tt and ss_cold only, so a slow trim beside the present amplifier is the next step
+     - ``biasload`` ``replica_n_offset_mv`` and ``replica_p_offset_mv``
+   * - The write driver's restore followers float when RSTA falls, and BLA and BLAB sag 20 to 30 mV within 1 ns, so RSTA cannot be shortened to save current
+     - serious for the supply aim
+     - See the write driver notes
+     - ``write`` ``restore_mv`` at five corners, ``power`` at tt
+   * - The stack headroom needs a load that is not a diode, and a resistor-loaded first stage needs a second stage that fits in 1.08 V
+     - serious for the headroom row
+     - Open. Four attempts are recorded in the design notes
+     - ``senseop`` ``senseop_min_margin_mv``
+   * - The dummy sat 5.8 % below the window centre (I0 - I1)/2 at ss_cold, the corner with the worst 3-sigma offset
+     - minor
+     - The dummy's lowest device is at minimum length, which evens out the 3-sigma offset over the corners
+     - ``offset`` at tt, ss_cold and sf_cold with 30 samples
