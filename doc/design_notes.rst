@@ -88,6 +88,8 @@ Write driver, wordline driver and decoder
 
 - The write drivers take 0.24 mA at tt, 12.0 uA each over a write cycle (write bench with the driver on its own supply, scratch copy): about 15 to 17 uA of standing current in each while RSTA is high, and about 100 fC a write to recharge the written line and the follower drains, which the write pulls to VSS through MNRA. Four attempts to shorten or gate RSTA failed (write, schematic, scratch copies). When RSTA falls, the followers' drains float and the PMOS followers charge them from their lines, so BLA and BLAB sag 20 to 30 mV within about 1 ns. A tail ended three delay cells after the pulse saved 0.7 uA per driver but left 10.9 mV at tt and 19.9 mV at ss_cold. Restoring in the restore phase only when port A reads gave 58.9 mV, because the read enable arrives late in that phase. Switches between each diode and its follower, with the diodes on the rails, left 469 mV at ss_cold, because the PMOS switch near mid-supply with its well on VDD hardly conducts. Only the PMOS side moved gave 24.7 mV. The RSTA on-time can shrink only once the followers' drains are kept near their levels while it is off.
 
+- Switching the restore pairs by their gates stops the sag. When RSTA falls, two 1 um switches cut the follower gates off VBN and VBP, and equal 2.3 x 2.3 um ``cap_cmim`` capacitors then step each gate about a quarter volt toward its line, which cuts the follower current by three decades; the rising edge returns the same charge to the bias lines. The lines then move 1.0 mV (BLA) and 6.9 mV (BLAB) in the nanosecond after RSTA falls at tt, against 8.1 and 15.2 mV, and the restore ends 1.3 to 4.8 mV from VBL at five corners (write, schematic, scratch copy). It was not taken, for three reasons. The floating gates left the write bench's operating point without a solution at ss_cold (timestep too small). Junction leakage would pull the gates off their levels while the clock is stopped. And a shorter RSTA still saves no current: of the 120 fC a driver takes per cycle at tt, 86 fC falls in the write tail, about half of it to recharge the written line and the followers' drains, and each extra RSTA edge costs about as much charge as the standing current it saves (a tail of three delay cells drew 13.6 uA against 12.3 uA with the full tail). Switches at the followers' sources (29.3 mV at ss_cold), a PMOS switch at the NMOS follower's drain (423 mV at ss_cold, the diode and switch do not fit in 1.08 V) and isolating only the PMOS side (BLAB rose 16 to 28 mV) failed too.
+
 Control logic and clock
 -----------------------
 

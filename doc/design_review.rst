@@ -256,7 +256,7 @@ The held lines, the bias loop and the supply were read again against the rows th
      - ``biasload`` ``replica_n_offset_mv`` and ``replica_p_offset_mv``
    * - The write driver's restore followers float when RSTA falls, and BLA and BLAB sag 20 to 30 mV within 1 ns, so RSTA cannot be shortened to save current
      - serious for the supply aim
-     - See the write driver notes
+     - Open. Switching the followers by their gates stops the sag, but leaves the gates floating in the operating point and while the clock is stopped, and a shorter RSTA still saves no charge (write driver notes)
      - ``write`` ``restore_mv`` at five corners, ``power`` at tt
    * - The stack headroom needs a load that is not a diode, and a resistor-loaded first stage needs a second stage that fits in 1.08 V
      - serious for the headroom row
