@@ -132,6 +132,20 @@ leaves about -0.02 V. The PMOS loads have 0.4 V to spare there, but a diode cann
 them up. A load that is not a diode, preconditioned to a level from the bias generator,
 would free that room (senseop, ss_cold, schematic).
 
+We tried kit ``rppd`` resistors in place of the four diodes, with the bias replicas' drain
+diodes replaced to match (senseop and senseread, schematic, scratch variants). With 8 kOhm
+loads every stack device keeps at least 52 mV at the three points and five corners (MNB
+with a stored 0 the worst), and DN moves 0.14 V down for a stored 0 and 0.10 V up for a
+stored 1 at ss_cold while staying within 0.3 V of SP. With 10 kOhm the stored-0 current
+pulled MNB into triode at tt and ff_hot, and a PMOS diode across each load ran below its
+own Vdsat with a stored 1. The resistor stage needs more gain behind it. DP and DPR carry
+little signal, because the dummy current nearly turns MPB and MPR off in a read, so a
+second stage must take DN and DNR, which sit near SP. An NMOS pair with PMOS diode loads
+has no room there at 1.08 V. A resistor-loaded NMOS pair followed by a differential NMOS
+pair with a PMOS mirror reads at every corner, but its 3-sigma offset at ss_cold is
+-40.2 %, OUT is only 43 to 77 mV past the latch threshold when the latch opens, and it
+draws 13 to 34 % more in the restore phase. The diode-loaded amplifier is kept for now.
+
 Bias generator
 --------------
 
@@ -314,7 +328,7 @@ against the read enable than the macro's.
 Results
 -------
 
-All runs on the schematic, from the clean-clone CI run of 359d5b0, with the
+All runs on the schematic, from the clean-clone CI run of b2ac78e, with the
 ``weiro_dummy``, ``weiro_bitcell`` and ``weiro_blbias`` schematics of that commit.
 
 .. list-table::
@@ -327,17 +341,17 @@ All runs on the schematic, from the clean-clone CI run of 359d5b0, with the
      - sf_cold
      - fs_hot
    * - senseread, senseread_margin_v
-     - 0.491 V
-     - 0.328 V
-     - 0.574 V
-     - 0.314 V
-     - 0.468 V
+     - 0.501 V
+     - 0.335 V
+     - 0.572 V
+     - 0.322 V
+     - 0.473 V
    * - senseread, senseread_open_v
-     - 0.119 V
-     - 0.085 V
-     - 0.196 V
-     - 0.063 V
-     - 0.136 V
+     - 0.122 V
+     - 0.086 V
+     - 0.200 V
+     - 0.064 V
+     - 0.139 V
    * - senseread, senseread_latch_ns (SEN to latch open)
      - 0.68 ns
      - 0.94 ns
@@ -354,20 +368,20 @@ All runs on the schematic, from the clean-clone CI run of 359d5b0, with the
      - 0.36 ns
      - 0
      - 0
-     - 0.73 ns
+     - 0.72 ns
      - 0.40 ns
    * - senseread, senseread_turn_mv
-     - 25.3 mV
+     - 25.2 mV
      - 32.4 mV
      - 25.6 mV
-     - 27.1 mV
+     - 27.0 mV
      - 22.3 mV
    * - senseread, senseread_idd_ua
-     - 84.6 uA
-     - 42.4 uA
-     - 127.5 uA
-     - 52.7 uA
-     - 67.2 uA
+     - 85.8 uA
+     - 42.9 uA
+     - 128.9 uA
+     - 53.3 uA
+     - 68.0 uA
    * - senseread, senseread_restore_ua
      - 71 uA
      - 35 uA
@@ -375,11 +389,11 @@ All runs on the schematic, from the clean-clone CI run of 359d5b0, with the
      - 49 uA
      - 50 uA
    * - senseread, sense_swing_mv
-     - 102.2 mV
-     - 122.5 mV
+     - 102.0 mV
+     - 122.3 mV
      - 103.0 mV
-     - 105.5 mV
-     - 108.1 mV
+     - 105.2 mV
+     - 107.9 mV
    * - senseread, sense_idle_ua
      - 7.3 uA
      - 7.2 uA
@@ -393,17 +407,17 @@ All runs on the schematic, from the clean-clone CI run of 359d5b0, with the
      - 0.580 V
      - 0.516 V
    * - senseop, senseop_min_margin_mv
-     - -124.0 mV (MLPB, stored 1)
-     - -121.0 mV (MNB, stored 0)
-     - -158.9 mV (MLPB, stored 1)
-     - -107.2 mV (MNB, stored 0)
-     - -131.3 mV (MLPB, stored 1)
+     - -125.3 mV (MLPB, stored 1)
+     - -120.8 mV (MNB, stored 0)
+     - -160.3 mV (MLPB, stored 1)
+     - -106.9 mV (MNB, stored 0)
+     - -132.5 mV (MLPB, stored 1)
    * - senseop, MNB at balance
-     - 20.0 mV
-     - -51.9 mV
-     - 115.9 mV
-     - 4.4 mV
-     - -32.6 mV
+     - 18.6 mV
+     - -52.6 mV
+     - 114.3 mV
+     - 3.7 mV
+     - -33.9 mV
    * - senseop, vbn_below_vdd_mv
      - 198 mV
      - 51 mV
@@ -423,14 +437,16 @@ Open points
 -----------
 
 - Stack headroom, see above. The three points fail at every corner that was run.
-- The margin at the latch opening is 63 mV at sf_cold and 85 mV at ss_cold (senseread,
-  CI run of 359d5b0). It comes
+- The margin at the latch opening is 64 mV at sf_cold and 86 mV at ss_cold (senseread,
+  CI run of b2ac78e). It comes
   from the skewed equalizer, whose offset from the latch threshold moves with the corner,
   so a replica that holds a fixed offset would be better.
-- Read current. A reading amplifier with its cell and dummy draws 84.6 uA at tt in the
-  read phase and 71 uA in the restore phase (senseread, CI run of 359d5b0), most of which is the wake of its stack and
+- Read current. A reading amplifier with its cell and dummy draws 85.8 uA at tt in the
+  read phase and 71 uA in the restore phase (senseread, CI run of b2ac78e), most of which is the wake of its stack and
   switches. Only the amplifiers of reading ports wake.
 - EQ is no longer used inside the cell.
-- The dummy sinks 2.2 % (tt), 5.2 % (ss_cold) and 3.8 % (sf_cold) less than the window
-  centre with two readers on the 0 node (offset, means of dummy_ua and (i0_ua + i1_ua)/2
-  over 30 samples, CI run of 359d5b0). It has not been re-centred.
+- The trip current sits 8.3 % above the window centre (I0 - I1)/2 at tt, 0.7 % below it at
+  ss_cold and 1.0 % above it at sf_cold (offset, means of 30 samples, CI run of b2ac78e). An
+  all-NMOS stack cannot follow the cell across corners, so its lowest device was set to
+  even out the 3-sigma extremes (-15.5 / +32.1 % tt, -33.9 / +32.4 % ss_cold,
+  -30.8 / +32.8 % sf_cold).

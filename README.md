@@ -36,25 +36,26 @@ The interfaces, the cycle and the design of each block are described in `doc/` (
 
 Every leaf cell, the decoder, column, array and macro exist as transistors, and the 34-cycle pattern simulates all of them with the control logic co-simulated in Icarus through d_cosim. The pattern reads back all 1,056 bits at every corner. Each port's read phase ends on its own after a replica delay, the data-out latches open on a tap of that delay, and a self-timed write pulse leaves the rest of the write phase to restore port A's bitlines. The sense amplifier (third cut) ties its gain nodes to their reference twins until SEN rises and drives OUT for both data, and only the amplifiers of a port that reads wake in a cycle. Every row that is not met stands in `signoff/pending` with its reason, and CI prints that list.
 
-All figures below are from the schematic (no layout exists yet), from the clean-clone CI run of commit 359d5b0 (`signoff run`), with the benches' converged step settings (`doc/macro.rst`).
+All figures below are from the schematic (no layout exists yet), from the clean-clone CI run of commit b2ac78e (`signoff run`, 89 minutes on 8 cores), with the benches' converged step settings (`doc/macro.rst`).
 
 | Row | Figure | Limit | Run | Status |
 |---|---|---|---|---|
 | pattern_typical | 0 bit errors at tt | 0 | pattern, tt | met |
 | pattern | 0 bit errors at every corner | 0 at every corner | pattern, five corners | met |
-| read_access | 2.71 ns tt, 3.85 ss_cold, 2.15 ff_hot, 3.20 sf_cold, 3.43 fs_hot | at most 5 ns | pattern, five corners | met |
-| bitline_swing | 112.0 mV tt, 132.2 ss_cold, 113.6 ff_hot, 117.1 sf_cold, 117.3 fs_hot | at most 150 mV | pattern, five corners | met |
-| dummy_lead_a, _b, _c (own) | every port's dummy trails its row at every corner (largest lead -0.0003 ns, fs_hot, ports B and C) | at most 0.05 ns | pattern, five corners | met |
+| read_access | 2.71 ns tt, 3.85 ss_cold, 2.15 ff_hot, 3.19 sf_cold, 3.43 fs_hot | at most 5 ns | pattern, five corners | met |
+| bitline_swing | 111.9 mV tt, 132.0 ss_cold, 113.7 ff_hot, 116.8 sf_cold, 117.2 fs_hot | at most 150 mV | pattern, five corners | met |
+| dummy_lead_a, _b, _c (own) | every port's dummy trails its row at every corner (largest lead -0.0004 ns, fs_hot, ports B and C) | at most 0.05 ns | pattern, five corners | met |
 | hazards (own) | 0 bit errors | 0 | hazards, tt, ss_cold, ff_hot | met |
-| hazards_access (own) | 2.68 ns tt, 3.84 ss_cold, 2.12 ff_hot | at most 5 ns | hazards, three corners | met |
+| hazards_access (own) | 2.68 ns tt, 3.84 ss_cold, 2.11 ff_hot | at most 5 ns | hazards, three corners | met |
 | dout_glitches (own) | 0 tt, 0 ss_cold, 0 ff_hot; 0 in the pattern at every corner | 0 | hazards, three corners | met |
-| restore_at_wordline (own) | 11.5 mV tt, 8.4 ss_cold, 18.1 ff_hot | at most 10 mV | hazards, three corners | missed at tt and ff_hot |
+| restore_at_wordline (own) | 11.5 mV tt, 8.5 ss_cold, 18.1 ff_hot | at most 10 mV | hazards, three corners | missed at tt and ff_hot |
+| restore_all_ports (own) | 22.6 mV tt, 15.0 ss_cold, 35.9 ff_hot | at most 10 mV | biasload, three corners | missed |
 | read_margin (RNM, worse stored value) | 257.7 mV tt, 278.8 ss_cold, 192.0 ff_hot, 282.6 sf_cold, 178.3 fs_hot | at least 150 mV | rnm, five corners | met |
-| write_margin (WNM, worse data value) | 261.5 mV tt, 218.1 ss_cold, 229.8 ff_hot, 171.8 sf_cold, 181.5 fs_hot | at least 100 mV | wnm, five corners | met |
-| sense_offset (3 sigma of 30 samples) | -17.7/+28.8% tt, -35.3/+29.6 ss_cold, -32.2/+30.1 sf_cold | within 40% | offset, three corners | met |
+| write_margin (WNM, worse data value) | 261.5 mV tt, 218.1 ss_cold, 230.1 ff_hot, 171.8 sf_cold, 181.5 fs_hot | at least 100 mV | wnm, five corners | met |
+| sense_offset (3 sigma of 30 samples) | -15.5/+32.1% tt, -33.9/+32.4 ss_cold, -30.8/+32.8 sf_cold | within 40% | offset, three corners | met |
 | read_end_margin (own, mean minus 3 sigma of 30 samples) | 0.40 ns tt, 0.55 ss_cold, 0.45 sf_cold | at least 0 | offset, three corners | met |
-| sense_out_margin (own) | 0.491 V tt, 0.328 ss_cold, 0.574 ff_hot, 0.314 sf_cold, 0.468 fs_hot | at least 0.15 V | senseread, five corners | met |
-| sense_headroom (own) | -124.0 mV tt, -121.0 ss_cold, -158.9 ff_hot, -107.2 sf_cold, -131.3 fs_hot | at least 50 mV | senseop, five corners | missed |
+| sense_out_margin (own) | 0.501 V tt, 0.335 ss_cold, 0.572 ff_hot, 0.322 sf_cold, 0.473 fs_hot | at least 0.15 V | senseread, five corners | met |
+| sense_headroom (own) | -125.3 mV tt, -120.8 ss_cold, -160.3 ff_hot, -106.9 sf_cold, -132.5 fs_hot | at least 50 mV | senseop, five corners | missed |
 | bias_stability | 96.5 deg tt, 120.7 ss_cold, 95.4 ff_hot, 108.9 sf_cold, 95.9 fs_hot | at least 45 deg | stability, five corners | met |
 | bias_startup | 852 ns tt, 859 ss_cold, 752 ff_hot, 756 sf_cold, 899 fs_hot | at most 1000 ns | startup, five corners | met |
 | logic_reset, reset_wake (own) | 0 unknown outputs, 0 wake failures | 0 | logic (Icarus) | met |
@@ -63,10 +64,10 @@ All figures below are from the schematic (no layout exists yet), from the clean-
 | write_pulse (own) | 3.42 sf_cold, lowest of five corners | at least 2 | write, five corners | met |
 | write_restore (own) | 5.0 mV tt, 5.1 ss_cold, 4.5 ff_hot, 3.5 sf_cold, 7.6 fs_hot | at most 10 mV | write, five corners | met |
 | replica_skew (own) | 0.0089 ns ff_hot, least of five corners | at least 0 | decoder, five corners | met |
-| supply_current | 1.97 mA at tt | at most 2.0 mA | power, tt | met |
+| supply_current | 1.975 mA at tt | at most 2.0 mA | power, tt | met |
 | standby_current (stretch) | 62.4 uA at ff_hot | at most 1 uA | standby, ff_hot | missed, gates nothing |
 
-The bias replicas sit on copies of the amplifier's diodes and the write driver has a restore pair on each line, so the amplifiers and restore pairs hold their lines within about 2 mV of VBL in an operating point (scratch deck, schematic). Under the macro's activity the bias lines drift, and the held lines are 11.5 mV (tt) and 18.1 mV (ff_hot) below VBL when a wordline rises (pattern), so restore_at_wordline stays open. The stack still has no headroom at the three operating points, which at ss_cold needs a load that is not a diode (`doc/sense.rst`). The supply current meets its row, but not the aim of 1.8 mA, and the amplifiers take about 1.1 mA of it (`doc/design_notes.rst`). The mismatch rows of rnm and wnm give 222.8 mV and 174.8 mV for the mean minus three sigma at tt (30 samples each, same CI run).
+The bias replicas sit on copies of the amplifier's diodes and the write driver has a restore pair on each line, so the amplifiers and restore pairs hold their lines within about 2 mV of VBL in an operating point without the reservoir (scratch deck, schematic). With the reservoir's gate leakage the replicas sit 8 to 14 mV below VBL at rest, a parked line drifts on its weak holds, and the write driver's restore followers float when RSTA falls, so the held lines are 11.5 mV (tt) and 18.1 mV (ff_hot) from VBL when a wordline rises (hazards) and 15 to 36 mV when every port reads in every cycle (biasload). The stack still has no headroom at the three operating points; a resistor-loaded first stage has it, but no second stage tried so far meets the offset and current rows as well (`doc/sense.rst`). The supply current meets its row, but not the aim of 1.8 mA (amplifiers 0.96 mA, top-level control cells 0.27, write drivers 0.24, latches and control logic 0.12 each, scratch power run with each block on its own supply). Every attempt at these aims is recorded in `doc/design_notes.rst`. The mismatch rows of rnm and wnm give 222.9 mV and 174.9 mV for the mean minus three sigma at tt (30 samples each, same CI run).
 
 The first whole-macro runs read nothing back, because ngspice had left the whole array unpowered: a node spelt like a deck parameter (`vdd`) past about the 99th node of an instance line becomes a new, unconnected node. The array now takes its supplies first, and a test guards every instance line (see `doc/design_notes.rst` and `doc/macro.rst`, which also records the run times).
 
