@@ -192,4 +192,4 @@ Run times of the present design, commit a42a68c, nine whole-macro runs sharing t
      - not run
      - not run
 
-The plan allows 20 minutes for the pattern and the specification aims CI at 30 minutes. Neither is met at the converged settings. The pattern at five corners, hazards at three, power and standby make ten whole-macro runs, so CI needs two rounds on eight cores. The sign-off starts the five pattern runs and the mismatch samples of offset, rnm and wnm first, and hazards, power and standby only about 64 minutes in, once those have freed their cores. The whole of CI took 89 minutes on the clean clone of b2ac78e with the machine otherwise idle, nearly all of it in the sign-off's spec check (5,351 s), so the 90-minute aim is met with almost nothing to spare. Hazards ends last, about 25 minutes after the pattern, so a hazards run that started in the first round, or one split in two, would save about that much (estimate from the run's start and end times).
+The plan allows 20 minutes for the pattern and the specification aims CI at 30 minutes. Neither is met at the converged settings. The pattern at five corners, hazards at three, power and standby make ten whole-macro runs, so CI needs two rounds on eight cores. The sign-off starts the five pattern runs and the mismatch samples of offset, rnm and wnm first, and hazards, power and standby only about 64 minutes in, once those have freed their cores. The whole of CI took 89 minutes on the clean clone of b2ac78e with the machine otherwise idle, nearly all of it in the sign-off's spec check (5,351 s), so the 90-minute aim is met with almost nothing to spare. Hazards ends last, 43 minutes after the pattern, and it runs for only the last 26 of them, because the mismatch samples of rnm and wnm take the cores first. A hazards run that started in the first round, or one split in two, would save up to those 26 minutes (estimate from the runs' start and end times).
