@@ -60,7 +60,7 @@ Sense amplifier and bias
 - At rest, with the reservoir, SN sat 7.9 mV (tt), 13.5 mV (ss_cold) and 8.7 mV (ff_hot) below VBL and SP up to 11.2 mV above it (operating point of the bias and reservoir, scratch deck). NMOS cascodes on the VBN pair's drains, gates on AP, and 20/4 um VBP loads brought SN to -4.3 and -7.2 mV at tt and ss_cold and the held lines from 22.7 to 20.9 mV at tt and from 15.0 to 12.0 mV at ss_cold (biasload). At ff_hot SN went from -8.7 to -12.1 mV, because the pair's offset had partly cancelled the error from the reservoir's gate leakage (about 1.3 uA on VBN), and the held lines stayed at 36.2 mV. The startup slowed by about 30 ns at tt and ss_cold. PMOS cascodes on the VBP pair moved SP by less than 0.4 mV, because its error comes from the NMOS loads' diode node sitting 0.24 V above the output. A doubled VBN tail with its boost threshold scaled cut SN at ff_hot to -7.4 mV for 10 uA more. None was kept. A single stage gains only 10 to 30 with its output load at the edge of triode, and a Miller-compensated second stage needs about 50 pF against the 40 pF line, so the leakage error calls for a slow trim of limited range beside the present amplifier.
 - Hold devices of 0.3/0.2 um in place of 0.15/2 um on BL and REF kept parked lines nearer VBL and brought the held lines from 22.7 to 17.6 mV at tt, and the replicas' error under load from 8.2 to 4.6 mV (SN) and from 13.8 to 6.8 mV (SP), for 1 uA more supply current (biasload, tt, scratch copy). 1/0.2 um holds gave 17.3 mV for 52 uA more. Neither was kept, because a port-A bitline written to VSS turns the NMOS hold fully on, and at twenty times the present W/L it would draw over 100 uA per column through each write pulse (the present hold draws about 7 uA). In that run the worst lines were BLAB, which sags when the write driver's restore ends (write driver notes), and the B and C bitlines, which fell a little further from VBL with each cycle as the bias lines drifted.
 - Three attempts at the stack headroom replaced the four load diodes by kit ``rppd`` resistors from SP to DN and DNR and from DP and DPR to SN, with the bias replicas' drain diodes replaced to match (senseop, schematic, scratch variants). With 10 kOhm loads MNB fell into triode with a stored 0 at tt (7.1 mV) and ff_hot (-65.2 mV), because the stored-0 current grows from 32.7 uA at ss_cold to 56.8 uA at tt while VDD - VBL grows far less. A PMOS diode across each load mended MNB but itself ran in weak inversion with a stored 1, at about 80 mV of VSD (-37.7 mV at tt, -48.7 mV at ff_hot). With 8 kOhm loads and no diode every stack device keeps at least 55 mV (219.3 mV at ss_cold, 204.4 at sf_cold, 110.3 at tt, 55.1 at ff_hot, MNB with a stored 0 the worst), and DN - DNR is -0.135 V for a stored 0 and +0.105 V for a stored 1 at ss_cold. That first stage needs a second one, and an NMOS pair with PMOS diode loads has no room at 1.08 V: VGS plus VSG is 1.07 V, the pair sits in triode, OUT drifts up for both data, and a stored 1 never crosses the latch threshold at ss_cold (senseread margin 0.116 V at tt, failing at ss_cold). The committed amplifier is kept. A second stage that does not stack an NMOS VGS on a PMOS VSG (resistor-loaded pair into a common-source output) is the next step.
-- A fourth attempt kept the 8 kOhm first stage and tried three second stages (senseop and senseread, schematic, scratch variants). A PMOS pair on DP and DPR had almost no signal, because in a read the dummy current is about 1.8 times the standing current, MPB and MPR nearly turn off, and DP sits 9.8 mV above VSS at ss_cold with a stored 0 moving it by only 6.5 mV; both data were read wrongly at ss_cold and tt. A resistor-loaded NMOS pair on DN and DNR could not drive an inverter, whose switching point did not follow the pair's balance level across corners (OUT low at balance at ss_cold, high at tt). The pair followed by a differential NMOS pair with a PMOS mirror into OUT works: the headroom is 217.5 / 107.9 / 52.2 / 202.7 / 113.7 mV and the senseread margin 0.344 / 0.321 / 0.251 / 0.358 / 0.229 V (ss_cold / tt / ff_hot / sf_cold / fs_hot). It was not taken. Its 3-sigma offset at ss_cold is -40.19 % (30 samples, with the dummy at 0.17 um), OUT is only 43 to 77 mV past the latch threshold when the latch opens (49 to 208 mV now), a stored 0 crosses about twice as late, and the restore-phase current is 13 to 34 % higher and the parked amplifier's 5 uA higher, which the 2.0 mA supply row cannot absorb.
+- A fourth attempt kept the 8 kOhm first stage and tried three second stages (senseop and senseread, schematic, scratch variants). A PMOS pair on DP and DPR had almost no signal, because in a read the dummy current is about 1.8 times the standing current, MPB and MPR nearly turn off, and DP sits 9.8 mV above VSS at ss_cold with a stored 0 moving it by only 6.5 mV; both data were read wrongly at ss_cold and tt. A resistor-loaded NMOS pair on DN and DNR could not drive an inverter, whose switching point did not follow the pair's balance level across corners (OUT low at balance at ss_cold, high at tt). With 105 kOhm pair loads and a 4/0.3 um PMOS gate on XB, XB took about 1.4 ns to settle, so the loads went to rhigh 0.5/26 um and the next stage's gates to 1/0.5 um. The pair followed by a differential NMOS pair with a PMOS mirror into OUT works: the headroom is 217.5 / 107.9 / 52.2 / 202.7 / 113.7 mV and the senseread margin 0.344 / 0.321 / 0.251 / 0.358 / 0.229 V (ss_cold / tt / ff_hot / sf_cold / fs_hot). It was not taken. Its 3-sigma offset at ss_cold is -40.19 % (30 samples, with the dummy at 0.17 um), OUT is only 43 to 77 mV past the latch threshold when the latch opens (49 to 208 mV now), a stored 0 crosses about twice as late, and the restore-phase current is 13 to 34 % higher and the parked amplifier's 5 uA higher, which the 2.0 mA supply row cannot absorb.
 - The dummy's lowest device at 0.17 um left the dummy 3.8 % above the window centre (I0 - I1)/2 at tt and 5.8 % below it at ss_cold, where the 3-sigma offset was the worst of all corners (-35.3 %). At 0.13 um it sits +6.5 % (tt), -3.7 % (ss_cold) and -1.8 % (sf_cold) from the centre (offset, nominal, schematic), which evens out the 3-sigma extremes (-33.9 / +32.4 % at ss_cold, against -35.3 / +29.6 % before, offset, 30 samples, schematic).
 
 Write driver, wordline driver and decoder
@@ -88,7 +88,7 @@ Write driver, wordline driver and decoder
 
 - The write drivers take 0.24 mA at tt, 12.0 uA each over a write cycle (write bench with the driver on its own supply, scratch copy): about 15 to 17 uA of standing current in each while RSTA is high, and about 100 fC a write to recharge the written line and the follower drains, which the write pulls to VSS through MNRA. Four attempts to shorten or gate RSTA failed (write, schematic, scratch copies). When RSTA falls, the followers' drains float and the PMOS followers charge them from their lines, so BLA and BLAB sag 20 to 30 mV within about 1 ns. A tail ended three delay cells after the pulse saved 0.7 uA per driver but left 10.9 mV at tt and 19.9 mV at ss_cold. Restoring in the restore phase only when port A reads gave 58.9 mV, because the read enable arrives late in that phase. Switches between each diode and its follower, with the diodes on the rails, left 469 mV at ss_cold, because the PMOS switch near mid-supply with its well on VDD hardly conducts. Only the PMOS side moved gave 24.7 mV. The RSTA on-time can shrink only once the followers' drains are kept near their levels while it is off.
 
-- Switching the restore pairs by their gates stops the sag. When RSTA falls, two 1 um switches cut the follower gates off VBN and VBP, and equal 2.3 x 2.3 um ``cap_cmim`` capacitors then step each gate about a quarter volt toward its line, which cuts the follower current by three decades; the rising edge returns the same charge to the bias lines. The lines then move 1.0 mV (BLA) and 6.9 mV (BLAB) in the nanosecond after RSTA falls at tt, against 8.1 and 15.2 mV, and the restore ends 1.3 to 4.8 mV from VBL at five corners (write, schematic, scratch copy). It was not taken, for three reasons. The floating gates left the write bench's operating point without a solution at ss_cold (timestep too small). Junction leakage would pull the gates off their levels while the clock is stopped. And a shorter RSTA still saves no current: of the 120 fC a driver takes per cycle at tt, 86 fC falls in the write tail, about half of it to recharge the written line and the followers' drains, and each extra RSTA edge costs about as much charge as the standing current it saves (a tail of three delay cells drew 13.6 uA against 12.3 uA with the full tail). Switches at the followers' sources (29.3 mV at ss_cold), a PMOS switch at the NMOS follower's drain (423 mV at ss_cold, the diode and switch do not fit in 1.08 V) and isolating only the PMOS side (BLAB rose 16 to 28 mV) failed too.
+- Switching the restore pairs by their gates stops the sag. When RSTA falls, two 1 um switches cut the follower gates off VBN and VBP, and equal 2.3 x 2.3 um ``cap_cmim`` capacitors then step each gate about a quarter volt toward its line, which cuts the follower current by three decades; the rising edge returns the same charge to the bias lines. The lines then move 1.0 mV (BLA) and 6.9 mV (BLAB) in the nanosecond after RSTA falls at tt, against 8.1 and 15.2 mV, and the restore ends 1.3 to 4.8 mV from VBL at five corners (write, schematic, scratch copy). It was not taken, for three reasons. The floating gates left the write bench's operating point without a solution at ss_cold (timestep too small). Junction leakage would pull the gates off their levels while the clock is stopped. And a shorter RSTA still saves no current: of the 120 fC a driver takes per cycle at tt, 86 fC falls in the write tail, about half of it to recharge the written line and the followers' drains, and each extra RSTA edge costs about as much charge as the standing current it saves (a tail of three delay cells drew 13.6 uA against 12.3 uA with the full tail). Switches at the followers' sources (29.3 mV at ss_cold), a PMOS switch at the NMOS follower's drain (423 mV at ss_cold, the diode and switch do not fit in 1.08 V) and isolating only the PMOS side (BLAB rose 16 to 28 mV) failed too. Gate capacitors of 1.8 um left BLAB drifting 4 to 8 mV at tt, and unequal ones (1.8 um on GN, 2.5 um on GP) 26 mV, so both are 2.3 um.
 
 Control logic and clock
 -----------------------

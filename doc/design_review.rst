@@ -238,6 +238,8 @@ Review of the held lines and the supply margin
 
 The held lines, the bias loop and the supply were read again against the rows that stayed open after the read path was closed, with a short bench that wakes and parks all 48 amplifiers in every cycle and with each block of the power run on its own supply.
 
+All figures in this table are from the schematic: the held lines from ``biasload`` and ``hazards`` in the clean-clone CI run of b2ac78e, the replicas at rest from a scratch operating point of the bias and reservoir, the sag from scratch copies of the ``write`` bench, and the dummy's position from ``offset`` with 30 samples in the CI run of 359d5b0.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 8 32 30

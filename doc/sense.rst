@@ -143,7 +143,7 @@ little signal, because the dummy current nearly turns MPB and MPR off in a read,
 second stage must take DN and DNR, which sit near SP. An NMOS pair with PMOS diode loads
 has no room there at 1.08 V. A resistor-loaded NMOS pair followed by a differential NMOS
 pair with a PMOS mirror reads at every corner, but its 3-sigma offset at ss_cold is
--40.2 %, OUT is only 43 to 77 mV past the latch threshold when the latch opens, and it
+-40.2 % (offset, 30 samples, schematic, scratch variant), OUT is only 43 to 77 mV past the latch threshold when the latch opens, and it
 draws 13 to 34 % more in the restore phase. The diode-loaded amplifier is kept for now.
 
 Bias generator

@@ -67,7 +67,7 @@ All figures below are from the schematic (no layout exists yet), from the clean-
 | supply_current | 1.975 mA at tt | at most 2.0 mA | power, tt | met |
 | standby_current (stretch) | 62.4 uA at ff_hot | at most 1 uA | standby, ff_hot | missed, gates nothing |
 
-The bias replicas sit on copies of the amplifier's diodes and the write driver has a restore pair on each line, so the amplifiers and restore pairs hold their lines within about 2 mV of VBL in an operating point without the reservoir (scratch deck, schematic). With the reservoir's gate leakage the replicas sit 8 to 14 mV below VBL at rest, a parked line drifts on its weak holds, and the write driver's restore followers float when RSTA falls, so the held lines are 11.5 mV (tt) and 18.1 mV (ff_hot) from VBL when a wordline rises (hazards) and 15 to 36 mV when every port reads in every cycle (biasload). The stack still has no headroom at the three operating points; a resistor-loaded first stage has it, but no second stage tried so far meets the offset and current rows as well (`doc/sense.rst`). The supply current meets its row, but not the aim of 1.8 mA (amplifiers 0.96 mA, top-level control cells 0.27, write drivers 0.24, latches and control logic 0.12 each, scratch power run with each block on its own supply). Every attempt at these aims is recorded in `doc/design_notes.rst`. The mismatch rows of rnm and wnm give 222.9 mV and 174.9 mV for the mean minus three sigma at tt (30 samples each, same CI run).
+The bias replicas sit on copies of the amplifier's diodes and the write driver has a restore pair on each line, so the amplifiers and restore pairs hold their lines within about 2 mV of VBL in an operating point without the reservoir (scratch deck, schematic). With the reservoir's gate leakage the replicas sit 8 to 14 mV below VBL at rest (scratch operating point, schematic), a parked line drifts on its weak holds, and the write driver's restore followers float when RSTA falls, so the held lines are 11.5 mV (tt) and 18.1 mV (ff_hot) from VBL when a wordline rises (hazards, schematic, CI run of b2ac78e) and 15 to 36 mV when every port reads in every cycle (biasload, same run). The stack still has no headroom at the three operating points. A resistor-loaded first stage has it, but no second stage tried so far meets the offset and current rows as well (senseop, senseread and offset on scratch variants, schematic, `doc/sense.rst`). The supply current meets its row, but not the aim of 1.8 mA (amplifiers 0.96 mA, top-level control cells 0.27, write drivers 0.24, latches and control logic 0.12 each, scratch power run at tt with each block on its own supply, schematic). Every attempt at these aims is recorded in `doc/design_notes.rst`. The mismatch rows of rnm and wnm give 222.9 mV and 174.9 mV for the mean minus three sigma at tt (30 samples each, same CI run).
 
 The first whole-macro runs read nothing back, because ngspice had left the whole array unpowered: a node spelt like a deck parameter (`vdd`) past about the 99th node of an instance line becomes a new, unconnected node. The array now takes its supplies first, and a test guards every instance line (see `doc/design_notes.rst` and `doc/macro.rst`, which also records the run times).
 
