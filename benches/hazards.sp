@@ -1,4 +1,4 @@
-Weiro hazards: read-modify-write, three ports on one cell, reads after writes, repeated reads, idle holds, standby
+Weiro hazards: read-modify-write, three ports on one cell, reads after writes, repeated reads, read then idle, idle holds
 .include $ROOT/build/kit/sg13g2_stdcell.spice
 .include $ROOT/spice/weiro_decoder.spice
 .include $ROOT/spice/weiro_column.spice
@@ -116,13 +116,12 @@ xloadc15 C_DOUT15 VSS cparasitic C=20f
 .save v(xmacro.xarray.rblc1) v(xmacro.xarray.rblc2) v(xmacro.xarray.rblc3) v(xmacro.xarray.rblc4) v(xmacro.xarray.rblc5) v(xmacro.xarray.rblc6) v(xmacro.xarray.rblc7) v(xmacro.xarray.rblc8)
 .save v(xmacro.xarray.rblc9) v(xmacro.xarray.rblc10) v(xmacro.xarray.rblc11) v(xmacro.xarray.rblc12) v(xmacro.xarray.rblc13) v(xmacro.xarray.rblc14) v(xmacro.xarray.rblc15)
 
-* Step limit, trtol and trapezoidal integration from the convergence study at ss_cold (macro notes);
-* the 2 ns limit lets the quiet standby stretch run in long steps.
+* Step limit, trtol and trapezoidal integration from the convergence study at ss_cold (macro notes).
 .options reltol=1e-3 klu
 .control
 * XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
 set xtrtol=2
-tran 50p 1300n 0 2n
+tran 50p 160n 0 2n
 write hazards.raw
 .endc
 .end

@@ -13,6 +13,8 @@ LOW = -0.15  # search range of the noise voltage, V
 HIGH = 0.45
 WRITE_END_NS = 10  # a write is judged after its wordline has fallen
 SETTLE_NS = {"rnm": 12, "wnm": WRITE_END_NS + 4}
+# 50 ps moved no margin by more than 1.5 mV against 10 ps at the five corners (design notes)
+STEP_PS = 50
 KIT_CELLS = Path(__file__).resolve().parents[1] / "build" / "kit" / "sg13g2_stdcell.spice"
 
 
@@ -100,7 +102,7 @@ def deck(header, netlist, subckt, mode, data, vnq, vnqb):
         f".ic v(xcell.Q)={q} v(xcell.QB)={qb}",
         ".options method=gear reltol=1e-4",
         ".control",
-        f"tran 10p {SETTLE_NS[mode]}n",
+        f"tran {STEP_PS}p {SETTLE_NS[mode]}n",
         "let state = v(xcell.Q)[length(v(xcell.Q)) - 1] - v(xcell.QB)[length(v(xcell.QB)) - 1]",
         "let end_ns = 1e9 * time[length(time) - 1]",
         "echo \"final_state = $&state\"",

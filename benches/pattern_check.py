@@ -8,7 +8,8 @@ import readcheck  # noqa: E402
 import weiro_pattern  # noqa: E402
 from rawfile import RawError, read_raw  # noqa: E402
 
-PROGRAMS = {"pattern": weiro_pattern.pattern_program, "hazards": weiro_pattern.hazards_program}
+PROGRAMS = {"pattern": weiro_pattern.pattern_program, "hazards": weiro_pattern.hazards_program,
+            "wake": weiro_pattern.wake_program}
 
 
 def main(name):

@@ -76,6 +76,7 @@ Write driver, wordline driver and decoder
 - The read bitline swing was 177 to 302 mV over the corners, against 150 mV (pattern, clean-clone CI run). On a one-column slice of the pattern at tt the wordline reached the rail while SEN was still at 0.2 V, and a stored 0 pulled the bitline from 0.60 to 0.36 V before the amplifier took the cell current. SEN came from a row's driver, but it carries 16 amplifiers' enable gates, about ten times a row's load, and rose in 0.75 ns. SEN is now REN OR the replica row, from a NOR2 and a 24/12 um inverter, so it rises 19 to 76 ps before the slowest wordline (decoder bench), and the amplifier's own enable inverter went to 1 um to turn on the 32 um MSP. The swing is 114.5 mV at tt and 139.0 mV at ss_cold (pattern, schematic).
 - With the park device off in the restore phase, OUT is equalized to BL itself, not pulled below it. A stored 1 then leaves OUT at 0.51 V at tt, 0.10 V below the latch threshold, where the park device used to leave 0.15 V (senseread, schematic). The latches still capture the right data at every corner that was run, but the margin is open.
 - A measure named ``dwl`` in the decoder bench hid the node DWL, since ngspice names are case-insensitive. The measures were renamed.
+- After a write, WTAIL falls two gates after CLKI while EQG rises three gates after it, so the OR that makes RSTA dipped for about one gate delay at the rising edge and the restore followers floated again. In a copy of the macro's phase logic with a lumped RSTA load the dip reached 0.96 V at sf_cold on the OR's output (scratch deck, five corners). WTAIL now also reaches an OR3 through one ``buf_1``, which holds the tail across the edge (1.076 V at worst, same deck).
 
 - Port A's dummy wordline led its row by 0.31 ns at ss_cold, because the replica row took the read enable while the real rows took the read-or-write OR2. The replica row's enable now passes through an identical ``or2_2``, and the dummy trails the row by 0.02 to 0.03 ns (hazards, tt and ss_cold, schematic, committed amplifier).
 - The read enables went through minimum AND and OR gates into 20 to 50 um of gate, and address to decoder enable took 1.41 ns at ss_cold. The read enables are now single ``and3_2`` gates with the self-timed read end as their third input. A three-port read after a write came back in 4.72 ns at ss_cold, against 5.25 ns before (hazards, ss_cold, schematic, committed amplifier).
@@ -109,3 +110,6 @@ Whole macro
 - The 34-cycle pattern takes about 34 minutes of CPU at tt on a loaded machine, against 20 minutes. Evaluating the PSP devices takes 90% of it (26,856 Newton iterations over 4,836 time points). With ``method=gear`` the run at tt did not finish in 55 minutes, so the bench integrates trapezoidally. Looser ``abstol`` and ``vntol``, a 200 ps largest step, a looser ``chgtol`` and source stepping for the operating point were measured on the whole macro (macro notes). Only the looser ``chgtol`` cut the iterations by a third, and it moved every access by 200 ps, so the run time is open.
 - Setting ``xtrtol`` to 7 made the pattern about twice as fast as the bridges' ``trtol`` of 1, but against a 20 ps step on a one-column slice it reads access about 125 ps late and bitline swing about 10 mV low. ``trtol`` of 1 agrees within 4 ps. The bench keeps 7 for its run time, and the figures carry that error.
 - The control logic's outputs leave the co-simulation bridges at 0 V in the operating point, so an active-high bias enable would have started every run with the bias off and needed up to 1 us to settle. The control logic drives BIAS_OFF instead, and its bridge reads an unknown level as 0, so the operating point holds a settled bias.
+- The single hazards run (1,300 ns, of which 1 us was in standby) started only after the locked runs and set the end of CI. It is now split into benches that run side by side: ``hazards`` holds the active cases (160 ns, 18.3 min at tt on a loaded machine) and ``wake`` writes its two words, holds them into standby with the clock stopped high, takes the 1 us reset in standby and reads after wake (1,175 ns, 10.2 min at tt). A test checks that together they cover every case of the former program exactly once.
+- The operating point of the whole macro falls back to gmin stepping at every corner (519 to 853 iterations). A nodeset on every node of the tt solution converged in 18 iterations at tt, but not at ss_cold, even from ss_cold's own solution. It also needs the kit cells' internal node names, and ngspice stops on a nodeset that names a missing node, so any netlist edit breaks it. A nodeset on our own nets only (1,836 nodes) still needed gmin stepping (663 iterations instead of 853). The decks keep the nodeset on VBN, VBP and VBL only.
+- The noise-margin benches took 140 s (rnm) and 148 s (wnm) a run at tt, 26 transients of 12 to 14 ns at a 10 ps step, and with 70 runs each they were the largest share of CI after the pattern. At a 50 ps step no margin moved by more than 1.5 mV at the five corners (wnm at ff_hot, 229.5 against 231.0 mV; rnm at most 0.3 mV, one search step), with identical netlists (rnm and wnm, schematic, working tree after b2ac78e). A run now takes about 60 % of the time, because about 1.4 s of every transient is parsing and operating point. A 100 ps step gave the same figures and no further saving, so the benches use 50 ps.

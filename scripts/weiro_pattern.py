@@ -70,7 +70,7 @@ def pattern_program():
 
 
 def hazards_program():
-    """Read-modify-write, all ports on one cell, repeated reads, reads after writes, idle holds, standby."""
+    """Read-modify-write, all ports on one cell, repeated reads, reads after writes, read then idle, idle holds."""
     cycles = [
         Cycle(a_write=(3, 0x1234)),
         Cycle(a_write=(5, 0x5A5A), b_read=3, c_read=3),
@@ -90,8 +90,20 @@ def hazards_program():
         Cycle(a_read=6, a_write=(6, 0xFFFF)),
         Cycle(a_read=6, b_read=6, c_read=6),
 
+        # read then idle, outputs held
         Cycle(b_read=5),
         Cycle(),
+    ]
+    edges = [PERIOD_NS * k for k in range(1, len(cycles) + 1)]
+    return Program(edges_ns=edges, cycles=cycles, reset=(0.3, 8.0), stop_ns=edges[-1] + PERIOD_NS)
+
+
+def wake_program():
+    """Standby with the clock stopped high, a 1 us reset in standby, then reads after wake."""
+    cycles = [
+        Cycle(a_write=(3, 0xEDCB)),
+        Cycle(a_write=(5, 0x5A5A), b_read=3, c_read=3),
+        Cycle(a_read=5),
         Cycle(standby=True),
         Cycle(a_read=3, b_read=5, c_read=3),
         Cycle(a_read=5, b_read=3, c_read=5),
@@ -263,6 +275,6 @@ def write_stimulus(program, path):
 
 if __name__ == "__main__":
     import sys
-    programs = {"pattern": pattern_program, "hazards": hazards_program,
+    programs = {"pattern": pattern_program, "hazards": hazards_program, "wake": wake_program,
                 "power": power_program, "standby": standby_program}
     write_stimulus(programs[sys.argv[1]](), sys.argv[2])

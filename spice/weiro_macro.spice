@@ -80,7 +80,10 @@ xeqc eqc_i EQG QC_RE VDD VSS sg13g2_and2_2
 xeqabuf EQA eqa_i VDD VSS sg13g2_buf_4
 xeqbbuf EQB eqb_i VDD VSS sg13g2_buf_4
 xeqcbuf EQC eqc_i VDD VSS sg13g2_buf_4
-xrsta rsta_i EQG WTAIL VDD VSS sg13g2_or2_2
+* WTAIL falls two gates after CLKI and EQG rises three gates after it, so the write tail is
+* held one buffer longer to keep the restore followers on across the rising edge.
+xwtaild wtail_d WTAIL VDD VSS sg13g2_buf_1
+xrsta rsta_i EQG WTAIL wtail_d VDD VSS sg13g2_or3_2
 xrstabuf RSTA rsta_i VDD VSS sg13g2_buf_8
 xwenbuf WEN WENA VDD VSS sg13g2_buf_8
 xrdabuf RDA RENA VDD VSS sg13g2_buf_2

@@ -327,9 +327,13 @@ def figures(text):
 LEADS = {f"{line}_lead_{port}_ns": lead for line, lead in (("dwl", 0.2), ("sen", 0.1)) for port in "abc"}
 
 
-@pytest.mark.parametrize("name", ["pattern", "hazards"])
+PROGRAMS = {"pattern": weiro_pattern.pattern_program, "hazards": weiro_pattern.hazards_program,
+            "wake": weiro_pattern.wake_program}
+
+
+@pytest.mark.parametrize("name", ["pattern", "hazards", "wake"])
 def test_pattern_check_prints_every_figure(tmp_path, name):
-    program = {"pattern": weiro_pattern.pattern_program, "hazards": weiro_pattern.hazards_program}[name]()
+    program = PROGRAMS[name]()
     write_raw(tmp_path / f"{name}.raw", model_macro(program))
     result = run_pattern_check(tmp_path, name)
     assert result.returncode == 0, result.stderr
@@ -348,11 +352,27 @@ def test_pattern_check_fails_without_raw_file(tmp_path):
     assert "hazards.raw" in result.stderr
 
 
+@pytest.mark.parametrize("name", ["hazards", "wake"])
 @pytest.mark.parametrize("missing", ["v(xmacro.xbias.vbl)", "v(xmacro.senc)", "v(b_dout4)"])
-def test_pattern_check_fails_on_a_missing_vector(tmp_path, missing):
-    data = model_macro(weiro_pattern.hazards_program())
+def test_pattern_check_fails_on_a_missing_vector(tmp_path, name, missing):
+    data = model_macro(PROGRAMS[name]())
     del data[missing]
-    write_raw(tmp_path / "hazards.raw", data)
-    result = run_pattern_check(tmp_path, "hazards")
+    write_raw(tmp_path / f"{name}.raw", data)
+    result = run_pattern_check(tmp_path, name)
     assert result.returncode != 0
     assert missing[2:-1] in result.stderr.lower()
+
+
+def test_pattern_check_fails_on_a_run_cut_short_before_wake(tmp_path):
+    program = weiro_pattern.wake_program()
+    data = model_macro(program)
+    keep = data["time"] < (program.edges_ns[-2] - 1.0) * 1e-9
+    write_raw(tmp_path / "wake.raw", {name: values[keep] for name, values in data.items()})
+    result = run_pattern_check(tmp_path, "wake")
+    assert result.returncode != 0 or "bit_errors = 0" not in result.stdout
+
+
+def test_pattern_check_refuses_an_unknown_program(tmp_path):
+    result = run_pattern_check(tmp_path, "standby")
+    assert result.returncode != 0
+    assert result.stdout == ""

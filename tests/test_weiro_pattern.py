@@ -84,27 +84,95 @@ def test_hazards_repeats_a_mixed_word_three_times_on_every_port():
     assert runs >= 1
 
 
-def test_hazards_keeps_idle_holds_and_standby_exit():
-    program = pattern.hazards_program()
-    checks = pattern.expected_checks(program)
-    idle = [c for c in checks if c.address is None]
+def test_hazards_keeps_idle_holds_after_a_read():
+    checks = pattern.expected_checks(pattern.hazards_program())
+    last_edge = max(c.edge_ns for c in checks)
+    idle = [c for c in checks if c.address is None and c.edge_ns == last_edge]
     assert {c.port for c in idle} == set(pattern.PORTS)
+
+
+def test_wake_holds_through_standby_and_reads_after_the_reset():
+    program = pattern.wake_program()
+    checks = pattern.expected_checks(program)
     entry = next(i for i, c in enumerate(program.cycles) if c.standby)
     stop_from, restart = program.clock_stops[0]
     assert stop_from == program.edges_ns[entry]
+    held = [c for c in checks if c.edge_ns == stop_from]
+    assert {c.port for c in held if c.address is None} == set(pattern.PORTS)
     low, high = program.second_reset
     assert high - low == pytest.approx(1000.0)
+    assert program.standby_pin[0][0] < stop_from
     assert program.standby_pin[0][1] - low <= 50.0
     assert all(edge > restart for edge in program.edges_ns[entry + 1:])
     after = [c for c in checks if c.edge_ns > restart]
     assert {c.port for c in after if c.address is not None} == set(pattern.PORTS)
 
 
-def test_hazards_deck_runs_to_the_end_of_the_program():
-    deck = (Path(__file__).resolve().parents[1] / "benches" / "hazards.sp").read_text()
+def hazards_before_the_split():
+    """The single hazards program as it stood before its standby cases moved to the wake program."""
+    cycles = [
+        pattern.Cycle(a_write=(3, 0x1234)),
+        pattern.Cycle(a_write=(5, 0x5A5A), b_read=3, c_read=3),
+        pattern.Cycle(a_read=3, a_write=(3, 0xEDCB), b_read=5, c_read=5),
+        pattern.Cycle(a_read=3, b_read=3, c_read=3),
+        pattern.Cycle(a_read=5, b_read=5, c_read=5),
+        pattern.Cycle(a_read=5, b_read=5, c_read=5),
+        pattern.Cycle(a_read=5, b_read=5, c_read=5),
+        pattern.Cycle(a_write=(9, 0xFFFF)),
+        pattern.Cycle(a_write=(6, 0x0000)),
+        pattern.Cycle(a_read=9, a_write=(9, 0x0000)),
+        pattern.Cycle(a_read=9, a_write=(9, 0xFFFF), b_read=9, c_read=9),
+        pattern.Cycle(a_read=6, a_write=(6, 0xFFFF)),
+        pattern.Cycle(a_read=6, b_read=6, c_read=6),
+        pattern.Cycle(b_read=5),
+        pattern.Cycle(),
+        pattern.Cycle(standby=True),
+        pattern.Cycle(a_read=3, b_read=5, c_read=3),
+        pattern.Cycle(a_read=5, b_read=3, c_read=5),
+    ]
+    edges = [160.0 + 10.0 * k for k in range(-15, 1)] + [1275.0, 1285.0]
+    program = pattern.Program(edges_ns=edges, cycles=cycles, reset=(0.3, 8.0),
+                              clock_stops=[(160.0, 1270.0)], standby_pin=[(155.0, 310.0)], stop_ns=1295.0)
+    program.second_reset = (260.0, 1260.0)
+    return program
+
+
+def test_hazards_and_wake_together_cover_every_case_before_the_split():
+    old = hazards_before_the_split()
+    old_checks = pattern.expected_checks(old)
+    entry = old.edges_ns[next(i for i, c in enumerate(old.cycles) if c.standby)]
+    restart = old.clock_stops[0][1]
+    key = lambda c: (c.port, c.word, c.edge_ns, c.sample_ns, c.address)
+
+    # cases before standby, unchanged in the hazards program
+    active = {key(c) for c in pattern.expected_checks(pattern.hazards_program())}
+    assert {key(c) for c in old_checks if c.edge_ns < entry} == active
+
+    # holds into standby and reads after wake, with their data, in the wake program
+    wake = pattern.wake_program()
+    wake_checks = pattern.expected_checks(wake)
+    wake_entry = wake.clock_stops[0][0]
+    held = lambda checks, at: {c.port for c in checks if c.edge_ns == at and c.address is None}
+    assert held(old_checks, entry) == held(wake_checks, wake_entry) == set(pattern.PORTS)
+    reads = lambda checks, after: sorted((c.edge_ns, c.port, c.address, c.word) for c in checks
+                                         if c.edge_ns > after and c.address is not None)
+    old_reads = [(port, address, word) for _, port, address, word in reads(old_checks, restart)]
+    new_reads = [(port, address, word) for _, port, address, word in reads(wake_checks, wake.clock_stops[0][1])]
+    assert old_reads == new_reads
+    assert wake.second_reset[1] - wake.second_reset[0] == old.second_reset[1] - old.second_reset[0]
+
+    # every check of the old program is accounted for exactly once
+    assert len(old_checks) == len(active) + 3 + len(new_reads)
+
+
+@pytest.mark.parametrize("name, program", [("hazards", pattern.hazards_program), ("wake", pattern.wake_program)])
+def test_deck_runs_to_the_end_of_its_program(name, program):
+    deck = (Path(__file__).resolve().parents[1] / "benches" / f"{name}.sp").read_text()
     tran = next(line.split() for line in deck.splitlines() if line.strip().lower().startswith("tran "))
     stop = float(tran[2].lower().rstrip("n"))
-    assert stop >= pattern.hazards_program().stop_ns
+    assert stop >= program().stop_ns
+    assert f"build/stim/{name}.spice" in deck
+    assert f"write {name}.raw" in deck
 
 
 def test_read_of_unwritten_word_is_refused():
