@@ -1,4 +1,4 @@
-Weiro hazards: read-modify-write, three ports on one cell, reads after writes, repeated reads, read then idle, idle holds
+Weiro hazards: read-modify-write, three ports on one cell, an unchanged word read three times on every port
 .include $ROOT/build/kit/sg13g2_stdcell.spice
 .include $ROOT/spice/weiro_decoder.spice
 .include $ROOT/spice/weiro_column.spice
@@ -121,7 +121,7 @@ xloadc15 C_DOUT15 VSS cparasitic C=20f
 .control
 * XSPICE bridges would otherwise cut trtol to 1 for the whole circuit
 set xtrtol=2
-tran 50p 160n 0 2n
+tran 50p 80n 0 2n
 write hazards.raw
 .endc
 .end

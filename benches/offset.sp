@@ -11,7 +11,20 @@ vdummy REF REFD 0
 xlatch Q OUT GATE VDD VSS sg13g2_dlhq_1
 xwbl BL VSS cparasitic C=8.3f
 xwref REF VSS cparasitic C=1.0f
+xwout OUT VSS cparasitic C=10f
 itest BL VSS 0
+
+* PORT-A AMPLIFIER, ITS BITLINE WITH THE IDLE WRITE DRIVER
+xsensew BLW REFW OUTW SEN EQ IDLE VBN VBP VDD VSS weiro_sense
+xdummyw REFWD DWL VDD VSS weiro_dummy
+vdummyw REFW REFWD 0
+xlatchw QW OUTW GATE VDD VSS sg13g2_dlhq_1
+xwdw BLW BLABW EQ EQ SEN EQ VBN VBP VDD VSS weiro_wdrv
+xwblw BLW VSS cparasitic C=8.3f
+xwblabw BLABW VSS cparasitic C=8.3f
+xwrefw REFW VSS cparasitic C=1.0f
+xwoutw OUTW VSS cparasitic C=10f
+itestw BLW VSS 0
 
 * CONTROLS THROUGH KIT BUFFERS
 vdd VDD 0 {vdd}
@@ -119,6 +132,13 @@ xwrefza ZEROREFA VSS cparasitic C=1.0f
 xwrefzb ZEROREFB VSS cparasitic C=1.0f
 xwrefoa ONEREFA VSS cparasitic C=1.0f
 xwrefob ONEREFB VSS cparasitic C=1.0f
+xwdz ZEROA ZEROAB EQ EQ RDA EQA VBNA VBPA VDD VSS weiro_wdrv
+xwdo ONEA ONEAB EQ EQ RDA EQA VBNA VBPA VDD VSS weiro_wdrv
+xrdabuf RDA REN VDD VSS sg13g2_buf_2
+xwoutza ZEROOUTA VSS cparasitic C=10f
+xwoutzb ZEROOUTB VSS cparasitic C=10f
+xwoutoa ONEOUTA VSS cparasitic C=10f
+xwoutob ONEOUTB VSS cparasitic C=10f
 
 * COLUMNS, ROW 0 SELECTED
 xz0 ZEROA ZEROAB ZEROB ZEROC WLA WLB VSS VDD VSS weiro_bitcell
@@ -221,7 +241,7 @@ if itrip < 0
   echo "trip current not found"
   quit 1
 end
-let pct = (itrip - ($izero - $ione) / 2) / (($izero + $ione) / 2) * 100
+let pctb = (itrip - ($izero - $ione) / 2) / (($izero + $ione) / 2) * 100
 let idummy = i(vdummy)[0]
 let amp = (itrip - idummy) * 1e6
 let idummy_ua = idummy * 1e6
@@ -229,6 +249,23 @@ let itrip_ua = itrip * 1e6
 echo "dummy_ua = $&idummy_ua"
 echo "amp_offset_ua = $&amp"
 echo "trip_ua = $&itrip_ua"
+set pctb = $&pctb
+
+* PORT A, THE SAME SWEEP ON THE LINE WITH THE WRITE DRIVER
+dc itestw 0 $stop 0.1u
+let itripw = -1
+meas dc itripw when v(outw)=$vth cross=1
+if itripw < 0
+  echo "trip current not found, port A"
+  quit 1
+end
+let pcta = (itripw - ($izero - $ione) / 2) / (($izero + $ione) / 2) * 100
+let pct = $pctb
+if abs(pcta) > abs(pct)
+  let pct = pcta
+end
+echo "offset_a_pct = $&pcta"
+echo "offset_b_pct = $pctb"
 echo "offset_pct = $&pct"
 * READ END MARGIN
 * Latch setup from the kit Liberty, slow corner (1.08 V, 125 C), sg13g2_dlhq_1 setup_falling at a 1.263 ns D edge and a fast gate: 0.428 ns D rising, 0.328 ns D falling.
@@ -253,61 +290,112 @@ let readphase = trenfall - trenrise
 set tsen = $&tsen
 set tgate = $&tgate
 
-* OUT AT THE LATCH CLOSE AND LATCHED DATA
-let zeroout = -10
-let oneout = -10
-let zerolow = -10
-let onehigh = -10
-meas tran zeroout find v(zeroouta) at=$tgate
-meas tran oneout find v(oneouta) at=$tgate
-meas tran zerolow min v(zeroouta) from=$tsen to=$tgate
-meas tran onehigh max v(oneouta) from=$tsen to=$tgate
-if (zeroout < -5) or (oneout < -5) or (zerolow < -5) or (onehigh < -5)
-  echo "OUT value not found"
+* OUT AT THE LATCH CLOSE AND LATCHED DATA, PER PORT
+let zeroout_pa = -10
+let oneout_pa = -10
+let zerolow_pa = -10
+let onehigh_pa = -10
+meas tran zeroout_pa find v(zeroouta) at=$tgate
+meas tran oneout_pa find v(oneouta) at=$tgate
+meas tran zerolow_pa min v(zeroouta) from=$tsen to=$tgate
+meas tran onehigh_pa max v(oneouta) from=$tsen to=$tgate
+if (zeroout_pa < -5) or (oneout_pa < -5) or (zerolow_pa < -5) or (onehigh_pa < -5)
+  echo "OUT value not found, port A"
   quit 1
 end
-let zeroq = v(zeroqa)[length(v(zeroqa)) - 1]
-let oneq = v(oneqa)[length(v(oneqa)) - 1]
+let zeroq_pa = v(zeroqa)[length(v(zeroqa)) - 1]
+let oneq_pa = v(oneqa)[length(v(oneqa)) - 1]
 
-* LAST CROSSING OF THE LATCH THRESHOLD TOWARD THE DATA
-* An OUT that is past the threshold for the whole read counts from the sense enable.
-let zeromargin = -readphase
-let onemargin = -readphase
-if (zeroout > $vth) and (zeroq > $half)
-  let tzero = tsen
-  if zerolow < $vth
-    let tzero = -1
-    meas tran tzero when v(zeroouta)=$vth rise=last from=$tsen to=$tgate
-    if tzero < 0
-      echo "OUT crossing not found, stored 0"
+let zeromargin_pa = -readphase
+let onemargin_pa = -readphase
+if (zeroout_pa > $vth) and (zeroq_pa > $half)
+  let tzero_pa = tsen
+  if zerolow_pa < $vth
+    let tzero_pa = -1
+    meas tran tzero_pa when v(zeroouta)=$vth rise=last from=$tsen to=$tgate
+    if tzero_pa < 0
+      echo "OUT crossing not found, stored 0, port A"
       quit 1
     end
   end
-  let zeromargin = tgate - tzero - setuprise
+  let zeromargin_pa = tgate - tzero_pa - setuprise
 end
-if (oneout < $vth) and (oneq < $half)
-  let tone = tsen
-  if onehigh > $vth
-    let tone = -1
-    meas tran tone when v(oneouta)=$vth fall=last from=$tsen to=$tgate
-    if tone < 0
-      echo "OUT crossing not found, stored 1"
+if (oneout_pa < $vth) and (oneq_pa < $half)
+  let tone_pa = tsen
+  if onehigh_pa > $vth
+    let tone_pa = -1
+    meas tran tone_pa when v(oneouta)=$vth fall=last from=$tsen to=$tgate
+    if tone_pa < 0
+      echo "OUT crossing not found, stored 1, port A"
       quit 1
     end
   end
-  let onemargin = tgate - tone - setupfall
+  let onemargin_pa = tgate - tone_pa - setupfall
 end
-let margin = zeromargin
-if onemargin < margin
-  let margin = onemargin
+let margin_pa = zeromargin_pa
+if onemargin_pa < margin_pa
+  let margin_pa = onemargin_pa
+end
+let zeroout_pb = -10
+let oneout_pb = -10
+let zerolow_pb = -10
+let onehigh_pb = -10
+meas tran zeroout_pb find v(zerooutb) at=$tgate
+meas tran oneout_pb find v(oneoutb) at=$tgate
+meas tran zerolow_pb min v(zerooutb) from=$tsen to=$tgate
+meas tran onehigh_pb max v(oneoutb) from=$tsen to=$tgate
+if (zeroout_pb < -5) or (oneout_pb < -5) or (zerolow_pb < -5) or (onehigh_pb < -5)
+  echo "OUT value not found, port B"
+  quit 1
+end
+let zeroq_pb = v(zeroqb)[length(v(zeroqb)) - 1]
+let oneq_pb = v(oneqb)[length(v(oneqb)) - 1]
+
+let zeromargin_pb = -readphase
+let onemargin_pb = -readphase
+if (zeroout_pb > $vth) and (zeroq_pb > $half)
+  let tzero_pb = tsen
+  if zerolow_pb < $vth
+    let tzero_pb = -1
+    meas tran tzero_pb when v(zerooutb)=$vth rise=last from=$tsen to=$tgate
+    if tzero_pb < 0
+      echo "OUT crossing not found, stored 0, port B"
+      quit 1
+    end
+  end
+  let zeromargin_pb = tgate - tzero_pb - setuprise
+end
+if (oneout_pb < $vth) and (oneq_pb < $half)
+  let tone_pb = tsen
+  if onehigh_pb > $vth
+    let tone_pb = -1
+    meas tran tone_pb when v(oneoutb)=$vth fall=last from=$tsen to=$tgate
+    if tone_pb < 0
+      echo "OUT crossing not found, stored 1, port B"
+      quit 1
+    end
+  end
+  let onemargin_pb = tgate - tone_pb - setupfall
+end
+let margin_pb = zeromargin_pb
+if onemargin_pb < margin_pb
+  let margin_pb = onemargin_pb
+end
+let margin = margin_pa
+if margin_pb < margin
+  let margin = margin_pb
 end
 let readphase_ns = readphase * 1e9
-let zeromargin_ns = zeromargin * 1e9
-let onemargin_ns = onemargin * 1e9
+let zeromargin_ns = zeromargin_pa * 1e9
+let onemargin_ns = onemargin_pa * 1e9
+let margina_ns = margin_pa * 1e9
+let marginb_ns = margin_pb * 1e9
 let margin_ns = margin * 1e9
 echo "read_phase_ns = $&readphase_ns"
 echo "read_end_margin0_ns = $&zeromargin_ns"
 echo "read_end_margin1_ns = $&onemargin_ns"
+echo "read_end_margin_a_ns = $&margina_ns"
+echo "read_end_margin_b_ns = $&marginb_ns"
 echo "read_end_margin_ns = $&margin_ns"
 .endc
 .end

@@ -9,7 +9,7 @@ import weiro_pattern  # noqa: E402
 from rawfile import RawError, read_raw  # noqa: E402
 
 PROGRAMS = {"pattern": weiro_pattern.pattern_program, "hazards": weiro_pattern.hazards_program,
-            "wake": weiro_pattern.wake_program}
+            "rwa": weiro_pattern.rwa_program, "wake": weiro_pattern.wake_program}
 
 
 def main(name):

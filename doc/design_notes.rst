@@ -63,6 +63,15 @@ Sense amplifier and bias
 - A fourth attempt kept the 8 kOhm first stage and tried three second stages (senseop and senseread, schematic, scratch variants). A PMOS pair on DP and DPR had almost no signal, because in a read the dummy current is about 1.8 times the standing current, MPB and MPR nearly turn off, and DP sits 9.8 mV above VSS at ss_cold with a stored 0 moving it by only 6.5 mV; both data were read wrongly at ss_cold and tt. A resistor-loaded NMOS pair on DN and DNR could not drive an inverter, whose switching point did not follow the pair's balance level across corners (OUT low at balance at ss_cold, high at tt). With 105 kOhm pair loads and a 4/0.3 um PMOS gate on XB, XB took about 1.4 ns to settle, so the loads went to rhigh 0.5/26 um and the next stage's gates to 1/0.5 um. The pair followed by a differential NMOS pair with a PMOS mirror into OUT works: the headroom is 217.5 / 107.9 / 52.2 / 202.7 / 113.7 mV and the senseread margin 0.344 / 0.321 / 0.251 / 0.358 / 0.229 V (ss_cold / tt / ff_hot / sf_cold / fs_hot). It was not taken. Its 3-sigma offset at ss_cold is -40.19 % (30 samples, with the dummy at 0.17 um), OUT is only 43 to 77 mV past the latch threshold when the latch opens (49 to 208 mV now), a stored 0 crosses about twice as late, and the restore-phase current is 13 to 34 % higher and the parked amplifier's 5 uA higher, which the 2.0 mA supply row cannot absorb.
 - The dummy's lowest device at 0.17 um left the dummy 3.8 % above the window centre (I0 - I1)/2 at tt and 5.8 % below it at ss_cold, where the 3-sigma offset was the worst of all corners (-35.3 %). At 0.13 um it sits +6.5 % (tt), -3.7 % (ss_cold) and -1.8 % (sf_cold) from the centre (offset, nominal, schematic), which evens out the 3-sigma extremes (-33.9 / +32.4 % at ss_cold, against -35.3 / +29.6 % before, offset, 30 samples, schematic).
 
+- With EN low the bias drew 28 uA at ff_hot and 4.2 uA at tt (standby, CI run of b2ac78e, and scratch operating point). The VBP pair's n-well (TP) floated, and MAP2's drain at VBPA, tied to the parked VBP, forward-biased it. The well then fed MAP1 and MBP1, whose gates were on VBL at VSS. TP, SP, VBL and the new foot node FN now go to VDD in standby, and every other internal node to a rail.
+- With every node at a rail the bias still leaked 0.78 uA at ff_hot (scratch operating point). Long-channel NMOS leak more per micrometre than minimum-length ones in this kit (15 nA/um at 16/1 um, 11 nA/um at 20/2 um, 2.6 nA/um at 4/0.13 um, ff_hot, 1.32 V across), and the VBN pair, the VBP load MMN2 and the replica MNRP carried the full supply. A 16/0.13 um PMOS header on the VBN amplifier's loads, MBNC and MRDN, and a 16/0.13 um NMOS foot on the VBP loads leave only minimum-length switches across the supply, and the bias draws 0.30 uA (scratch transient of the bias and reservoir, ff_hot).
+- Parking XP low kept MBPS on from VBP, so the 48 um sink MBPI held VDD and leaked 0.71 uA at ff_hot. XP now parks high.
+- VBL parked through RD1 alone took more than 300 ns to settle and sat 12 mV below VDD on the gate leakage of the VBN pair, so the bias still drew 0.52 uA 140 ns after entry. VBL now has its own PMOS park.
+- The idle write driver loads BLA with far more than its n-well. With EQ low the restore pairs' diode nodes float, and the common-gate devices, which stay on, hang those nodes on BLA. A ramp on BLA drew about 62 fF at 0.5 V/ns and 65 fF at 0.1 V/ns (ss_cold, scratch deck, schematic), and a port-A stored 0 crosses the latch threshold 0.12 ns later than port B's at ss_cold (senseread, schematic, working tree after 7c74dbf). A MIM capacitor on REF to match that load lowered port A's margin at sf_cold from 0.353 to 0.342 V (about 15 fF) and 0.309 V (about 60 fF), and at ss_cold from 0.351 to 0.301 V (about 60 fF), because the slower reference side delays the amplifier's decision. REF therefore carries no extra load. Cutting the pairs from BLA in the read phase is the open fix.
+- In the fresh-wake case of senseread the register model first delayed the enable by 1.43 ns at ss_cold instead of ``tlogic``, because the XSPICE ``d_dff`` adds its 1 ns default ``rise_delay`` and ``fall_delay`` to ``clk_delay``. Both are set to 1 ps, which gives the enable 0.85 ns after CLK, as the macro's co-simulation does.
+- The senseread check first stopped with "OUT levels after SEN not found" once the fresh port started parked, because a parked OUT sits a few millivolts below VSS and the check treated a negative level as missing. It now looks only for its sentinel.
+- With the old delay-cell CLKD in senseread (one ``dlygate4sd1`` in place of the macro's ``sd2``) and SEN through a single delay cell, the fresh port had only 0.21 ns from wake to SEN at ss_cold. senseread now takes CLKD from ``weiro_clkd`` and SEN from ``weiro_decoder``, which gives the macro's 0.95 ns.
+
 Write driver, wordline driver and decoder
 -----------------------------------------
 

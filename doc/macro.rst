@@ -193,3 +193,44 @@ Run times of the present design, commit a42a68c, nine whole-macro runs sharing t
      - not run
 
 The plan allows 20 minutes for the pattern and the specification aims CI at 30 minutes. Neither is met at the converged settings. The pattern at five corners, hazards at three, power and standby make ten whole-macro runs, so CI needs two rounds on eight cores. The sign-off starts the five pattern runs and the mismatch samples of offset, rnm and wnm first, and hazards, power and standby only about 64 minutes in, once those have freed their cores. The whole of CI took 89 minutes on the clean clone of b2ac78e with the machine otherwise idle, nearly all of it in the sign-off's spec check (5,351 s), so the 90-minute aim is met with almost nothing to spare. Hazards ends last, 43 minutes after the pattern, and it runs for only the last 26 of them, because the mismatch samples of rnm and wnm take the cores first. A hazards run that started in the first round, or one split in two, would save up to those 26 minutes (estimate from the runs' start and end times).
+
+Standby current
+---------------
+
+In standby (BIAS_OFF high, clock stopped high, every port idle) every block parks its nodes at the rails, so the macro draws leakage only. With EN low the bias generator holds:
+
+- VBN at VSS and VBP at VDD, so the amplifiers' common-gate devices and holds and the write drivers' restore followers are off, and the reservoir's MOS capacitors have no voltage across their oxide.
+- VBL at VDD, through its own PMOS, with the divider switch at the foot. The VBP pair, its n-well (TP) and its replica node (SP) are at VDD, so no PMOS of that amplifier conducts and no junction is forward biased.
+- The VBN amplifier's loads, replica drain diode and boost sensor on a PMOS header that is off, with the header node and AP, TN, RDN and SN at VSS.
+- The VBP amplifier's loads on an NMOS foot that is off, with the foot node and AN at VDD.
+- Both slew boosts off, with XN and BP1 at VSS and XP and BN1 at VDD.
+
+The header and foot are there because long-channel NMOS devices leak more per micrometre than minimum-length ones in this kit (about 15 nA/um at 1 um and 2.6 nA/um at 0.13 um, at ff_hot with the full supply across them). Without them the VBN pair, the VBP loads and the replica together leaked 0.8 uA at ff_hot, with every node at a rail. Now only minimum-length switches carry the supply. The header and foot drop 2.5 mV and 0.5 mV at tt, which moves the replica levels by less than 0.2 mV.
+
+The standby bench gives each block its own zero-volt branch from the one VDD source. Its deck is written by ``scripts/standby_deck.py`` from the column, array, macro and control-logic netlists, which keep their single VDD. The script renames each instance's supply node by block and fails on an instance that no block claims, so the deck must be regenerated whenever one of those netlists changes (a test compares the two). The deck prints the total as seen from VDD beside the split, and the sum of the split against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Block
+   * - ``istby_ua``
+     - whole macro and control logic, from VDD
+   * - ``bias_off_ua``
+     - bias generator and reservoir
+   * - ``cells_ua``
+     - 256 bitcells
+   * - ``sense_ua``
+     - 48 amplifiers and 48 dummies
+   * - ``wdrv_ua``
+     - 16 write drivers
+   * - ``periphery_ua``
+     - decoders, phase logic and the other top-level cells
+   * - ``latch_ua``
+     - 48 data-out latches and their output gates
+   * - ``logic_ua``
+     - ``weiro_ctrl`` as kit transistors, with its clock tree and output buffers
+   * - ``split_sum_ua``, ``split_gap_pct``
+     - sum of the blocks and its difference from ``istby_ua``
+
+On the schematic the bias generator and reservoir draw 0.30 uA in standby at ff_hot and 0.012 uA at tt, against 91.7 uA and 64.8 uA when enabled (a transient of the bias and reservoir alone with EN falling through a kit buffer, scratch deck). The figure is the same to 0.1% whether it is averaged from 140 to 170 ns or from 340 to 370 ns after standby entry. VBL is parked by its own PMOS because through RD1 alone it had not settled after 370 ns and sat 12 mV below VDD on the gate leakage of the VBN pair, and the bias then drew 0.52 uA at 170 ns.

@@ -288,14 +288,14 @@ Benches
      - Prints
      - Circuit
    * - offset
-     - offset_pct, trip_ua, dummy_ua, amp_offset_ua, i0_ua, i1_ua, latch_threshold_v
-     - bias, amplifier, dummy and latch, plus two cells with port B also reading that give I0 and I1 at VBL, and a DC sweep of a test current on BL for the trip current at the latch threshold
+     - offset_pct (offset_a_pct, offset_b_pct), trip_ua, dummy_ua, amp_offset_ua, i0_ua, i1_ua, latch_threshold_v, read_end_margin_ns (read_end_margin_a_ns, read_end_margin_b_ns)
+     - bias, a port-B amplifier and a port-A amplifier whose BL carries the idle write driver, each with its dummy and latch, plus two cells with port B also reading that give I0 and I1 at VBL, and a DC sweep of a test current on each BL for the trip current at the latch threshold; then a read of both data on ports A and B through the self-timed read end
    * - senseop
      - senseop_min_margin_mv and Vds - Vdsat of each stack device, VBN and VBP against the rails
      - amplifier balanced at its dummy current, a stored 0 read by two ports and a stored 1, each settled by a 6 ns transient
    * - senseread
      - senseread_margin_v, senseread_open_v, senseread_zero_ns, senseread_one_ns, senseread_turn_mv, senseread_idd_ua, senseread_restore_ua, sense_swing_mv, sense_idle_ua
-     - bias, two columns of 16 bitcells, port-A and port-B amplifiers with their dummies and ``sg13g2_dlhq_1`` latches, an idle port, a restore phase and a self-timed read, and an idle amplifier whose BL is held at VSS
+     - bias, two columns of 16 bitcells read on ports A and B, two more read on port B by amplifiers woken from park by a fresh read enable, the port-A write drivers idle on BL and BLAB, dummies, ``sg13g2_dlhq_1`` latches, the macro's row decoder and CLKD replica, and an idle amplifier whose BL is held at VSS
    * - stability
      - phase_margin_deg, worst of both lines in three states
      - bias, four amplifiers with dummies, the rest lumped as 3.8 pF on each line, Middlebrook current injection
@@ -305,17 +305,39 @@ Benches
 
 The senseread controls are made as in the macro. CLK rises after 1 ns of idle, the
 restore phase lasts until CLKD from the macro's replica cells, and the read enable
-follows. SEN, the wordlines and the dummy wordline come 0.25 ns later through a kit delay
-cell. The latch opens on a tap one ``sg13g2_dlygate4sd3_1`` and one
+follows. SEN, the wordline and the dummy wordline come from the macro's row decoder
+(``weiro_decoder``), enabled by the read enable as for ports B and C. The latch opens on a tap one ``sg13g2_dlygate4sd3_1`` and one
 ``sg13g2_dlygate4sd2_1`` after SEN, and one more ``sg13g2_dlygate4sd3_1`` clocks a flop
 that ends the read, so the latch closes before SEN falls. IDLE is the NOR of the read
 enable, EQ and the latch gate. Both times therefore track the corner as the macro's do.
 The macro gates each port's EQ with the port's registered read enable through one more
-``and2_2``. The benches leave that gate out, so their EQ falls about one gate delay earlier
-against the read enable than the macro's.
+``and2_2``. The ports that read in consecutive cycles leave that gate out, so their EQ
+falls about one gate delay earlier against the read enable than the macro's.
+
+The fresh-wake port starts parked, as a port does that reads after an idle cycle. Its
+registered enable comes from the control logic's clock-tree stand-in
+(``weiro_ctrl_tree``) and an XSPICE flop with the corner's ``tlogic`` as its
+clock-to-output delay, through the output buffer's ``sg13g2_buf_2``, as in the macro's
+co-simulation. EQF is that enable AND the restore phase, and IDLEF is the NOR of the read
+enable, EQF and the latch gate. The port therefore wakes 0.84 ns after CLK at tt and
+1.29 ns at ss_cold, and its restore phase lasts 0.74 and 0.95 ns until SEN.
+
+Every OUT carries 10 fF of wire to its latch. The estimate assumes the three ports'
+amplifier rows below the array and each port's 16 latches in two rows of eight
+``sg13g2_dlhq_1`` (8.16 um wide, 65 um for eight against the 56 um array), interleaved
+so that a latch sits within 7 um across of its column. The farthest OUT runs past two
+amplifier rows and up to six latch rows, about 50 um at 0.2 fF/um.
 
 - senseread_margin_v is OUT's distance from the latch threshold as the latch closes,
-  worse of both data and both ports. senseread_open_v is the same as the latch opens.
+  worse of both data and of port A, port B and the fresh wake (senseread_margin_a_v,
+  senseread_margin_b_v, senseread_margin_fresh_v). senseread_open_v is the same as the
+  latch opens, with the same per-port figures.
+- offset_pct is the port-A or port-B figure of larger magnitude, sign kept, and
+  read_end_margin_ns the worse port. In mismatch runs the two amplifiers are independent
+  draws, so the row figures describe the worse of two amplifiers.
+- senseread_fresh_wake_ns runs from CLK to IDLEF falling, senseread_fresh_restore_ns
+  from there to SEN, and senseread_fresh_out_at_sen_v is the fresh port's OUT as SEN
+  rises. senseread_fresh_zero_ns and senseread_fresh_one_ns are its crossing times.
 - senseread_zero_ns and senseread_one_ns run from SEN to OUT 50 mV past the threshold
   for the last time. An OUT that is past that level from SEN to the read end counts as
   zero.
@@ -445,6 +467,15 @@ Open points
   read phase and 71 uA in the restore phase (senseread, CI run of b2ac78e), most of which is the wake of its stack and
   switches. Only the amplifiers of reading ports wake.
 - EQ is no longer used inside the cell.
+- The idle write driver loads BLA with more than its n-well. With EQ low its restore
+  pairs' diode nodes float, and the common-gate devices, which stay on, hang those nodes
+  on BLA. A voltage ramp on BLA of an idle driver drew about 62 fF at 0.5 V/ns and
+  65 fF at 0.1 V/ns (ss_cold, scratch deck, schematic). A stored 0 therefore crosses
+  0.12 ns later on port A than on port B at ss_cold, and at tt and ff_hot port A's OUT is
+  only 152 mV and 83 mV past the threshold as the latch opens, against 353 mV and
+  486 mV on port B (senseread, working tree, schematic). Loading REF to match made port A
+  worse (see the design notes), so REF carries no extra load. Cutting the restore pairs
+  from BLA in the read phase would remove the load at its source.
 - The trip current sits 8.3 % above the window centre (I0 - I1)/2 at tt, 0.7 % below it at
   ss_cold and 1.0 % above it at sf_cold (offset, means of 30 samples, CI run of b2ac78e). An
   all-NMOS stack cannot follow the cell across corners, so its lowest device was set to

@@ -70,7 +70,7 @@ def pattern_program():
 
 
 def hazards_program():
-    """Read-modify-write, all ports on one cell, repeated reads, reads after writes, read then idle, idle holds."""
+    """Read-modify-write, all ports on one cell, an unchanged word read three times on every port."""
     cycles = [
         Cycle(a_write=(3, 0x1234)),
         Cycle(a_write=(5, 0x5A5A), b_read=3, c_read=3),
@@ -80,6 +80,18 @@ def hazards_program():
         # unchanged word read three times on every port
         Cycle(a_read=5, b_read=5, c_read=5),
         Cycle(a_read=5, b_read=5, c_read=5),
+        Cycle(a_read=5, b_read=5, c_read=5),
+    ]
+    edges = [PERIOD_NS * k for k in range(1, len(cycles) + 1)]
+    return Program(edges_ns=edges, cycles=cycles, reset=(0.3, 8.0), stop_ns=edges[-1] + PERIOD_NS)
+
+
+def rwa_program():
+    """Reads right after writes of all ones and all zeros, read then idle, idle holds."""
+    cycles = [
+        # Word 5 is read on every port first, so that the ports hold mixed data
+        # through the writes and the later read of word 5 changes port B's output.
+        Cycle(a_write=(5, 0x5A5A)),
         Cycle(a_read=5, b_read=5, c_read=5),
 
         # port-A reads right after writes of all zeros and all ones
@@ -275,6 +287,6 @@ def write_stimulus(program, path):
 
 if __name__ == "__main__":
     import sys
-    programs = {"pattern": pattern_program, "hazards": hazards_program, "wake": wake_program,
-                "power": power_program, "standby": standby_program}
+    programs = {"pattern": pattern_program, "hazards": hazards_program, "rwa": rwa_program,
+                "wake": wake_program, "power": power_program, "standby": standby_program}
     write_stimulus(programs[sys.argv[1]](), sys.argv[2])

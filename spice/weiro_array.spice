@@ -273,4 +273,37 @@ xwrefb14 REFB14 VSS cparasitic C=1.0f
 xwrefc14 REFC14 VSS cparasitic C=1.0f
 xwrefb15 REFB15 VSS cparasitic C=1.0f
 xwrefc15 REFC15 VSS cparasitic C=1.0f
+* OUT of the port-B and port-C amplifiers to their data-out latches, as port A's in the column
+xwoutb0 OUTB0 VSS cparasitic C=10f
+xwoutc0 OUTC0 VSS cparasitic C=10f
+xwoutb1 OUTB1 VSS cparasitic C=10f
+xwoutc1 OUTC1 VSS cparasitic C=10f
+xwoutb2 OUTB2 VSS cparasitic C=10f
+xwoutc2 OUTC2 VSS cparasitic C=10f
+xwoutb3 OUTB3 VSS cparasitic C=10f
+xwoutc3 OUTC3 VSS cparasitic C=10f
+xwoutb4 OUTB4 VSS cparasitic C=10f
+xwoutc4 OUTC4 VSS cparasitic C=10f
+xwoutb5 OUTB5 VSS cparasitic C=10f
+xwoutc5 OUTC5 VSS cparasitic C=10f
+xwoutb6 OUTB6 VSS cparasitic C=10f
+xwoutc6 OUTC6 VSS cparasitic C=10f
+xwoutb7 OUTB7 VSS cparasitic C=10f
+xwoutc7 OUTC7 VSS cparasitic C=10f
+xwoutb8 OUTB8 VSS cparasitic C=10f
+xwoutc8 OUTC8 VSS cparasitic C=10f
+xwoutb9 OUTB9 VSS cparasitic C=10f
+xwoutc9 OUTC9 VSS cparasitic C=10f
+xwoutb10 OUTB10 VSS cparasitic C=10f
+xwoutc10 OUTC10 VSS cparasitic C=10f
+xwoutb11 OUTB11 VSS cparasitic C=10f
+xwoutc11 OUTC11 VSS cparasitic C=10f
+xwoutb12 OUTB12 VSS cparasitic C=10f
+xwoutc12 OUTC12 VSS cparasitic C=10f
+xwoutb13 OUTB13 VSS cparasitic C=10f
+xwoutc13 OUTC13 VSS cparasitic C=10f
+xwoutb14 OUTB14 VSS cparasitic C=10f
+xwoutc14 OUTC14 VSS cparasitic C=10f
+xwoutb15 OUTB15 VSS cparasitic C=10f
+xwoutc15 OUTC15 VSS cparasitic C=10f
 .ends

@@ -33,4 +33,7 @@ xwblab BLAB VSS cparasitic C=8.3f
 xwrblb RBLB VSS cparasitic C=8.3f
 xwrblc RBLC VSS cparasitic C=8.3f
 xwrefa REFA VSS cparasitic C=1.0f
+* OUT to its data-out latch: two amplifier rows and up to six latch rows down, and up to
+* 7 um across to a latch in a row of eight, about 50 um
+xwouta OUTA VSS cparasitic C=10f
 .ends

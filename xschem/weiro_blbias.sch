@@ -99,13 +99,13 @@ C {devices/lab_pin.sym} 1220 630 0 0 {name=l61 lab=TN}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l62 lab=VSS}
 T {VBN amplifier pair} 1240 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MMP1 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l63 lab=HP}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l64 lab=AP}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l65 lab=AP}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l66 lab=VDD}
-T {VBN amplifier load, wide for a low VSG so AP sits near VBNA and the systematic offset stays small} 40 780 0 0 0.2 0.2 {}
+T {VBN amplifier load, wide for a low VSG so AP sits near VBNA and the systematic offset stays small, source on the header} 40 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MMP2 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 770 0 0 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l67 lab=HP}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l68 lab=AP}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l69 lab=VBNA}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l70 lab=VDD}
@@ -131,13 +131,13 @@ T {VBP amplifier pair} 40 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MMN1 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l83 lab=AN}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l84 lab=AN}
-C {devices/lab_pin.sym} 420 1030 0 0 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l85 lab=FN}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l86 lab=VSS}
-T {VBP amplifier load, 20/2 so AN does not fall to a few tens of mV at ff_hot} 440 980 0 0 0.2 0.2 {}
+T {VBP amplifier load, 20/2 so AN does not fall to a few tens of mV at ff_hot, source on the foot} 440 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MMN2 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 970 0 0 {name=l87 lab=VBPA}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l88 lab=AN}
-C {devices/lab_pin.sym} 820 1030 0 0 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l89 lab=FN}
 C {devices/lab_pin.sym} 820 1000 0 0 {name=l90 lab=VSS}
 T {VBP amplifier load, lets VBP reach near VSS} 840 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RZN w=0.5u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -172,34 +172,34 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l108 lab=EN}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l109 lab=VBP}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l110 lab=VDD}
 T {VBP to VDD in standby} 40 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MDS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1370 0 0 {name=l111 lab=VDD}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l112 lab=ENB}
-C {devices/lab_pin.sym} 420 1430 0 0 {name=l113 lab=DT}
-C {devices/lab_pin.sym} 420 1400 0 0 {name=l114 lab=VDD}
-T {divider switch} 440 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MDS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l111 lab=DB}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l112 lab=EN}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l114 lab=VSS}
+T {divider switch at the foot, so the divider draws nothing while VBL is parked at VDD; wide for a small drop} 440 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 1400 0 0 {name=RD1 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=3 m=1}
-C {devices/lab_pin.sym} 800 1370 0 0 {name=l115 lab=DT}
+C {devices/lab_pin.sym} 800 1370 0 0 {name=l115 lab=VDD}
 C {devices/lab_pin.sym} 800 1430 0 0 {name=l116 lab=VBL}
 T {VBL divider, a little above VDD/2 to share the stack headroom at ss_cold, long for 3.6 uA} 840 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=RD2 w=0.5u l=82u model=rppd body=VSS spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 1200 1370 0 0 {name=l117 lab=VBL}
-C {devices/lab_pin.sym} 1200 1430 0 0 {name=l118 lab=VSS}
+C {devices/lab_pin.sym} 1200 1430 0 0 {name=l118 lab=DB}
 T {VBL divider} 1240 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MANOF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1570 0 0 {name=l119 lab=AN}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l120 lab=ENB}
-C {devices/lab_pin.sym} 820 1630 0 0 {name=l121 lab=VSS}
-C {devices/lab_pin.sym} 820 1600 0 0 {name=l122 lab=VSS}
-T {keeps the VBP output sink off in standby, AN floats otherwise} 840 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MAPOF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1570 0 0 {name=l123 lab=VDD}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l124 lab=EN}
-C {devices/lab_pin.sym} 1220 1630 0 0 {name=l125 lab=AP}
-C {devices/lab_pin.sym} 1220 1600 0 0 {name=l126 lab=VDD}
-T {keeps the VBN output source off in standby} 1240 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MANOF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l119 lab=VDD}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l120 lab=EN}
+C {devices/lab_pin.sym} 820 1630 0 0 {name=l121 lab=AN}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l122 lab=VDD}
+T {AN to VDD in standby with the foot off, so MMN2 is off and neither load has a drain voltage} 840 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MAPOF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l123 lab=AP}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l124 lab=ENB}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l126 lab=VSS}
+T {AP to VSS in standby with the loads' header off, so no load device has a drain voltage} 1240 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MBNC l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1770 0 0 {name=l127 lab=VDD}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l127 lab=HP}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l128 lab=AP}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l129 lab=XN}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l130 lab=VDD}
@@ -264,12 +264,12 @@ C {devices/lab_pin.sym} 780 2200 0 0 {name=l168 lab=XQ}
 C {devices/lab_pin.sym} 820 2230 0 0 {name=l169 lab=VSS}
 C {devices/lab_pin.sym} 820 2200 0 0 {name=l170 lab=VSS}
 T {VBP boost threshold, a 1/3 mirror, so the boost runs while the VBL side carries over 3/4 of the tail} 840 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=MBPO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2170 0 0 {name=l171 lab=XP}
-C {devices/lab_pin.sym} 1180 2200 0 0 {name=l172 lab=ENB}
-C {devices/lab_pin.sym} 1220 2230 0 0 {name=l173 lab=VSS}
-C {devices/lab_pin.sym} 1220 2200 0 0 {name=l174 lab=VSS}
-T {VBP boost sensor parked low in standby, a high park leaks through the pair copies} 1240 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2200 0 0 {name=MBPO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2170 0 0 {name=l171 lab=VDD}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l172 lab=EN}
+C {devices/lab_pin.sym} 1220 2230 0 0 {name=l173 lab=XP}
+C {devices/lab_pin.sym} 1220 2200 0 0 {name=l174 lab=VDD}
+T {VBP boost sensor parked high in standby, so MBPS is off and the wide sink MBPI sees no drain voltage} 1240 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MBPIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l175 lab=VDD}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l176 lab=XP}
@@ -295,7 +295,7 @@ C {devices/lab_pin.sym} 1220 2430 0 0 {name=l189 lab=BP1}
 C {devices/lab_pin.sym} 1220 2400 0 0 {name=l190 lab=VSS}
 T {VBP boost switch, half the VBN switch because NMOS conducts better near VSS} 1240 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MRDN l=0.25u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2570 0 0 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} 20 2570 0 0 {name=l191 lab=HP}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l192 lab=RDN}
 C {devices/lab_pin.sym} 20 2630 0 0 {name=l193 lab=RDN}
 C {devices/lab_pin.sym} 20 2600 0 0 {name=l194 lab=VDD}
@@ -306,6 +306,90 @@ C {devices/lab_pin.sym} 380 2600 0 0 {name=l196 lab=RDP}
 C {devices/lab_pin.sym} 420 2630 0 0 {name=l197 lab=VSS}
 C {devices/lab_pin.sym} 420 2600 0 0 {name=l198 lab=VSS}
 T {drain level of MPRP at the amplifier's DP, copy of MLNR} 440 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MTPOF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l199 lab=VDD}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l200 lab=EN}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l201 lab=TP}
+C {devices/lab_pin.sym} 20 2800 0 0 {name=l202 lab=VDD}
+T {ties the VBP pair's n-well to VDD in standby, VBPA sits at VDD there and forward-biased a floating well} 40 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2800 0 0 {name=MSPOF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2770 0 0 {name=l203 lab=VDD}
+C {devices/lab_pin.sym} 380 2800 0 0 {name=l204 lab=EN}
+C {devices/lab_pin.sym} 420 2830 0 0 {name=l205 lab=SP}
+C {devices/lab_pin.sym} 420 2800 0 0 {name=l206 lab=VDD}
+T {VBP replica node and n-well to VDD in standby} 440 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2800 0 0 {name=MTNOF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2770 0 0 {name=l207 lab=TN}
+C {devices/lab_pin.sym} 780 2800 0 0 {name=l208 lab=ENB}
+C {devices/lab_pin.sym} 820 2830 0 0 {name=l209 lab=VSS}
+C {devices/lab_pin.sym} 820 2800 0 0 {name=l210 lab=VSS}
+T {VBN tail node to VSS in standby, so the long VBN pair devices see no drain voltage} 840 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=MSNOF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2770 0 0 {name=l211 lab=SN}
+C {devices/lab_pin.sym} 1180 2800 0 0 {name=l212 lab=ENB}
+C {devices/lab_pin.sym} 1220 2830 0 0 {name=l213 lab=VSS}
+C {devices/lab_pin.sym} 1220 2800 0 0 {name=l214 lab=VSS}
+T {VBN replica node to VSS in standby} 1240 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MRDNOF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 0 0 {name=l215 lab=RDN}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l216 lab=ENB}
+C {devices/lab_pin.sym} 20 3030 0 0 {name=l217 lab=VSS}
+C {devices/lab_pin.sym} 20 3000 0 0 {name=l218 lab=VSS}
+T {replica drain diode node to VSS in standby, its diode is on the header} 40 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3000 0 0 {name=MRDPOF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2970 0 0 {name=l219 lab=RDP}
+C {devices/lab_pin.sym} 380 3000 0 0 {name=l220 lab=ENB}
+C {devices/lab_pin.sym} 420 3030 0 0 {name=l221 lab=VSS}
+C {devices/lab_pin.sym} 420 3000 0 0 {name=l222 lab=VSS}
+T {replica drain diode node to VSS in standby} 440 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3000 0 0 {name=MXQOF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2970 0 0 {name=l223 lab=XQ}
+C {devices/lab_pin.sym} 780 3000 0 0 {name=l224 lab=ENB}
+C {devices/lab_pin.sym} 820 3030 0 0 {name=l225 lab=VSS}
+C {devices/lab_pin.sym} 820 3000 0 0 {name=l226 lab=VSS}
+T {VBP boost sensor diode node to VSS in standby} 840 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=MBNOF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2970 0 0 {name=l227 lab=VDD}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=l228 lab=EN}
+C {devices/lab_pin.sym} 1220 3030 0 0 {name=l229 lab=BN1}
+C {devices/lab_pin.sym} 1220 3000 0 0 {name=l230 lab=VDD}
+T {VBN boost source drain to VDD in standby, it floats between two off devices otherwise} 1240 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MBPOF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3170 0 0 {name=l231 lab=BP1}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l232 lab=ENB}
+C {devices/lab_pin.sym} 20 3230 0 0 {name=l233 lab=VSS}
+C {devices/lab_pin.sym} 20 3200 0 0 {name=l234 lab=VSS}
+T {VBP boost sink drain to VSS in standby, it floats between two off devices otherwise} 40 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3200 0 0 {name=MHDR l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 3170 0 0 {name=l235 lab=VDD}
+C {devices/lab_pin.sym} 380 3200 0 0 {name=l236 lab=ENB}
+C {devices/lab_pin.sym} 420 3230 0 0 {name=l237 lab=HP}
+C {devices/lab_pin.sym} 420 3200 0 0 {name=l238 lab=VDD}
+T {header of the VBN loads, replica drain diode and boost sensor, off in standby so that their long NMOS partners sit at VSS on both sides; wide for about 4 mV of drop} 440 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3200 0 0 {name=MHPOF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 3170 0 0 {name=l239 lab=HP}
+C {devices/lab_pin.sym} 780 3200 0 0 {name=l240 lab=ENB}
+C {devices/lab_pin.sym} 820 3230 0 0 {name=l241 lab=VSS}
+C {devices/lab_pin.sym} 820 3200 0 0 {name=l242 lab=VSS}
+T {header node to VSS in standby} 840 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3200 0 0 {name=MFT l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3170 0 0 {name=l243 lab=FN}
+C {devices/lab_pin.sym} 1180 3200 0 0 {name=l244 lab=EN}
+C {devices/lab_pin.sym} 1220 3230 0 0 {name=l245 lab=VSS}
+C {devices/lab_pin.sym} 1220 3200 0 0 {name=l246 lab=VSS}
+T {foot of the VBP loads, off in standby so that MMN2 does not hold VDD from VBP across its long channel; wide for about 2 mV of drop} 1240 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3400 0 0 {name=MFNOF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3370 0 0 {name=l247 lab=VDD}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l248 lab=EN}
+C {devices/lab_pin.sym} 20 3430 0 0 {name=l249 lab=FN}
+C {devices/lab_pin.sym} 20 3400 0 0 {name=l250 lab=VDD}
+T {foot node to VDD in standby} 40 3380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3400 0 0 {name=MVBLOF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 3370 0 0 {name=l251 lab=VDD}
+C {devices/lab_pin.sym} 380 3400 0 0 {name=l252 lab=EN}
+C {devices/lab_pin.sym} 420 3430 0 0 {name=l253 lab=VBL}
+C {devices/lab_pin.sym} 420 3400 0 0 {name=l254 lab=VDD}
+T {VBL to VDD in standby; through RD1 alone it took over 300 ns and sagged 12 mV on the pairs' gate leakage at ff_hot} 440 3380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=EN}
 C {devices/opin.sym} -400 -280 0 0 {name=p2 lab=VBN}
 C {devices/opin.sym} -400 -260 0 0 {name=p3 lab=VBP}

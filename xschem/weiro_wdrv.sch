@@ -130,6 +130,18 @@ C {devices/lab_pin.sym} 1180 1400 0 0 {name=l82 lab=DPA}
 C {devices/lab_pin.sym} 1220 1430 0 0 {name=l83 lab=DPS}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l84 lab=VSS}
 T {diode of BLA's PMOS follower, a copy of the amplifier's NMOS diode} 1240 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CWA model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l85 lab=BLA}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=l86 lab=VSS}
+T {n-well of MPRA on BLA, about 4.7 x 4.6 um with its tap: 22 um2 at 0.07 fF/um2 and 18.6 um of edge at 0.47 fF/um, the kit's n-well to substrate figures at zero bias} 40 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1600 0 0 {name=CWB model=cparasitic C=9f spiceprefix=X}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l87 lab=BLAB}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l88 lab=VSS}
+T {n-well of MPR on BLAB, about 3.4 x 4.6 um, estimated as CWA} 440 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 1600 0 0 {name=CWH model=cparasitic C=7f spiceprefix=X}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l89 lab=H}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l90 lab=VSS}
+T {shared n-well of MPH and MPX on H, about 3 x 3.5 um, estimated as CWA} 840 1580 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=BLA}
 C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=BLAB}
 C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=D}
