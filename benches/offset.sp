@@ -224,21 +224,41 @@ if $ione <= 0
   quit 1
 end
 
-dc vdt 0 $vmax 1m
+* Coarse sweeps find each crossing and fine ones resolve it, which costs far fewer points of the
+* whole circuit than one fine sweep. A failed measure may leave 0, so zero counts as not found.
+dc vdt 0 $vmax 10m
+let vthc = -1
+meas dc vthc when v(xlth.db)=v(dt) cross=1
+if vthc <= 0
+  echo "latch threshold not found"
+  quit 1
+end
+let vlo = vthc - 0.02
+let vhi = vthc + 0.02
+dc vdt $&vlo $&vhi 0.5m
 let vth = -1
 meas dc vth when v(xlth.db)=v(dt) cross=1
-if vth < 0
-  echo "latch threshold not found"
+if vth <= 0
+  echo "latch threshold not found in the fine sweep"
   quit 1
 end
 set vth = $&vth
 echo "latch_threshold_v = $vth"
 
-dc itest 0 $stop 0.1u
+dc itest 0 $stop 1u
+let itripc = -1
+meas dc itripc when v(out)=$vth cross=1
+if itripc <= 0
+  echo "trip current not found"
+  quit 1
+end
+let ilo = itripc - 2u
+let ihi = itripc + 2u
+dc itest $&ilo $&ihi 0.05u
 let itrip = -1
 meas dc itrip when v(out)=$vth cross=1
-if itrip < 0
-  echo "trip current not found"
+if itrip <= 0
+  echo "trip current not found in the fine sweep"
   quit 1
 end
 let pctb = (itrip - ($izero - $ione) / 2) / (($izero + $ione) / 2) * 100
@@ -252,11 +272,20 @@ echo "trip_ua = $&itrip_ua"
 set pctb = $&pctb
 
 * PORT A, THE SAME SWEEP ON THE LINE WITH THE WRITE DRIVER
-dc itestw 0 $stop 0.1u
+dc itestw 0 $stop 1u
+let itripwc = -1
+meas dc itripwc when v(outw)=$vth cross=1
+if itripwc <= 0
+  echo "trip current not found, port A"
+  quit 1
+end
+let ilo = itripwc - 2u
+let ihi = itripwc + 2u
+dc itestw $&ilo $&ihi 0.05u
 let itripw = -1
 meas dc itripw when v(outw)=$vth cross=1
-if itripw < 0
-  echo "trip current not found, port A"
+if itripw <= 0
+  echo "trip current not found in the fine sweep, port A"
   quit 1
 end
 let pcta = (itripw - ($izero - $ione) / 2) / (($izero + $ione) / 2) * 100

@@ -72,6 +72,8 @@ Sense amplifier and bias
 - The senseread check first stopped with "OUT levels after SEN not found" once the fresh port started parked, because a parked OUT sits a few millivolts below VSS and the check treated a negative level as missing. It now looks only for its sentinel.
 - With the old delay-cell CLKD in senseread (one ``dlygate4sd1`` in place of the macro's ``sd2``) and SEN through a single delay cell, the fresh port had only 0.21 ns from wake to SEN at ss_cold. senseread now takes CLKD from ``weiro_clkd`` and SEN from ``weiro_decoder``, which gives the macro's 0.95 ns.
 
+- The offset bench's DC sweeps (1 mV steps for the latch threshold, 0.1 uA steps for each trip current) solved the whole deck, read-through columns included, at about 2,300 points and took 35 of its 58 s at tt. Each crossing is now found by a coarse sweep (10 mV, 1 uA) and resolved by a fine one around it (0.5 mV over 40 mV, 0.05 uA over 4 uA). The offsets agree with the single fine sweeps to 0.0004 points and the latch threshold to 0.01 mV (offset, tt, nominal, schematic, working tree after e24c574), and a run takes 60 s instead of 72 s on a loaded machine. A failed measure can leave 0 in its vector, so every crossing check now treats 0 as not found.
+
 Write driver, wordline driver and decoder
 -----------------------------------------
 
