@@ -23,7 +23,7 @@ build/synth/weiro_ctrl.v: rtl/weiro_ctrl.sv synth/synth.ys build/kit/sg13g2_stdc
 build/synth/weiro_ctrl.spice: build/synth/weiro_ctrl.v build/kit/sg13g2_stdcell.spice scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< build/kit/sg13g2_stdcell.spice $@
 
-stim: build/stim/pattern.spice build/stim/hazards.spice build/stim/wake.spice build/stim/power.spice build/stim/standby.spice
+stim: build/stim/pattern.spice build/stim/hazards.spice build/stim/rwa.spice build/stim/wake.spice build/stim/power.spice build/stim/standby.spice
 
 build/stim/%.spice: scripts/weiro_pattern.py
 	mkdir -p build/stim

@@ -122,5 +122,6 @@ Whole macro
 - Setting ``xtrtol`` to 7 made the pattern about twice as fast as the bridges' ``trtol`` of 1, but against a 20 ps step on a one-column slice it reads access about 125 ps late and bitline swing about 10 mV low. ``trtol`` of 1 agrees within 4 ps. The bench keeps 7 for its run time, and the figures carry that error.
 - The control logic's outputs leave the co-simulation bridges at 0 V in the operating point, so an active-high bias enable would have started every run with the bias off and needed up to 1 us to settle. The control logic drives BIAS_OFF instead, and its bridge reads an unknown level as 0, so the operating point holds a settled bias.
 - The single hazards run (1,300 ns, of which 1 us was in standby) started only after the locked runs and set the end of CI. It is now split into benches that run side by side: ``hazards`` holds the active cases (160 ns, 18.3 min at tt on a loaded machine) and ``wake`` writes its two words, holds them into standby with the clock stopped high, takes the 1 us reset in standby and reads after wake (1,175 ns, 10.2 min at tt). A test checks that together they cover every case of the former program exactly once.
+- The active half still set the end of CI, so it was split again, into ``hazards`` (read-modify-write, three ports on one cell, repeated reads, 80 ns) and ``rwa`` (reads after writes of all ones and all zeros, read then idle, idle holds, 110 ns). At tt they took 9.8 and 11.9 min side by side on a loaded machine, against 18.3 min for the 160 ns bench (schematic). ``rwa`` starts by writing word 5 and reading it on every port, because a self-contained bench starts with nothing held on the outputs, and without that lead-in 8 idle-hold checks of the former program would vanish and 4 would hold other data.
 - The operating point of the whole macro falls back to gmin stepping at every corner (519 to 853 iterations). A nodeset on every node of the tt solution converged in 18 iterations at tt, but not at ss_cold, even from ss_cold's own solution. It also needs the kit cells' internal node names, and ngspice stops on a nodeset that names a missing node, so any netlist edit breaks it. A nodeset on our own nets only (1,836 nodes) still needed gmin stepping (663 iterations instead of 853). The decks keep the nodeset on VBN, VBP and VBL only.
 - The noise-margin benches took 140 s (rnm) and 148 s (wnm) a run at tt, 26 transients of 12 to 14 ns at a 10 ps step, and with 70 runs each they were the largest share of CI after the pattern. At a 50 ps step no margin moved by more than 1.5 mV at the five corners (wnm at ff_hot, 229.5 against 231.0 mV; rnm at most 0.3 mV, one search step), with identical netlists (rnm and wnm, schematic, working tree after b2ac78e). A run now takes about 60 % of the time, because about 1.4 s of every transient is parsing and operating point. A 100 ps step gave the same figures and no further saving, so the benches use 50 ps.

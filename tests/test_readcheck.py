@@ -328,10 +328,10 @@ LEADS = {f"{line}_lead_{port}_ns": lead for line, lead in (("dwl", 0.2), ("sen",
 
 
 PROGRAMS = {"pattern": weiro_pattern.pattern_program, "hazards": weiro_pattern.hazards_program,
-            "wake": weiro_pattern.wake_program}
+            "rwa": weiro_pattern.rwa_program, "wake": weiro_pattern.wake_program}
 
 
-@pytest.mark.parametrize("name", ["pattern", "hazards", "wake"])
+@pytest.mark.parametrize("name", ["pattern", "hazards", "rwa", "wake"])
 def test_pattern_check_prints_every_figure(tmp_path, name):
     program = PROGRAMS[name]()
     write_raw(tmp_path / f"{name}.raw", model_macro(program))
@@ -352,7 +352,7 @@ def test_pattern_check_fails_without_raw_file(tmp_path):
     assert "hazards.raw" in result.stderr
 
 
-@pytest.mark.parametrize("name", ["hazards", "wake"])
+@pytest.mark.parametrize("name", ["hazards", "rwa", "wake"])
 @pytest.mark.parametrize("missing", ["v(xmacro.xbias.vbl)", "v(xmacro.senc)", "v(b_dout4)"])
 def test_pattern_check_fails_on_a_missing_vector(tmp_path, name, missing):
     data = model_macro(PROGRAMS[name]())
@@ -363,12 +363,13 @@ def test_pattern_check_fails_on_a_missing_vector(tmp_path, name, missing):
     assert missing[2:-1] in result.stderr.lower()
 
 
-def test_pattern_check_fails_on_a_run_cut_short_before_wake(tmp_path):
-    program = weiro_pattern.wake_program()
+@pytest.mark.parametrize("name", ["hazards", "rwa", "wake"])
+def test_pattern_check_fails_on_a_run_cut_short_before_its_last_cycles(tmp_path, name):
+    program = PROGRAMS[name]()
     data = model_macro(program)
     keep = data["time"] < (program.edges_ns[-2] - 1.0) * 1e-9
-    write_raw(tmp_path / "wake.raw", {name: values[keep] for name, values in data.items()})
-    result = run_pattern_check(tmp_path, "wake")
+    write_raw(tmp_path / f"{name}.raw", {vector: values[keep] for vector, values in data.items()})
+    result = run_pattern_check(tmp_path, name)
     assert result.returncode != 0 or "bit_errors = 0" not in result.stdout
 
 

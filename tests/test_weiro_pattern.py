@@ -38,8 +38,8 @@ def contents_before_each_cycle(program):
             memory[address] = data
 
 
-def test_hazards_reads_every_port_right_after_a_write_over_the_opposite_data():
-    program = pattern.hazards_program()
+def test_rwa_reads_every_port_right_after_a_write_over_the_opposite_data():
+    program = pattern.rwa_program()
     states = list(contents_before_each_cycle(program))
     found = set()
     for (cycle, before), (following, _) in zip(states, states[1:]):
@@ -53,8 +53,8 @@ def test_hazards_reads_every_port_right_after_a_write_over_the_opposite_data():
     assert {0x0000, 0xFFFF} <= found
 
 
-def test_hazards_reads_port_a_right_after_a_write_of_each_value():
-    program = pattern.hazards_program()
+def test_rwa_reads_port_a_right_after_a_write_of_each_value():
+    program = pattern.rwa_program()
     states = list(contents_before_each_cycle(program))
     found = set()
     for (cycle, _), (following, before) in zip(states, states[1:]):
@@ -84,8 +84,8 @@ def test_hazards_repeats_a_mixed_word_three_times_on_every_port():
     assert runs >= 1
 
 
-def test_hazards_keeps_idle_holds_after_a_read():
-    checks = pattern.expected_checks(pattern.hazards_program())
+def test_rwa_keeps_idle_holds_after_a_read():
+    checks = pattern.expected_checks(pattern.rwa_program())
     last_edge = max(c.edge_ns for c in checks)
     idle = [c for c in checks if c.address is None and c.edge_ns == last_edge]
     assert {c.port for c in idle} == set(pattern.PORTS)
@@ -137,16 +137,37 @@ def hazards_before_the_split():
     return program
 
 
-def test_hazards_and_wake_together_cover_every_case_before_the_split():
+def checks_by_cycle(program):
+    """Each cycle's checks, with their times taken from the cycle's own edge."""
+    index = {edge: position for position, edge in enumerate(program.edges_ns)}
+    grouped = [[] for _ in program.cycles]
+    for check in pattern.expected_checks(program):
+        grouped[index[check.edge_ns]].append((check.port, check.word, check.address,
+                                              round(check.sample_ns - check.edge_ns, 6)))
+    return grouped
+
+
+RWA_LEAD_IN = 2  # the write and the read of word 5 ahead of the cases taken from the old program
+
+
+def test_hazards_rwa_and_wake_together_cover_every_case_before_the_split():
     old = hazards_before_the_split()
     old_checks = pattern.expected_checks(old)
-    entry = old.edges_ns[next(i for i, c in enumerate(old.cycles) if c.standby)]
+    entry_index = next(i for i, c in enumerate(old.cycles) if c.standby)
+    entry = old.edges_ns[entry_index]
     restart = old.clock_stops[0][1]
-    key = lambda c: (c.port, c.word, c.edge_ns, c.sample_ns, c.address)
 
-    # cases before standby, unchanged in the hazards program
-    active = {key(c) for c in pattern.expected_checks(pattern.hazards_program())}
-    assert {key(c) for c in old_checks if c.edge_ns < entry} == active
+    # cycles before standby: 1 to 7 in the hazards program, 8 to 15 in the rwa program after its lead-in
+    hazards, rwa = pattern.hazards_program(), pattern.rwa_program()
+    assert hazards.cycles + rwa.cycles[RWA_LEAD_IN:] == old.cycles[:entry_index]
+    active = checks_by_cycle(hazards) + checks_by_cycle(rwa)[RWA_LEAD_IN:]
+    assert active == checks_by_cycle(old)[:entry_index]
+    assert sum(len(cycle) for cycle in active) == len([c for c in old_checks if c.edge_ns < entry])
+
+    # the lead-in only writes and reads a word of its own
+    lead_in = rwa.cycles[:RWA_LEAD_IN]
+    assert lead_in[0].a_write is not None and lead_in[0].a_write[0] not in (6, 9)
+    assert all(cycle.a_write is None for cycle in lead_in[1:])
 
     # holds into standby and reads after wake, with their data, in the wake program
     wake = pattern.wake_program()
@@ -162,10 +183,22 @@ def test_hazards_and_wake_together_cover_every_case_before_the_split():
     assert wake.second_reset[1] - wake.second_reset[0] == old.second_reset[1] - old.second_reset[0]
 
     # every check of the old program is accounted for exactly once
-    assert len(old_checks) == len(active) + 3 + len(new_reads)
+    assert len(old_checks) == sum(len(cycle) for cycle in active) + 3 + len(new_reads)
 
 
-@pytest.mark.parametrize("name, program", [("hazards", pattern.hazards_program), ("wake", pattern.wake_program)])
+def test_active_decks_differ_only_in_title_stimulus_and_stop():
+    benches = Path(__file__).resolve().parents[1] / "benches"
+    lines = {}
+    for name in ("hazards", "rwa"):
+        text = (benches / f"{name}.sp").read_text().replace(f"stim/{name}.spice", "stim/NAME.spice")
+        text = text.replace(f"write {name}.raw", "write NAME.raw")
+        lines[name] = [line.split()[:2] + line.split()[3:] if line.startswith("tran ") else line
+                       for line in text.splitlines()[1:]]
+    assert lines["hazards"] == lines["rwa"]
+
+
+@pytest.mark.parametrize("name, program", [("hazards", pattern.hazards_program), ("rwa", pattern.rwa_program),
+                                           ("wake", pattern.wake_program)])
 def test_deck_runs_to_the_end_of_its_program(name, program):
     deck = (Path(__file__).resolve().parents[1] / "benches" / f"{name}.sp").read_text()
     tran = next(line.split() for line in deck.splitlines() if line.strip().lower().startswith("tran "))
