@@ -244,6 +244,95 @@ The miss comes from the register delay that the bench assumes, not from the CLKD
 replica. It stands until ``tlogic`` follows the supply at a crossing, which needs a
 ``tlogic`` from the kit's Liberty at 1.32 V for a slow device mix.
 
+Slow and hot
+------------
+
+The slowest condition of the specification's ranges is slow devices at 1.08 V and 85 C,
+which no locked corner covers (ss_cold is cold, fs_hot has fast PMOS). We ran the pattern
+and the block benches there once, with ``--corner ss_cold --at temp=85`` (ss devices,
+1.08 V, 85 C, worst-case resistors and capacitors, ``tlogic`` at its 1.08 V figure of
+0.40 ns), without samples, on the schematic of the working tree after e95d8bc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Slow and hot
+     - Limit
+     - Status
+   * - pattern bit errors
+     - 0
+     - 0
+     - met
+   * - read_access
+     - 4.111 ns
+     - at most 5 ns
+     - met
+   * - bitline_swing
+     - 129 mV
+     - at most 150 mV
+     - met
+   * - dummy_lead_a, _b, _c
+     - -0.024, -0.0004, -0.0004 ns
+     - at most 0.05 ns
+     - met
+   * - read_margin
+     - 250.3 mV
+     - at least 150 mV
+     - met
+   * - write_margin
+     - 250.9 mV
+     - at least 100 mV
+     - met
+   * - bias_stability
+     - 109.9 deg
+     - at least 45 deg
+     - met
+   * - bias_startup
+     - 1188.9 ns
+     - at most 1000 ns
+     - missed
+   * - sense_headroom
+     - -118.6 mV
+     - at least 50 mV
+     - missed, as at every corner
+   * - sense_out_margin
+     - no figure
+     - at least 0.15 V
+     - bench stopped
+   * - read_end_margin (nominal)
+     - 0.507 ns
+     - at least 0
+     - met
+   * - write_flip
+     - 0.964 ns
+     - at most 2.5 ns
+     - met
+   * - write_pulse
+     - 4.61
+     - at least 2
+     - met
+   * - write_restore
+     - 10.48 mV
+     - at most 10 mV
+     - missed
+   * - replica_skew
+     - 0.0128 ns
+     - at least 0
+     - met
+   * - clkd_margin
+     - 56.9 %
+     - at least 25 %
+     - met
+
+Read access there is 4.111 ns, 0.26 ns over ss_cold, and it is the figure that the README
+quotes as the slowest. Three rows miss. The bias takes 1189 ns to settle after a wake from
+standby (1143 ns after the power-up ramp), because the hot slow devices leak more from
+the reservoir while its lines slew. The write restore ends 0.48 mV over its limit.
+``senseread`` stops on its own check, because one OUT is still 60 mV above VSS 6.7 ns
+into the run, where the bench expects every OUT parked within 50 mV. The park device is
+weakest there. These three stand in the pending list under ``crossing_ss_hot``.
+
 Not run
 -------
 

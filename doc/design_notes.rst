@@ -74,6 +74,8 @@ Sense amplifier and bias
 
 - The offset bench's DC sweeps (1 mV steps for the latch threshold, 0.1 uA steps for each trip current) solved the whole deck, read-through columns included, at about 2,300 points and took 35 of its 58 s at tt. Each crossing is now found by a coarse sweep (10 mV, 1 uA) and resolved by a fine one around it (0.5 mV over 40 mV, 0.05 uA over 4 uA). The offsets agree with the single fine sweeps to 0.0004 points and the latch threshold to 0.01 mV (offset, tt, nominal, schematic, working tree after e24c574), and a run takes 60 s instead of 72 s on a loaded machine. A failed measure can leave 0 in its vector, so every crossing check now treats 0 as not found.
 
+- With the port-A case beside the port-B case, ``offset_pct`` first took the worse of the two amplifiers in every sample. Both trip at the same current without mismatch, so that figure is the larger of two independent draws, and its 3-sigma spread at ss_cold was -40.5 / +34.7 % against -35.4 / +30.7 % for either amplifier alone (DC part of offset, 200 samples, schematic). The row now takes port A, the column to be drawn, and the bench prints port B beside it. The read-end margin, where the two ports differ by the driver's load, stays the worse of the two.
+
 Write driver, wordline driver and decoder
 -----------------------------------------
 

@@ -45,7 +45,7 @@ Plan review
    * - Read phase opens on the old address, idle outputs overwritten
      - serious
      - Read phase is CLK AND CLKD, each latch open only in its own port's read phase
-     - ``hazards`` idle cycles, ``pattern``
+     - ``rwa`` idle cycles, ``pattern``
    * - Restore charge and time not budgeted
      - serious
      - Restore within 10 mV of VBL before the next read phase, strong local restore in the restore phase
@@ -53,7 +53,7 @@ Plan review
    * - Write wordline against the next address at ff_hot
      - minor
      - Write phase ends at the rising edge, before the new address arrives
-     - ``hazards`` at ff_hot
+     - ``hazards`` and ``rwa`` at ff_hot
    * - Port-A dummy fired during writes
      - minor
      - Dummy wordlines come from the replica row in the read phase only
@@ -69,7 +69,7 @@ Plan review
    * - A clock stopped in standby leaves a wordline on
      - minor
      - STANDBY registered, clearing every enable
-     - ``hazards`` standby with the clock stopped high
+     - ``wake`` standby with the clock stopped high
    * - RNM_H may be worst at fs with 1.32 V and 85 C, outside the five corners
      - minor
      - One crossing run, recorded
@@ -93,11 +93,11 @@ Second round
    * - CLKD and access signed off without the control logic's clock tree, so a port that reads and then idles can lose its data out
      - serious
      - A kit clock-buffer chain stands for the routed clock tree in front of the co-simulation bridges, and the CLKD replica is set from that path with 25% to spare
-     - ``hazards`` (port B reads in one cycle and idles in the next) at every corner; flow slack (pending)
+     - ``rwa`` (port B reads in one cycle and idles in the next) at every corner; flow slack (pending)
    * - A short reset in standby or during wake-up raises READY before the bias has settled
      - serious
      - RST_N must stay low for 1 us whenever it is asserted in standby or before READY has risen, and STANDBY must fall within the first 50 ns of such a reset, since the bias starts only then; slew boosts in the bias recharge the macro's reservoir within that time
-     - pin table in the datasheet; ``hazards`` leaves standby through a 1 us reset; ``startup`` gives the settling time with the reservoir
+     - pin table in the datasheet; ``wake`` leaves standby through a 1 us reset; ``startup`` gives the settling time with the reservoir
 
 Review of the second-round changes
 ----------------------------------
@@ -121,7 +121,7 @@ Review of the second-round changes
    * - 128 wake clocks make hazards the longest run
      - serious
      - Hazards leaves standby through a 1 us reset with the clock stopped
-     - hazards CPU time recorded next to the pattern's
+     - hazards, rwa and wake run times recorded next to the pattern's
    * - Access budget without the buffer after each bridge, fixed CLKD margin
      - minor
      - Buffer row of 0.20 ns and a CLKD margin of 25% of the tracked path
@@ -133,7 +133,7 @@ Review of the second-round changes
    * - A reset in standby with the clock stopped turns the bias on
      - minor
      - Bias off while RST_N is low and the STANDBY pin is high (``bias_off`` in the control logic)
-     - ``hazards`` (reset asserted while STANDBY is still high), logic bench (pending)
+     - ``wake`` (reset asserted while STANDBY is still high), logic bench (pending)
    * - Restore pairs add a third load state on VBN and VBP
      - minor
      - Stability bench runs every amplifier on, every one off, and restore on
@@ -219,7 +219,7 @@ Review of the changes after the first circuit
    * - The first port-A read after a write would precondition on a bitline still at VSS, and drag REF below VBL
      - serious
      - A self-timed write pulse, and the write drivers restore both port-A bitlines in the rest of the write phase
-     - ``write`` ``write_pulse_ratio`` and ``restore_mv``, ``hazards`` reads after writes of both data, pattern cycle 33
+     - ``write`` ``write_pulse_ratio`` and ``restore_mv``, ``rwa`` reads after writes of both data, pattern cycle 33
    * - The current budget was not rebuilt from measured rates
      - minor
      - The plan's table is rebuilt on 80 uA an amplifier for 25% of the cycle
@@ -268,3 +268,57 @@ All figures in this table are from the schematic: the held lines from ``biasload
      - minor
      - The dummy's lowest device is at minimum length, which evens out the 3-sigma offset over the corners
      - ``offset`` at tt, ss_cold and sf_cold with 30 samples
+
+Review before the column is drawn
+---------------------------------
+
+The read path was read again against the column that is about to be drawn: the loads that the drawn port-A column will carry, the first read of a port that was parked, the spread of the offset estimate, the slowest condition of the ranges, the standby current and the time that CI leaves for the column and the model. A held-out 34-cycle sequence that no bench contains read every bit with no glitch at every corner (schematic, before this review), so the findings below are about the benches and the margins, not about a failing read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sense benches read a port-B bitline. A port-A bitline carries the write driver and its n-wells, and a stored 0 reads 0.12 ns later on it at ss_cold
+     - serious, because the sense rows described the wrong column
+     - The write driver carries its wells as estimated loads, and ``senseread`` and ``offset`` read a port-A bitline with its idle driver beside the port-B case and print the worse
+     - ``senseread`` ``senseread_margin_v``, ``offset`` ``offset_pct`` and ``read_end_margin_ns``, each the worse of the two ports
+   * - No OUT carried its wire to the latch. 10 fF on OUT cut the senseread margin at sf_cold from 0.322 to 0.253 V
+     - serious
+     - 10 fF on every OUT in the column, the array and the sense benches (about 50 um from the amplifier rows to the farthest latch row)
+     - ``senseread``, ``offset`` and every whole-macro bench
+   * - A port that starts to read wakes only when its registered enable arrives, and no bench timed that fresh wake
+     - serious
+     - ``senseread`` wakes a parked port at the registered enable's time, through the macro's CLKD replica and decoder, with the loaded OUT. The equalizer needed no change in that bench
+     - ``senseread`` ``senseread_margin_fresh_v``, part of ``sense_out_margin``
+   * - The reference line does not carry the port-A bitline's load. The idle driver loads BLA with about 62 fF at a read's edge rate, far more than its wells
+     - minor, because port A still reads with margin
+     - Open. A matched MIM capacitor on REF made port A worse (design notes), so the restore pairs must be cut from BLA in the read phase
+     - ``senseread`` ``senseread_open_a_v``, ``offset`` ``read_end_margin_a_ns``
+   * - Thirty samples estimate sigma to about 13 %, so a 3-sigma offset near 34 % is not clearly inside 40 %
+     - minor
+     - 200 samples of the port-A case at ss_cold and sf_cold outside CI, with their confidence in the sense amplifier notes
+     - ``offset`` with 30 samples in CI, the 200-sample runs in the sense amplifier notes
+   * - The disabled bias drew 28 uA at ff_hot through the floating n-well of its VBP pair
+     - serious for the standby stretch row
+     - Every node of the bias parked to a rail, with a header and a foot so that only minimum-length switches carry the supply
+     - ``standby`` ``bias_off_ua`` with its own row, and the split by block
+   * - Slow and hot (ss, 1.08 V, 85 C) is the slowest condition of the ranges and no run covered it
+     - minor
+     - The block benches and the pattern ran there once, outside CI
+     - the crossings notes
+   * - CI took 89 minutes and left no room for the column and the model
+     - serious
+     - The former hazards program runs as three benches side by side (``hazards``, ``rwa``, ``wake``), the noise-margin benches at a converged 50 ps step and the offset bench with coarse and fine sweeps
+     - the run times in the macro notes
+   * - RSTA dipped for about one gate delay at the rising edge after a write
+     - minor
+     - The write tail is held one buffer longer into an OR3
+     - ``write`` ``restore_mv``, ``rwa`` reads after writes
+   * - A port that read and then idles wakes for 0.3 to 0.9 ns on the previous cycle's enable
+     - minor, it costs charge and latch crowbar current only
+     - Open. EQ of a port is gated by its registered enable, which changes only after the clock edge. A latch on the enable pin, transparent while CLK is low, would give the new enable at the edge, but it adds a control-logic output and touches both harnesses and the flow
+     - ``power`` at tt

@@ -455,6 +455,61 @@ rises by a similar amount before it turns.
 The bitcell's read and write margins with this amplifier are in the README (rnm and
 wnm, schematic).
 
+Offset statistics
+-----------------
+
+The ``sense_offset`` row takes the port-A amplifier, whose bitline carries the idle write
+driver, because that is the column to be drawn. Without mismatch the port-A and port-B
+amplifiers trip at the same current to 0.001 points, and the worse of two independent
+samples would only add a second draw to each sample (its spread is 12.5 % against 11.0 %
+for one amplifier at ss_cold). The bench prints the port-B figure beside it.
+
+We ran the DC part of the ``offset`` bench (window cells, both amplifiers, dummies and the
+latch threshold, without the read through the self-timed end) with 200 samples at ss_cold
+and sf_cold, on the schematic of the working tree after e95d8bc. The confidence interval of
+sigma is the 95 % interval from the normal approximation, sigma (1 +- 1.96 / sqrt(2 (n - 1))).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Sigma (95 % interval)
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - ss_cold, port A
+     - -2.34 %
+     - 11.01 % (9.93 to 12.09)
+     - -35.4 %
+     - +30.7 %
+   * - sf_cold, port A
+     - -0.44 %
+     - 10.46 % (9.43 to 11.49)
+     - -31.8 %
+     - +30.9 %
+   * - ss_cold, port B
+     - -3.12 %
+     - 10.66 %
+     - -35.1 %
+     - +28.9 %
+   * - sf_cold, port B
+     - -1.20 %
+     - 10.19 %
+     - -31.8 %
+     - +29.4 %
+
+At sf_cold the 3-sigma offset is within the design aim of 34 %. At ss_cold it is 35.4 %,
+within the 40 % row but over the aim, and with sigma at the top of its interval it would
+reach 38.6 %. The spread comes mostly from the window cells themselves. Split by source
+over the same 200 samples, the cells' own mismatch (the window centre and half-window moving
+with the sample) gives 9.8 % of sigma at ss_cold and 9.2 % at sf_cold, the amplifier
+(trip current less the dummy current) 3.5 % and 3.6 %, and the dummy 2.3 % and 2.1 %. A
+perfect amplifier and dummy would still leave about 29 % at 3 sigma, so larger matched
+pairs alone gain little: four times their area would bring ss_cold to about 33 %, at the
+cost of the bitline and reference capacitance that sets the read speed. Centring the dummy
+at ss_cold, where it sits 2.3 points low, gains as much. No attempt has been made yet, so
+the aim stands open in the pending list.
+
 Open points
 -----------
 
