@@ -76,6 +76,8 @@ Sense amplifier and bias
 
 - With the port-A case beside the port-B case, ``offset_pct`` first took the worse of the two amplifiers in every sample. Both trip at the same current without mismatch, so that figure is the larger of two independent draws, and its 3-sigma spread at ss_cold was -40.5 / +34.7 % against -35.4 / +30.7 % for either amplifier alone (DC part of offset, 200 samples, schematic). The row now takes port A, the column to be drawn, and the bench prints port B beside it. The read-end margin, where the two ports differ by the driver's load, stays the worse of the two.
 
+- The standby bench with every block on its own zero-volt branch from VDD did not finish within the sign-off's 35 minutes at tt or ff_hot on a loaded machine. The single-supply deck ran the first 60 ns (operating point and the three active cycles) in 363 s at tt, and the split deck had not done so after 13 minutes on the same netlists, side by side (scratch runs). The cause is not found. CI keeps the single-supply deck for the standby stretch row, the split deck runs outside CI, and the bias has its own short bench for ``bias_off_ua``.
+
 Write driver, wordline driver and decoder
 -----------------------------------------
 

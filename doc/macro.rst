@@ -207,7 +207,7 @@ In standby (BIAS_OFF high, clock stopped high, every port idle) every block park
 
 The header and foot are there because long-channel NMOS devices leak more per micrometre than minimum-length ones in this kit (about 15 nA/um at 1 um and 2.6 nA/um at 0.13 um, at ff_hot with the full supply across them). Without them the VBN pair, the VBP loads and the replica together leaked 0.8 uA at ff_hot, with every node at a rail. Now only minimum-length switches carry the supply. The header and foot drop 2.5 mV and 0.5 mV at tt, which moves the replica levels by less than 0.2 mV.
 
-The standby bench gives each block its own zero-volt branch from the one VDD source. Its deck is written by ``scripts/standby_deck.py`` from the column, array, macro and control-logic netlists, which keep their single VDD. The script renames each instance's supply node by block and fails on an instance that no block claims, so the deck must be regenerated whenever one of those netlists changes (a test compares the two). The deck prints the total as seen from VDD beside the split, and the sum of the split against it.
+The ``standby`` bench, which CI runs for the standby stretch row, feeds the whole macro and control logic from one VDD source. A second deck, ``standby_split``, gives each block its own zero-volt branch from the one VDD source and is run outside CI, because its transient took several times as long as the single-supply deck's (tt, 60 ns, the same netlists, scratch runs) and did not finish within the sign-off's 35 minutes on a loaded machine. The bias alone has its own short bench, ``biasoff``, with the row ``bias_off_ua``: the bias and reservoir on their own branch, disabled through the macro's inverter on BIAS_OFF and measured 340 ns after entry. The split deck is written by ``scripts/standby_deck.py`` from the column, array, macro and control-logic netlists, which keep their single VDD. The script renames each instance's supply node by block and fails on an instance that no block claims, so the deck must be regenerated whenever one of those netlists changes (a test compares the two). The deck prints the total as seen from VDD beside the split, and the sum of the split against it.
 
 .. list-table::
    :header-rows: 1

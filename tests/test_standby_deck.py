@@ -64,11 +64,11 @@ def test_missing_subckt_fails():
 def test_committed_deck_matches_generator(tmp_path):
     out = tmp_path / "standby.sp"
     subprocess.run([sys.executable, str(ROOT / "scripts/standby_deck.py"), str(out)], check=True)
-    assert out.read_text() == (ROOT / "benches/standby.sp").read_text()
+    assert out.read_text() == (ROOT / "benches/standby_split.sp").read_text()
 
 
 def test_deck_puts_every_block_on_its_own_branch():
-    deck = (ROOT / "benches/standby.sp").read_text().splitlines()
+    deck = (ROOT / "benches/standby_split.sp").read_text().splitlines()
     tokens = [line.split() for line in deck if line.startswith(("x", "+"))]
     assert not any(token.upper() == "VDD" for line in tokens for token in line)
     for _, supply, figure in standby_deck.BLOCKS:
