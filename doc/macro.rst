@@ -162,7 +162,7 @@ Wall times were taken on a shared machine with five to nine runs at once and inc
 
 The study's 17 reads all came back right, and its access of 4.60 ns against the first circuit's 5.25 ns on a similar three-port read comes from the strong enables and the matched replica row. Its 73 data-out glitches come from the committed amplifier, which starts every read from railed gain nodes.
 
-Run times of the present design, commit a42a68c, nine whole-macro runs sharing the machine's eight cores with three to five short runs (wall time of the simulation, operating point included):
+Run times in the clean-clone CI run of 2a8bb91, eight cores shared by eight runs at a time, with one more ngspice run outside CI on the machine throughout (wall time of each simulation, operating point included, and its start from the beginning of the sign-off):
 
 .. list-table::
    :header-rows: 1
@@ -173,26 +173,58 @@ Run times of the present design, commit a42a68c, nine whole-macro runs sharing t
      - ff_hot
      - sf_cold
      - fs_hot
+     - Start
    * - pattern (350 ns)
-     - 46.5 min
-     - 40.7 min
-     - 49.0 min
-     - 42.7 min
-     - 41.5 min
-   * - hazards (1,300 ns, of which 1 us in standby)
-     - 30.1 min
-     - 27.8 min
-     - 30.1 min
-     - not run
-     - not run
+     - 37.1 min
+     - 32.7 min
+     - 39.8 min
+     - 35.5 min
+     - 32.2 min
+     - 0 min
    * - power (80 ns)
-     - 18.1 min
+     - 19.1 min
      - not run
      - not run
      - not run
      - not run
+     - 50 min
+   * - standby (200 ns)
+     - not run
+     - not run
+     - 10.0 min
+     - not run
+     - not run
+     - 50 min
+   * - hazards (80 ns)
+     - 14.9 min
+     - 14.4 min
+     - 14.3 min
+     - not run
+     - not run
+     - 52 min
+   * - rwa (110 ns)
+     - 18.4 min
+     - 18.3 min
+     - 18.0 min
+     - not run
+     - not run
+     - 52 min
+   * - wake (1,175 ns)
+     - 14.8 min
+     - 14.1 min
+     - 13.1 min
+     - not run
+     - not run
+     - 60 to 66 min
+   * - biasload (50 ns)
+     - 5.6 min
+     - 5.6 min
+     - 5.3 min
+     - not run
+     - not run
+     - 67 to 70 min
 
-The plan allows 20 minutes for the pattern and the specification aims CI at 30 minutes. Neither is met at the converged settings. The pattern at five corners, hazards at three, power and standby make ten whole-macro runs, so CI needs two rounds on eight cores. The sign-off starts the five pattern runs and the mismatch samples of offset, rnm and wnm first, and hazards, power and standby only about 64 minutes in, once those have freed their cores. The whole of CI took 89 minutes on the clean clone of b2ac78e with the machine otherwise idle, nearly all of it in the sign-off's spec check (5,351 s), so the 90-minute aim is met with almost nothing to spare. Hazards ends last, 43 minutes after the pattern, and it runs for only the last 26 of them, because the mismatch samples of rnm and wnm take the cores first. A hazards run that started in the first round, or one split in two, would save up to those 26 minutes (estimate from the runs' start and end times).
+The whole of CI took 80.7 minutes (4,842 s), against 89 minutes on b2ac78e. The pattern at five corners and the 90 mismatch samples of ``offset`` (about 75 s each under load, 38 minutes on three cores) fill the first round, the noise-margin benches at their 50 ps step follow in 13 minutes, and the own whole-macro runs start about 52 minutes in. The former hazards program, which ran 28 to 30 minutes as one run, now runs as three benches of 13 to 18 minutes. The last of them, ``wake`` at ff_hot, ended 79 minutes in, because the nine runs of the three benches, power and standby need eleven cores for their first 10 minutes. The own rows now queue the longest bench (``rwa``) first. The plan allows 20 minutes for the pattern and the specification aims CI at 30 minutes, and neither is met. The offset samples are the next share to shorten: each solves a 5 ns transient of two 16-cell columns and four amplifiers and three DC sweeps of the whole deck.
 
 Standby current
 ---------------

@@ -350,8 +350,62 @@ amplifier rows and up to six latch rows, about 50 um at 0.2 fF/um.
 Results
 -------
 
-All runs on the schematic, from the clean-clone CI run of b2ac78e, with the
-``weiro_dummy``, ``weiro_bitcell`` and ``weiro_blbias`` schematics of that commit.
+The first table gives the benches with the port-A write driver, the OUT wire loads and the
+fresh wake, on the schematic, from the clean-clone CI run of 2a8bb91.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - senseread_margin_v (worst case, the row)
+     - 0.512 V
+     - 0.344 V
+     - 0.567 V
+     - 0.344 V
+     - 0.474 V
+   * - senseread_margin_a_v / _b_v / _fresh_v
+     - 0.521 / 0.520 / 0.512 V
+     - 0.351 / 0.344 / 0.400 V
+     - 0.569 / 0.567 / 0.573 V
+     - 0.353 / 0.344 / 0.424 V
+     - 0.477 / 0.474 / 0.477 V
+   * - senseread_open_a_v / _b_v / _fresh_v (at the latch opening)
+     - 0.152 / 0.353 / 0.152 V
+     - 0.098 / 0.104 / 0.188 V
+     - 0.083 / 0.486 / 0.187 V
+     - 0.069 / 0.072 / 0.166 V
+     - 0.227 / 0.239 / 0.174 V
+   * - senseread_fresh_wake_ns (CLK to the fresh port's wake)
+     - 0.84 ns
+     - 1.29 ns
+     - 0.61 ns
+     - 1.13 ns
+     - 1.11 ns
+   * - senseread_fresh_restore_ns (wake to SEN)
+     - 0.74 ns
+     - 0.95 ns
+     - 0.64 ns
+     - 0.71 ns
+     - 0.92 ns
+   * - senseread_fresh_out_at_sen_v
+     - 0.492 V
+     - 0.334 V
+     - 0.566 V
+     - 0.412 V
+     - 0.386 V
+
+The offset figures of that run (port A, 30 samples, mean minus and plus three sigma) are
+-13.8 / +32.7 % at tt, -33.0 / +34.7 % at ss_cold and -29.6 / +34.8 % at sf_cold, and the
+read-end margin (worse port, mean minus three sigma) is 0.20, 0.22 and 0.18 ns.
+
+The second table is from the clean-clone CI run of b2ac78e, before the port-A driver, the
+OUT loads and the fresh wake were in the benches, with the ``weiro_dummy``,
+``weiro_bitcell`` and ``weiro_blbias`` schematics of that commit.
 
 .. list-table::
    :header-rows: 1
