@@ -78,7 +78,7 @@ Sense amplifier and bias
 
 - The standby bench with every block on its own zero-volt branch from VDD did not finish within the sign-off's 35 minutes at tt or ff_hot on a loaded machine. The single-supply deck ran the first 60 ns (operating point and the three active cycles) in 363 s at tt, and the split deck had not done so after 13 minutes on the same netlists, side by side (scratch runs). The cause is not found. CI keeps the single-supply deck for the standby stretch row, the split deck runs outside CI, and the bias has its own short bench for ``bias_off_ua``.
 
-- The bitline swing at ss_cold rose from 132.0 mV (CI run of b2ac78e) to 155.7 mV in the clean-clone CI run of 2a8bb91, against 150 mV. The worst lines are port B's stored-0 bitlines in the pattern's cycle 2, the first read of a parked port: it wakes at its registered enable and restores for only 0.95 ns, and with the 10 fF OUT wire loads that the column, array and benches now carry OUT rises later, so the clamp MCL takes the cell current later and BL falls from 0.541 to 0.386 V. ``senseread`` does not measure swing, so the fresh-wake case met its OUT row there. A clamp of 8 um instead of 4 um was run as a first attempt (scratch pattern run at ss_cold, see the pending list); the row stays pending until it is rerun with the offset and supply rows.
+- The bitline swing at ss_cold rose from 132.0 mV (CI run of b2ac78e) to 155.7 mV in the clean-clone CI run of 2a8bb91, against 150 mV. The worst lines are port B's stored-0 bitlines in the pattern's cycle 2, the first read of a parked port: it wakes at its registered enable and restores for only 0.95 ns, and with the 10 fF OUT wire loads that the column, array and benches now carry OUT rises later, so the clamp MCL takes the cell current later and BL falls from 0.541 to 0.386 V. ``senseread`` does not measure swing, so the fresh-wake case met its OUT row there. A clamp of 8 um instead of 4 um left the swing at 155.38 mV and slowed access from 3.86 to 3.97 ns (scratch pattern at ss_cold), and its gate load on OUT cut the senseread latch-open figure at ff_hot from 83 to 14 mV (senseread, five corners, scratch). So the clamp's timing is not the cause, and the 0.95 ns restore of a port that starts to read is the next suspect. The clamp stays at 4 um and the row is pending.
 
 Write driver, wordline driver and decoder
 -----------------------------------------
