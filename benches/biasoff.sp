@@ -31,7 +31,8 @@ let ion = -1e30
 let ioff = -1e30
 meas tran ion avg i(vbias) from=20n to=29n
 meas tran ioff avg i(vbias) from=370n to=400n
-if (ion < -1e29) or (ioff < -1e29) or (time[length(time) - 1] < 399.9n)
+* A failed measure may also leave 0, and the bias draws current in both states, so zero fails too.
+if (ion <= 0) or (ioff <= 0) or (time[length(time) - 1] < 399.9n)
   echo "bias current not measured"
   quit 1
 end
