@@ -8,13 +8,21 @@ import subprocess
 import sys
 from pathlib import Path
 
-STEPS = 11  # bisection steps, 0.6 V / 2^11 is below 0.3 mV
-LOW = -0.15  # search range of the noise voltage, V
-HIGH = 0.45
+# NOISE SEARCH, LOW AND HIGH IN V
+# The write margin may come out negative. Ten steps over 0.4 V read the read margin to 0.4 mV.
+SEARCH = {"rnm": (0.05, 0.45, 10), "wnm": (-0.15, 0.45, 11)}
 WRITE_END_NS = 10  # a write is judged after its wordline has fallen
 SETTLE_NS = {"rnm": 12, "wnm": WRITE_END_NS + 4}
 # 50 ps moved no margin by more than 1.5 mV against 10 ps at the five corners (design notes)
 STEP_PS = 50
+
+# READ PHASES, AS IN THE MACRO
+# The amplifiers and the write driver's restore pairs bring every line to VBL first, the
+# amplifiers then take the lines over, and the wordlines rise last.
+RESTORE_END_NS = 0.4  # EQ and RSTA fall, RDA rises
+SEN_NS = 0.45  # SEN and DWL rise
+WORDLINE_NS = 0.6
+ROWS = 16
 KIT_CELLS = Path(__file__).resolve().parents[1] / "build" / "kit" / "sg13g2_stdcell.spice"
 
 
@@ -43,7 +51,7 @@ def bitcell_subckt(netlist):
 
 
 def pulse(name, node, level, start_ns, end_ns=None):
-    """Control input as a PWL pulse with 50 ps edges through a kit buffer."""
+    """Control input as a PWL pulse with 50 ps edges through a kit buffer, to level at start_ns."""
     high = "{vdd}" if level else "0"
     low = "0" if level else "{vdd}"
     points = f"0 {low} {start_ns}n {low} {start_ns + 0.05}n {high}"
@@ -59,10 +67,11 @@ def level(name, node, value):
 
 def surroundings(mode, data):
     """Real periphery around the cell: bias, sense amplifiers with dummies, write driver, wordline drivers."""
+    if mode == "rnm":
+        return read_surroundings(data)
     text = "xbias en VBN VBP VDD VSS weiro_blbias\n" + level("en", "en", 1)
 
     # SENSE AMPLIFIERS ON BLA, RBLB, RBLC
-    reading = mode == "rnm"
     for line in ("bla", "rblb", "rblc"):
         text += (f"xsa_{line} {line} ref_{line} out_{line} sen eq idle VBN VBP VDD VSS weiro_sense\n"
                  f"xdm_{line} ref_{line} dwl VDD VSS weiro_dummy\n"
@@ -70,23 +79,60 @@ def surroundings(mode, data):
                  f"xlatch_{line} outb_{line} out_{line} VDD VSS sg13g2_inv_1\n")
     text += "xcw_blab blab VSS cparasitic C=8.3f\n"
     text += "xidle idle sen eq VDD VSS sg13g2_nor2_1\n"
-    text += pulse("sen", "sen", reading, 0.3) + pulse("dwl", "dwl", reading, 0.3) + level("eq", "eq", 0)
+    text += pulse("sen", "sen", 0, 0.3) + pulse("dwl", "dwl", 0, 0.3) + level("eq", "eq", 0)
 
     # WRITE DRIVER
     text += "xwd bla blab d wen rda eq VBN VBP VDD VSS weiro_wdrv\n"
-    text += level("d", "d", data) + pulse("wen", "wen", not reading, 0.3) + pulse("rda", "rda", reading, 0.3)
+    text += level("d", "d", data) + pulse("wen", "wen", 1, 0.3) + pulse("rda", "rda", 0, 0.3)
 
     # WORDLINE DRIVERS, SELN ACTIVE LOW
     for port in ("a", "b", "c"):
-        selected = reading or port == "a"
         text += f"xwl_{port} seln_{port} wl{port} VDD VSS weiro_wldrv\n"
-        text += pulse(f"seln_{port}", f"seln_{port}", not selected, 0.5, None if reading else WRITE_END_NS)
+        text += pulse(f"seln_{port}", f"seln_{port}", port != "a", 0.5, WRITE_END_NS)
+    return text
+
+
+def read_surroundings(data):
+    """The cell in its column, read as the macro reads it: restore phase, then amplifiers, then wordlines."""
+    text = "xbias en VBN VBP VDD VSS weiro_blbias\n" + level("en", "en", 1)
+
+    # REST OF THE COLUMN
+    # The other cells hold the opposite data, so their leakage pulls the floating BLAB down
+    # under a stored 0 on Q and up under a stored 1, toward the cell's weaker side each time.
+    for row in range(1, ROWS):
+        text += f"xrow{row} bla blab rblb rblc VSS VSS VSS VDD VSS weiro_bitcell\n"
+
+    # SENSE AMPLIFIERS ON BLA, RBLB, RBLC
+    for line in ("bla", "rblb", "rblc"):
+        text += (f"xsa_{line} {line} ref_{line} out_{line} sen eq idle VBN VBP VDD VSS weiro_sense\n"
+                 f"xdm_{line} ref_{line} dwl VDD VSS weiro_dummy\n"
+                 f"xcw_{line} {line} VSS cparasitic C=8.3f\n"
+                 f"xcwo_{line} out_{line} VSS cparasitic C=10f\n"
+                 f"xlatch_{line} outb_{line} out_{line} VDD VSS sg13g2_inv_1\n")
+    text += "xcw_blab blab VSS cparasitic C=8.3f\n"
+    text += "xidle idle rda eq VDD VSS sg13g2_nor2_1\n"
+
+    # PHASES
+    text += pulse("eq", "eq", 0, RESTORE_END_NS) + pulse("rsta", "rsta", 0, RESTORE_END_NS)
+    text += pulse("rda", "rda", 1, RESTORE_END_NS)
+    text += pulse("sen", "sen", 1, SEN_NS) + pulse("dwl", "dwl", 1, SEN_NS)
+
+    # WRITE DRIVER, IDLE
+    text += "xwd bla blab d wen rda rsta VBN VBP VDD VSS weiro_wdrv\n"
+    text += level("d", "d", data) + level("wen", "wen", 0)
+
+    # WORDLINE DRIVERS, SELN ACTIVE LOW
+    for port in ("a", "b", "c"):
+        text += f"xwl_{port} seln_{port} wl{port} VDD VSS weiro_wldrv\n" + pulse(f"seln_{port}", f"seln_{port}", 0, WORDLINE_NS)
     return text
 
 
 def deck(header, netlist, subckt, mode, data, vnq, vnqb):
     old = data if mode == "rnm" else 1 - data
     q, qb = ("{vdd}", "0") if old else ("0", "{vdd}")
+    states = [f"v(xcell.Q)={q} v(xcell.QB)={qb}"]
+    if mode == "rnm":
+        states += [f"v(xrow{row}.Q)={qb} v(xrow{row}.QB)={q}" for row in range(1, ROWS)]
     return "\n".join([
         f"Bitcell {mode} with data {data}",
         f".include {header}",
@@ -99,7 +145,7 @@ def deck(header, netlist, subckt, mode, data, vnq, vnqb):
         "vss VSS 0 0",
         "xcell bla blab rblb rblc wla wlb wlc VDD VSS weiro_bitcell_noisy",
         surroundings(mode, data),
-        f".ic v(xcell.Q)={q} v(xcell.QB)={qb}",
+        *[f".ic {state}" for state in states],
         ".options method=gear reltol=1e-4",
         ".control",
         f"tran {STEP_PS}p {SETTLE_NS[mode]}n",
@@ -162,7 +208,7 @@ def margin(run, mode, data):
         final = run(mode, data, sign * noise, -sign * noise)
         return final == old if mode == "rnm" else final != old
 
-    return bisect(holds, LOW, HIGH, STEPS)
+    return bisect(holds, *SEARCH[mode])
 
 
 def ngspice_runner(header, netlist, folder):

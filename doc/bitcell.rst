@@ -196,22 +196,25 @@ Noise margins
 The ``rnm`` and ``wnm`` benches (``benches/noise_margin.py``) follow the static noise source method of
 the same memorandum (section 3.2.3.1). The script takes weiro_bitcell from ``$SIGNOFF_NETLIST`` and
 writes a copy with a voltage source between each storage node and the two gates that it drives, so
-every size tracks the real cell. It bisects the noise voltage in eleven steps between -0.15 V and
-0.45 V (0.3 mV resolution), with one transient per step, 12 ns long for ``rnm`` and 14 ns for ``wnm``.
-It exits non-zero when a run aborts, stops before its end time, leaves the cell unsettled, or when the
-range does not bracket the margin. Twelve steps from -0.3 V and 20 ns transients took about five
-minutes a corner with the real blocks, so the range and the transients were shortened.
+every size tracks the real cell. It bisects the noise voltage with one transient per step, in ten steps
+between 0.05 V and 0.45 V for ``rnm`` (0.4 mV resolution, 12 ns transients) and in eleven steps between
+-0.15 V and 0.45 V for ``wnm`` (0.3 mV, 14 ns). It exits non-zero when a run aborts, stops before its
+end time, leaves the cell unsettled, or when the range does not bracket the margin.
 
-- For ``rnm`` the cell starts in its stored state, the three read wordlines rise at 0.5 ns, and the
-  noise pushes toward the other state. The margin is the largest noise that leaves the data in place.
+- For ``rnm`` the cell sits in its column and is read as the macro reads it. EQ and RSTA are high until
+  0.4 ns, so the amplifiers and the write driver's restore pairs bring every line to VBL. RDA rises at
+  0.4 ns and floats BLAB, SEN and DWL rise at 0.45 ns, and the three read wordlines rise at 0.6 ns. The
+  other 15 cells hold the opposite data with their wordlines low, so their leakage moves the floating
+  BLAB toward the read cell's weaker side. The noise pushes toward the other state, and the margin is
+  the largest noise that leaves the data in place.
 - For ``wnm`` the cell starts with the old data, the port-A wordline is high from 0.5 ns to 10 ns with
   the write driver pulling one line to VSS, and the noise opposes the write. The margin is the largest
   noise at which the cell still holds the new data after its wordline has fallen.
 
 Both print the margin of each data value and the worse one (``rnm_mv``, ``wnm_mv``). Around the cell
-the committed bench places weiro_sense on BLA, RBLB and RBLC (SEN high, each reference line with a
-weiro_dummy), weiro_blbias, weiro_wdrv (RDA high for rnm, WEN high for wnm) and weiro_wldrv, driven
-from PWL sources with 50 ps edges through kit buffers. The first table comes from the ``rnm`` and
+both benches place weiro_sense on BLA, RBLB and RBLC (each reference line with a weiro_dummy and each OUT
+with an inverter, in ``rnm`` also with 10 fF of wire), weiro_blbias, weiro_wdrv and weiro_wldrv, driven from PWL sources with
+50 ps edges through kit buffers. The first table comes from the ``rnm`` and
 ``wnm`` benches with those blocks on the final cell (schematic, r = 6.7), one run at each corner.
 
 .. list-table::

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -84,7 +85,9 @@ def test_worse_value_printed(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", ".")
     assert noise_margin.main(["noise_margin.py", "rnm"]) == 0
     out = capsys.readouterr().out
-    assert "rnm_mv = 180." in out
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert float(printed["rnm_mv"]) == pytest.approx(180.0, abs=0.5)
+    assert float(printed["rnm_data0_mv"]) == pytest.approx(210.0, abs=0.5)
     assert noise_margin.main(["noise_margin.py", "xyz"]) != 0
 
 
@@ -107,3 +110,28 @@ def test_failed_run_or_open_search_exits_non_zero(monkeypatch, capsys):
     monkeypatch.setattr(noise_margin, "ngspice_runner", lambda *folders: cell_model((0.9, 0.2), (0.2, 0.2)))
     assert noise_margin.main(["noise_margin.py", "rnm"]) != 0
     assert "rnm_mv" not in capsys.readouterr().out
+
+
+def phase_edges(deck):
+    """Time of the first edge of each PWL control source in a deck, in ns."""
+    edges = {}
+    for name, points in re.findall(r"(?m)^v(\w+) \w+ 0 pwl\(([^)]*)\)", deck):
+        values = points.split()
+        edges[name] = float(values[2].rstrip("n"))
+    return edges
+
+
+@pytest.mark.parametrize("data", [0, 1])
+def test_read_follows_the_macro_cycle(data):
+    subckt = noise_margin.bitcell_subckt((CASES / "nm_netlist.spice").read_text())
+    deck = noise_margin.deck("h", "n", subckt, "rnm", data, 0.1, -0.1)
+    edges = phase_edges(deck)
+    assert edges["eq"] == edges["rsta"] == edges["rda"]
+    assert edges["rda"] < edges["sen"] == edges["dwl"] < edges["seln_a"]
+    assert edges["seln_a"] == edges["seln_b"] == edges["seln_c"]
+    assert "pwl(0 {vdd}" in deck.split("veq ")[1].splitlines()[0]  # restore phase first
+    assert "pwl(0 0" in deck.split("vsen ")[1].splitlines()[0]
+    rows = re.findall(r"(?m)^xrow\d+ bla blab rblb rblc VSS VSS VSS VDD VSS weiro_bitcell$", deck)
+    assert len(rows) == noise_margin.ROWS - 1
+    stored = "0" if data else "{vdd}"
+    assert f".ic v(xrow15.Q)={stored}" in deck

@@ -52,7 +52,7 @@ All figures below are from the schematic (no layout exists yet), from the clean-
 | rwa_restore_at_wordline (own) | 12.0 mV tt, 10.2 ss_cold, 18.0 ff_hot | at most 10 mV | rwa, three corners | missed |
 | wake_restore_at_wordline (own) | 8.4 mV tt, 7.0 ss_cold, 14.1 ff_hot | at most 10 mV | wake, three corners | missed at ff_hot |
 | restore_all_ports (own) | 21.2 mV tt, 16.8 ss_cold, 32.1 ff_hot | at most 10 mV | biasload, three corners | missed |
-| read_margin (RNM, worse stored value) | 258.3 mV tt, 278.8 ss_cold, 192.6 ff_hot, 282.6 sf_cold, 179.4 fs_hot | at least 150 mV | rnm, five corners | met |
+| read_margin (RNM, worse stored value) | 236.9 mV tt, 268.9 ss_cold, 171.3 ff_hot, 276.8 sf_cold, 149.4 fs_hot | at least 150 mV | rnm, five corners, working tree after 8a689b9, outside CI | missed at fs_hot |
 | write_margin (WNM, worse data value) | 272.6 mV tt, 228.7 ss_cold, 229.5 ff_hot, 180.9 sf_cold, 182.4 fs_hot | at least 100 mV | wnm, five corners | met |
 | sense_offset (port A, 3 sigma of 30 samples) | -13.8/+32.7% tt, -33.0/+34.7 ss_cold, -29.6/+34.8 sf_cold | within 40% | offset, three corners | met |
 | read_end_margin (own, worse port, mean minus 3 sigma of 30 samples) | 0.20 ns tt, 0.22 ss_cold, 0.18 sf_cold | at least 0 | offset, three corners | met |
@@ -72,7 +72,7 @@ All figures below are from the schematic (no layout exists yet), from the clean-
 
 The slowest condition of the specification's ranges is slow devices at 1.08 V and 85 C. There the pattern reads every bit in 4.111 ns with 129 mV of swing (pattern, `--corner ss_cold --at temp=85`, schematic, working tree after e95d8bc, outside CI). The bias startup (1189 ns), the write restore (10.48 mV) and the senseread park check miss there (`doc/crossings.rst`).
 
-The bitline swing at ss_cold rose from 132.0 mV (CI run of b2ac78e) to 155.7 mV. The worst lines are port B's stored-0 bitlines in the pattern's cycle 2, the first read of a parked port, where the 10 fF OUT wire loads that the benches now carry slow OUT and so the clamp. The row is pending with its cause. The mismatch rows of rnm and wnm give 223.8 mV and 186.9 mV for the mean minus three sigma at tt (30 samples each, same CI run). With 200 samples of the port-A amplifier outside CI the 3-sigma offset is -35.4/+30.7% at ss_cold and -31.8/+30.9% at sf_cold, against the design aim of 34% (`doc/sense.rst`). In standby the whole macro draws 6.97 uA at ff_hot, against 62.4 uA before the bias was parked to its rails.
+The bitline swing at ss_cold rose from 132.0 mV (CI run of b2ac78e) to 155.7 mV. The worst lines are port B's stored-0 bitlines in the pattern's cycle 2, the first read of a parked port, where the 10 fF OUT wire loads that the benches now carry slow OUT and so the clamp. The row is pending with its cause. The mismatch rows of rnm and wnm gave 223.8 mV and 186.9 mV for the mean minus three sigma at tt (30 samples each, same CI run), the rnm figure before its bench read the cell after a restore phase as the macro does. With 200 samples of the port-A amplifier outside CI the 3-sigma offset is -35.4/+30.7% at ss_cold and -31.8/+30.9% at sf_cold, against the design aim of 34% (`doc/sense.rst`). In standby the whole macro draws 6.97 uA at ff_hot, against 62.4 uA before the bias was parked to its rails.
 
 The held lines sit 8 to 18 mV from VBL when a wordline rises and 17 to 32 mV when every port reads in every cycle (hazards, rwa, wake and biasload, same CI run), because the bias replicas sit below VBL under the macro's activity and parked lines drift on their weak holds. The stack still has no headroom at the three operating points. The supply current meets its row with 0.3% to spare, not the aim of 1.8 mA. Every attempt at these aims is recorded in `doc/design_notes.rst`.
 
