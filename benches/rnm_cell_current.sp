@@ -47,22 +47,25 @@ vref ref 0 {vbl}
 vdwl dwl 0 {vdd}
 
 vdd VDD 0 {vdd}
-.nodeset v(x0a.Q)=0 v(x0a.QB)={vdd} v(x0b.Q)=0 v(x0b.QB)={vdd}
-.nodeset v(x1a.Q)={vdd} v(x1a.QB)=0 v(x1b.Q)={vdd} v(x1b.QB)=0
 
+* The operating point's gmin stepping dropped the stored data at ss_cold, so the cells start
+* from .ic and are read at the end of a short settling transient.
+.ic v(x0a.Q)=0 v(x0a.QB)={vdd} v(x0b.Q)=0 v(x0b.QB)={vdd}
+.ic v(x1a.Q)={vdd} v(x1a.QB)=0 v(x1b.Q)={vdd} v(x1b.QB)=0
 .control
-op
-let i0_one_ua = -1e6 * i(vrb0a)
-let i0_two_ua = -1e6 * i(vrb0b)
-let i1_one_ua = 1e6 * i(vrb1a)
-let i1_two_ua = 1e6 * i(vrb1b)
-let idummy_ua = -1e6 * i(vref)
+tran 10p 4n
+let last = length(time) - 1
+let i0_one_ua = -1e6 * i(vrb0a)[last]
+let i0_two_ua = -1e6 * i(vrb0b)[last]
+let i1_one_ua = 1e6 * i(vrb1a)[last]
+let i1_two_ua = 1e6 * i(vrb1b)[last]
+let idummy_ua = -1e6 * i(vref)[last]
 let half_window_ua = (i0_two_ua + i1_one_ua) / 2
 let centre_ua = (i0_two_ua - i1_one_ua) / 2
 let dummy_error_pct = 100 * (idummy_ua - centre_ua) / half_window_ua
-let q0_two_mv = 1000 * v(x0b.Q)
-let q1_two_mv = 1000 * v(x1b.Q)
-if v(x0a.Q) < v(x0a.QB) & v(x0b.Q) < v(x0b.QB) & v(x1a.Q) > v(x1a.QB) & v(x1b.Q) > v(x1b.QB)
+let q0_two_mv = 1000 * v(x0b.Q)[last]
+let q1_two_mv = 1000 * v(x1b.Q)[last]
+if v(x0a.Q)[last] < v(x0a.QB)[last] & v(x0b.Q)[last] < v(x0b.QB)[last] & v(x1a.Q)[last] > v(x1a.QB)[last] & v(x1b.Q)[last] > v(x1b.QB)[last]
   print i0_one_ua i0_two_ua i1_one_ua i1_two_ua idummy_ua half_window_ua centre_ua dummy_error_pct q0_two_mv q1_two_mv
 else
   echo "cells lost their data"

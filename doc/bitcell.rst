@@ -9,7 +9,7 @@ sources a little into it. Both nodes therefore carry two readers when all three 
 Sizes
 -----
 
-All devices are sg13_lv at L = 0.13 um, and all but the pull-downs are at minimum width.
+All devices are sg13_lv at L = 0.13 um, and the pull-ups are at minimum width.
 
 .. list-table::
    :header-rows: 1
@@ -19,16 +19,30 @@ All devices are sg13_lv at L = 0.13 um, and all but the pull-downs are at minimu
      - Reason
    * - MPU, MPUB
      - 0.15/0.13
-     - weakest pull-up, so pull-up over access is 0.46 and a write through one access device wins
+     - weakest pull-up, so a write through one access device wins
    * - MPD, MPDB
-     - 1.0/0.13
-     - r = 6.7, needed by the simulated read margin at fs_hot
+     - 1.1/0.13
+     - r = 6.1, read margin at fs_hot with every line restored to VBL
    * - MAA, MAAB
-     - 0.15/0.13
-     - minimum, sets r and the stored-0 current I0
+     - 0.18/0.13
+     - sets r and the stored-0 current I0; above minimum width for the read margin (see below)
    * - MRB, MRC
-     - 0.15/0.13
+     - 0.18/0.13
      - as the port-A devices, the second reader on Q and QB
+
+The read margin is set by two devices on opposite nodes. On the 0 node the access device runs at full
+gate drive and, with its partner reader, lifts the node against the pull-down. On the 1 node the access
+device sees only VDD - VBL of gate drive, near its threshold, and pulls the node toward the line. At the
+minimum width of 0.15 um the kit's NMOS has a markedly lower threshold than at 0.18 um and above. At fs,
+85 C and VDS = 0.05 V a 0.15 um device carries 12.9 uA at VGS = 1.08 V and 0.80 uA at 0.45 V, against
+11.9 uA and 0.59 uA for a 0.2 um device (operating points, scratch deck). A wider access device
+therefore leaves I0 almost where it was and lets the 1 node sit higher. In static butterflies at fs_hot
+with every line 18 mV below VBL and 1.0 um pull-downs (scratch deck, schematic devices) the margin was
+131.9 mV at 0.15 um, 154.3 mV at 0.18 um, 154.5 mV at 0.2 um and 119.6 mV at 0.3 um, where the stronger
+device wins back the loss on the 0 node. Wider pull-downs lower the 0 node and raise I0, and the supply
+current row leaves almost no room for more I0 (1.1 um pull-downs with 0.18 um access devices keep I0
+within 0.6 % of the former cell at tt). A stronger pull-up keeps I0 as well, but 0.30 um cut the write
+margin at sf_cold to 95.4 mV (``wnm``, schematic).
 
 Beta ratios
 -----------
@@ -60,15 +74,17 @@ um, gate at 0.8 V and 1.1 V, drain at the far rail).
      - 79.4 uA/V2
 
 The closed form takes one threshold, so we use the mean (0.384 V). The write margin depends almost only
-on rp, and the read margins grow slowly with r. We keep rp at 0.46 with minimum pull-up and access
-devices, and set r from simulation. For r = 6.7 and p = 0.070 the closed form gives RNM_L = 288 mV,
-RNM_H = 318 mV and WNM_L = 131 mV at 1.2 V.
+on rp, and the read margins grow slowly with r. We keep a minimum pull-up and set r from simulation. For
+r = 6.1 and p = 0.063 the closed form gives RNM_L = 279 mV, RNM_H = 283 mV and WNM_L = 179 mV at 1.2 V.
+With one threshold for every width it treats the 0.18 um access device only as a stronger one, so it
+ranks this cell below the former one with 0.15 um access devices and r = 6.7 (288 mV and 318 mV),
+against the simulation.
 
 Read currents
 -------------
 
 Measured in the ``rnm_cell_current`` bench on the final cell (schematic, every line held at VDD/2 by a
-source, read wordlines at VDD). I0 is the current that a stored 0 sinks from port B's line, with port B
+source, read wordlines at VDD, each corner run once outside CI). I0 is the current that a stored 0 sinks from port B's line, with port B
 alone or with port A reading the same node. I1 is the current that a stored 1 sources into port B's line.
 
 .. list-table::
@@ -81,51 +97,53 @@ alone or with port A reading the same node. I1 is the current that a stored 1 so
      - Half-window (uA)
      - 0 node, two readers (mV)
    * - tt
-     - 63.6
-     - 56.3
-     - 1.96
-     - 29.2
-     - 89
+     - 63.7
+     - 56.7
+     - 1.60
+     - 29.1
+     - 79
    * - ss_cold
-     - 37.1
-     - 32.7
+     - 36.0
+     - 32.0
      - 0.02
-     - 16.3
-     - 62
+     - 16.0
+     - 53
    * - ff_hot
-     - 87.3
-     - 76.4
-     - 10.3
+     - 89.1
+     - 78.3
+     - 8.53
      - 43.4
-     - 124
+     - 111
    * - fs_hot
-     - 50.9
-     - 44.0
-     - 2.33
-     - 23.2
-     - 91
+     - 50.0
+     - 43.7
+     - 1.88
+     - 22.8
+     - 79
    * - sf_cold
-     - 42.7
-     - 37.5
-     - 0.09
-     - 18.8
-     - 68
+     - 41.5
+     - 36.7
+     - 0.08
+     - 18.4
+     - 59
 
 The half-window is (I0 + I1)/2 with two readers on the 0 node, and it is smallest at ss_cold. A second
-reader lowers I0 to 0.87 to 0.89 of its single-port value. I1 is small because the access device of a
+reader lowers I0 to 0.88 to 0.89 of its single-port value. I1 is small because the access device of a
 stored 1 sees only VDD/2 of gate drive with its source at VBL, so the window rests almost entirely on I0.
-The wider pull-downs hold the 0 node lower than at r = 5.3 (89 mV against 109 mV at tt), which raised I0
-with two readers by 7% at tt.
+Against the former cell with 0.15 um access devices and 1.0 um pull-downs, I0 with two readers is 0.6 %
+higher at tt, 2.5 % higher at ff_hot and 2.0 % lower at ss_cold, and I1 is 19 % lower at tt.
 
 Dummy
 -----
 
 weiro_dummy is a stack of nine access-type devices with their gates at VDD, above one switch gated by
-DWL. Every stack device has three 0.15 um fingers, so each finger has the cell's width and length and
-the current follows the cell's narrow short devices, while the 27 fingers give the area for matching.
-The lowest stack device is 0.17 um long, which splits the centring error evenly between tt and ss_cold.
-The switch sits at the VSS end, deep in triode, so its own mismatch barely moves the current. It has two
-fingers, which is the load of one port-A cell on the wordline, so DWL carries a row's load.
+DWL. Every stack device has three 0.15 um fingers at minimum length, so the current follows narrow short
+devices like the cell's, while the 27 fingers give the area for matching. Fingers of the cell's own
+0.18 um width put the dummy 14.5 % below the window centre at ss_cold and 4.5 % above it at ff_hot
+(``rnm_cell_current``, schematic), a spread of 19 points over the corners against 15 points with
+0.15 um fingers, so the stack keeps the minimum width. The switch sits at the VSS end, deep in triode,
+so its own mismatch barely moves the current. It has two 0.18 um fingers, the gate load of one port-A
+cell on the wordline, so DWL carries a row's load.
 
 .. list-table::
    :header-rows: 1
@@ -133,15 +151,12 @@ fingers, which is the load of one port-A cell on the wordline, so DWL carries a 
    * - Device
      - W/L (um), fingers
      - Reason
-   * - MDA1 to MDA8
+   * - MDA1 to MDA9
      - 0.45/0.13, 3
-     - cell-size fingers for tracking, area for matching
-   * - MDA9
-     - 0.45/0.17, 3
-     - centres the current between tt and ss_cold
+     - narrow short fingers for tracking, area for matching
    * - MDS
-     - 0.30/0.13, 2
-     - switch in triode, a port-A row load on DWL
+     - 0.36/0.13, 2
+     - switch in triode, a port-A cell's gate load on DWL
 
 The dummy is centred on (I0 - I1)/2 with two readers on the 0 node. The currents come from the
 ``rnm_cell_current`` bench (schematic).
@@ -154,36 +169,36 @@ The dummy is centred on (I0 - I1)/2 with two readers on the 0 node. The currents
      - Centre (uA)
      - Error, % of half-window
    * - tt
-     - 28.9
-     - 27.2
-     - 5.8
+     - 29.3
+     - 27.5
+     - 6.1
    * - ss_cold
-     - 15.4
-     - 16.3
-     - -5.5
+     - 15.5
+     - 16.0
+     - -3.3
    * - ff_hot
-     - 39.1
-     - 33.1
-     - 14.0
+     - 40.0
+     - 34.9
+     - 11.7
    * - fs_hot
-     - 21.5
+     - 21.9
      - 20.9
-     - 2.9
+     - 4.2
    * - sf_cold
-     - 18.0
-     - 18.7
-     - -3.5
+     - 18.1
+     - 18.3
+     - -1.1
 
-A stack of NMOS devices cannot follow I1, which reaches 10 uA at ff_hot, so the error is largest there.
+A stack of NMOS devices cannot follow I1, which reaches 8.2 uA at ff_hot, so the error is largest there.
 The half-window is also largest there, and the error stays within the offset budget. From ss_cold to tt the
-stack's current rises by about 11% of the half-window more than the centre does, and the length of MDA9
-only sets where that spread sits.
+stack's current rises by about 9 % of the half-window more than the centre does, and the stack's lengths
+only set where that spread sits.
 
 The dummy's own mismatch counts against the sense offset. Thirty mismatch samples of the dummy alone
 (operating point, REF at VDD/2, DWL at VDD, schematic) give a sigma of 0.42 uA at tt and 0.33 uA at
 ss_cold. The earlier three-device dummy gave 0.99 uA at tt. Against an amplifier trip sigma of 1.1 uA
 the dummy raises the combined sigma by 7% at tt and 4% at ss_cold, so at ss_cold three sigma of
-amplifier and dummy is about 21% of the half-window, and the centring error of -5.5% brings the worst side to about 27%,
+amplifier and dummy is about 21% of the half-window, and the centring error of -3.3% brings the worst side to about 24%,
 within the 40% of the specification. The ``offset`` bench checks this with the real amplifier.
 
 Note that the stack's inner nodes rise toward VBL while DWL is low and are discharged through REF when
@@ -213,9 +228,10 @@ end time, leaves the cell unsettled, or when the range does not bracket the marg
 
 Both print the margin of each data value and the worse one (``rnm_mv``, ``wnm_mv``). Around the cell
 both benches place weiro_sense on BLA, RBLB and RBLC (each reference line with a weiro_dummy and each OUT
-with an inverter, in ``rnm`` also with 10 fF of wire), weiro_blbias, weiro_wdrv and weiro_wldrv, driven from PWL sources with
-50 ps edges through kit buffers. The first table comes from the ``rnm`` and
-``wnm`` benches with those blocks on the final cell (schematic, r = 6.7), one run at each corner.
+with an inverter, in ``rnm`` also with 10 fF of wire), weiro_blbias, weiro_wdrv and weiro_wldrv, driven
+from PWL sources with 50 ps edges through kit buffers. The table comes from the ``rnm`` and ``wnm``
+benches on the final cell (schematic, r = 6.1, 0.18 um access devices), one run at each corner outside
+CI.
 
 .. list-table::
    :header-rows: 1
@@ -226,70 +242,37 @@ with an inverter, in ``rnm`` also with 10 fF of wire), weiro_blbias, weiro_wdrv 
      - WNM, data 0 (mV)
      - WNM, data 1 (mV)
    * - tt
-     - 249.2
-     - 295.8
-     - 209.6
-     - 284.3
+     - 254.9
+     - 270.9
+     - 254.7
+     - 301.3
    * - ss_cold
-     - 279.1
-     - 321.2
-     - 200.0
-     - 259.7
+     - 281.8
+     - 302.9
+     - 208.2
+     - 249.5
    * - ff_hot
-     - 183.0
-     - 231.6
-     - 234.2
-     - 241.3
+     - 195.5
+     - 207.2
+     - 241.6
+     - 259.4
    * - fs_hot
-     - 163.3
-     - 190.0
-     - 191.2
-     - 192.0
+     - 172.9
+     - 193.6
+     - 209.9
+     - 218.4
    * - sf_cold
-     - 283.2
-     - 327.7
-     - 145.8
-     - 204.3
+     - 290.0
+     - 300.6
+     - 156.9
+     - 194.1
 
-The read margin is worst at fs_hot (163.3 mV, stored 0), 13 mV above the 150 mV limit, and the write
-margin is worst at sf_cold (145.8 mV, data 0), where slow NMOS access and write devices meet fast
+The read margin is worst at fs_hot (172.9 mV, stored 0), 15 % above the 150 mV limit, and the write
+margin is worst at sf_cold (156.9 mV, data 0), where slow NMOS access and write devices meet fast
 pull-ups. A stored 0 on Q is the worse read case at every corner, because Q carries ports A and B while
-QB carries only port C (BLAB floats).
-
-The second table was taken earlier with r = 5.3 and the periphery replaced by sources at VDD/2 on BLA,
-RBLB and RBLC, BLAB released with 8.3 fF from VDD/2 during the read, and the written line at VSS for
-wnm (schematic). With the real blocks at r = 5.3, rnm read 232 mV at tt and 142 mV at fs_hot, and wnm
-read 200 mV (data 0) and 301 mV (data 1) at tt, which is why r went to 6.7.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - RNM, stored 0 (mV)
-     - RNM, stored 1 (mV)
-     - WNM (mV)
-   * - tt
-     - 231
-     - 277
-     - 297
-   * - ss_cold
-     - 262
-     - 302
-     - 304
-   * - ff_hot
-     - 170
-     - 199
-     - 254
-   * - fs_hot
-     - 154
-     - 182
-     - 217
-   * - sf_cold
-     - 268
-     - 307
-     - 278
-
-The hot corners are the weakest for reading in both tables.
+QB carries only port C (BLAB floats). The margin moves by about 1 mV for every mV by which the lines sit
+off VBL, higher lines giving more. Under the macro's activity the held lines sit 8 to 18 mV from VBL
+when a wordline rises (README), so the worst case keeps about 155 mV.
 
 Closed form against simulation
 ------------------------------
@@ -300,11 +283,12 @@ The butterfly at tt (``noise_margin_butterfly`` bench, schematic) shows the read
 with port C reading QB and BLAB at QB, and QB forced with ports A and B reading Q. The eye with Q low
 is the smaller one.
 
-- RNM. At r = 6.7 the closed form gives 288 mV (RNM_L) and 318 mV (RNM_H) at tt, against 249 mV and
-  296 mV from the ``rnm`` bench at tt (schematic). The closed form ignores the readers on the second
-  node and the body effect of a stored 1's access device, and it assumes square-law devices. It ranks
-  sizes correctly but reads 20 to 40 mV high at tt, and more at the hot corners.
-- WNM. The closed form gives 131 mV at tt, against 210 mV from the ``wnm`` bench at tt (schematic). It
+- RNM. At r = 6.1 the closed form gives 279 mV (RNM_L) and 283 mV (RNM_H) at tt, against 255 mV and
+  271 mV from the ``rnm`` bench at tt (schematic). The closed form ignores the readers on the second
+  node, the body effect of a stored 1's access device and the narrow-width threshold, and it assumes
+  square-law devices. It reads 10 to 30 mV high at tt, more at the hot corners, and it cannot rank
+  access widths.
+- WNM. The closed form gives 179 mV at tt, against 255 mV from the ``wnm`` bench at tt (schematic). It
   assumes the old 0 node stays at VSS, while in the cell the port-A device on that side is held at VBL
   and helps the write.
 - The first cut (r = 2, every line held at VDD/2) read 140 mV at tt, below the limit, while the closed

@@ -318,6 +318,10 @@ The read path was read again against the column that is about to be drawn: the l
      - minor
      - The write tail is held one buffer longer into an OR3
      - ``write`` ``restore_mv``, ``rwa`` reads after writes
+   * - The rnm bench had no restore phase, so lines sat 80 mV above VBL and the read margin read 20 mV high
+     - serious
+     - The bench restores first; access devices 0.18 um, pull-downs 1.1 um
+     - ``rnm`` ``rnm_mv`` at five corners
    * - A port that read and then idles wakes for 0.3 to 0.9 ns on the previous cycle's enable
      - minor, it costs charge and latch crowbar current only
      - Open. EQ of a port is gated by its registered enable, which changes only after the clock edge. A latch on the enable pin, transparent while CLK is low, would give the new enable at the edge, but it adds a control-logic output and touches both harnesses and the flow

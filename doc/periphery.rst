@@ -349,7 +349,7 @@ Open points
   it, because the bias replica uses the 16/0.2 um devices. A line that is only held
   drifts between these two levels.
 - The decoder bench loads every wordline with 32 access gates of 0.3/0.13 um. The bitcell
-  now has 0.15/0.13 um access devices, so the decoder figures are pessimistic and the
+  now has 0.18/0.13 um access devices, so the decoder figures are pessimistic and the
   driver could shrink once the cell is final.
 - The decoder bench loads DWL like a port-A row. The load of the final ``weiro_dummy``
   should replace it once its gate area is fixed.

@@ -17,8 +17,8 @@ VBL = 0.6
 READERS = 2  # port A with port B on Q, port A with port C on QB
 
 # BITCELL SIZES, W and L in um
-ACCESS = (0.15, 0.13)
-PULL_DOWN = (1.0, 0.13)
+ACCESS = (0.18, 0.13)
+PULL_DOWN = (1.1, 0.13)
 PULL_UP = (0.15, 0.13)
 
 

@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l35 lab=S9}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l36 lab=VSS}
 T {lowest stack device at minimum length like the rest. At 0.17 um the dummy sat 3.8 % above (I0 - I1)/2 at tt and 5.8 % below at ss_cold, and the 3-sigma offset at ss_cold was the worst of all corners} 40 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MDS l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MDS l=0.13u w=0.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1320 0 0 {name=l37 lab=S9}
 C {devices/lab_pin.sym} -20 1350 0 0 {name=l38 lab=DWL}
 C {devices/lab_pin.sym} 20 1380 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 20 1350 0 0 {name=l40 lab=VSS}
-T {DWL switch at the bottom, deep in triode so its own mismatch hardly counts, two fingers as a port-A row load on DWL} 40 1330 0 0 0.2 0.2 {}
+T {DWL switch at the bottom, deep in triode so its own mismatch hardly counts, two 0.18 um fingers, the gate load of one port-A cell on DWL} 40 1330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=REF}
 C {devices/ipin.sym} -300 -180 0 0 {name=p2 lab=DWL}
 C {devices/iopin.sym} -300 -160 0 0 {name=p3 lab=VDD}

@@ -52,8 +52,8 @@ All figures below are from the schematic (no layout exists yet), from the clean-
 | rwa_restore_at_wordline (own) | 12.0 mV tt, 10.2 ss_cold, 18.0 ff_hot | at most 10 mV | rwa, three corners | missed |
 | wake_restore_at_wordline (own) | 8.4 mV tt, 7.0 ss_cold, 14.1 ff_hot | at most 10 mV | wake, three corners | missed at ff_hot |
 | restore_all_ports (own) | 21.2 mV tt, 16.8 ss_cold, 32.1 ff_hot | at most 10 mV | biasload, three corners | missed |
-| read_margin (RNM, worse stored value) | 236.9 mV tt, 268.9 ss_cold, 171.3 ff_hot, 276.8 sf_cold, 149.4 fs_hot | at least 150 mV | rnm, five corners, working tree after 8a689b9, outside CI | missed at fs_hot |
-| write_margin (WNM, worse data value) | 272.6 mV tt, 228.7 ss_cold, 229.5 ff_hot, 180.9 sf_cold, 182.4 fs_hot | at least 100 mV | wnm, five corners | met |
+| read_margin (RNM, worse stored value) | 254.9 mV tt, 281.8 ss_cold, 195.5 ff_hot, 290.0 sf_cold, 172.9 fs_hot | at least 150 mV | rnm, five corners, working tree, outside CI | met |
+| write_margin (WNM, worse data value) | 254.7 mV tt, 208.2 ss_cold, 241.6 ff_hot, 156.9 sf_cold, 209.9 fs_hot | at least 100 mV | wnm, five corners, working tree, outside CI | met |
 | sense_offset (port A, 3 sigma of 30 samples) | -13.8/+32.7% tt, -33.0/+34.7 ss_cold, -29.6/+34.8 sf_cold | within 40% | offset, three corners | met |
 | read_end_margin (own, worse port, mean minus 3 sigma of 30 samples) | 0.20 ns tt, 0.22 ss_cold, 0.18 sf_cold | at least 0 | offset, three corners | met |
 | sense_out_margin (own, worst of port A, port B and the fresh wake) | 0.512 V tt, 0.344 ss_cold, 0.567 ff_hot, 0.344 sf_cold, 0.474 fs_hot | at least 0.15 V | senseread, five corners | met |
