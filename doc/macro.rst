@@ -56,7 +56,7 @@ The control logic sits outside the SPICE macro, so that the pattern can co-simul
    * - QB_ADDR[3:0], QB_RE, QC_ADDR[3:0], QC_RE
      - registered port-B and port-C addresses and read enables
    * - A_DOUT[15:0], B_DOUT[15:0], C_DOUT[15:0]
-     - data out, held until the port's next read
+     - data out, held until the port's next read; every bench loads each pin with 20 fF
    * - VDD, VSS
      - supply
 

@@ -67,14 +67,14 @@ All figures below are from the schematic (no layout exists yet), from the clean-
 | write_pulse (own) | 3.31 sf_cold, lowest of five corners | at least 2 | write, five corners | met |
 | write_restore (own) | 5.2 mV tt, 6.2 ss_cold, 4.6 ff_hot, 3.9 sf_cold, 8.0 fs_hot | at most 10 mV | write, five corners | met |
 | replica_skew (own) | 0.0089 ns ff_hot, least of five corners | at least 0 | decoder, five corners | met |
-| supply_current | 1.994 mA at tt | at most 2.0 mA | power, tt | met |
+| supply_current | 1.994 mA at tt, with 20 fF on every data-out pin and the control logic as its synthesized netlist with a stand-in clock tree, before place and route | at most 2.0 mA | power, tt | met |
 | standby_current (stretch) | 6.97 uA at ff_hot | at most 1 uA | standby, ff_hot | missed, gates nothing |
 
 The slowest condition of the specification's ranges is slow devices at 1.08 V and 85 C. There the pattern reads every bit in 4.111 ns with 129 mV of swing (pattern, `--corner ss_cold --at temp=85`, schematic, working tree after e95d8bc, outside CI). The bias startup (1189 ns), the write restore (10.48 mV) and the senseread park check miss there (`doc/crossings.rst`).
 
 The bitline swing at ss_cold rose from 132.0 mV (CI run of b2ac78e) to 155.7 mV. The worst lines are port B's stored-0 bitlines in the pattern's cycle 2, the first read of a parked port, where the 10 fF OUT wire loads that the benches now carry slow OUT and so the clamp. The row is pending with its cause. The mismatch rows of rnm and wnm gave 223.8 mV and 186.9 mV for the mean minus three sigma at tt (30 samples each, same CI run), the rnm figure before its bench read the cell after a restore phase as the macro does. With 200 samples of the port-A amplifier outside CI the 3-sigma offset is -35.4/+30.7% at ss_cold and -31.8/+30.9% at sf_cold, against the design aim of 34% (`doc/sense.rst`). In standby the whole macro draws 6.97 uA at ff_hot, against 62.4 uA before the bias was parked to its rails.
 
-The held lines sit 8 to 18 mV from VBL when a wordline rises and 17 to 32 mV when every port reads in every cycle (hazards, rwa, wake and biasload, same CI run), because the bias replicas sit below VBL under the macro's activity and parked lines drift on their weak holds. The stack still has no headroom at the three operating points. The supply current meets its row with 0.3% to spare, not the aim of 1.8 mA. Every attempt at these aims is recorded in `doc/design_notes.rst`.
+The held lines sit 8 to 18 mV from VBL when a wordline rises and 17 to 32 mV when every port reads in every cycle (hazards, rwa, wake and biasload, same CI run), because the bias replicas sit below VBL under the macro's activity and parked lines drift on their weak holds. The stack still has no headroom at the three operating points. The supply current meets its row with 0.3% to spare, not the aim of 1.8 mA. That figure holds with 20 fF on every data-out pin and with the control logic as its synthesized netlist and a stand-in clock tree, before place and route. Every attempt at these aims is recorded in `doc/design_notes.rst`.
 
 The first whole-macro runs read nothing back, because ngspice had left the whole array unpowered: a node spelt like a deck parameter (`vdd`) past about the 99th node of an instance line becomes a new, unconnected node. The array now takes its supplies first, and a test guards every instance line (see `doc/design_notes.rst` and `doc/macro.rst`, which also records the run times).
 
