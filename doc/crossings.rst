@@ -8,7 +8,8 @@ were ``write``, ``decoder``, ``clkd``, ``startup``, ``stability``, ``rnm`` and `
 on schematic, with ``--samples 0``, so the mismatch rows were not run. Every bench
 that contains the sense amplifier (``write``, ``startup``, ``stability``, ``rnm`` and
 ``wnm``) ran on the netlists of the cells as committed at 7ff2d9c, with the amplifier of
-that commit. ``decoder`` and ``clkd`` contain no amplifier. The amplifier's own benches
+that commit, except ``rnm`` and ``wnm``, which ran again on the present bitcell (0.18 um access
+devices, 1.1 um pull-downs) with the ``rnm`` bench's restore phase, outside CI. ``decoder`` and ``clkd`` contain no amplifier. The amplifier's own benches
 (``senseop`` and ``senseread``) ran later on the netlists of 359d5b0 (below).
 
 Crossings
@@ -149,35 +150,35 @@ limits are those of the rows that read each figure.
      - bias_stability met
    * - rnm
      - ff_hot at 1.08 V
-     - rnm_data0_mv = 180.3, rnm_data1_mv = 214.9, rnm_mv = 180.3
+     - rnm_data0_mv = 185.4, rnm_data1_mv = 199.8, rnm_mv = 185.4
      - read_margin met (at least 150 mV)
    * - rnm
      - fs_hot at 1.32 V
-     - rnm_data0_mv = 188.8, rnm_data1_mv = 223.7, rnm_mv = 188.8
+     - rnm_data0_mv = 188.1, rnm_data1_mv = 204.1, rnm_mv = 188.1
      - read_margin met
    * - rnm
      - sf_cold at 1.32 V
-     - rnm_data0_mv = 325.3, rnm_data1_mv = 385.1, rnm_mv = 325.3
+     - rnm_data0_mv = 330.3, rnm_data1_mv = 342.4, rnm_mv = 330.3
      - read_margin met
    * - rnm
      - ff_wcs
-     - rnm_data0_mv = 189.7, rnm_data1_mv = 232.2, rnm_mv = 189.7
+     - rnm_data0_mv = 198.2, rnm_data1_mv = 207.2, rnm_mv = 198.2
      - read_margin met
    * - wnm
      - ff_hot at 1.08 V
-     - wnm_data0_mv = 198.2, wnm_data1_mv = 201.4, wnm_mv = 198.2
+     - wnm_data0_mv = 207.3, wnm_data1_mv = 230.7, wnm_mv = 207.3
      - write_margin met (at least 100 mV)
    * - wnm
      - fs_hot at 1.32 V
-     - wnm_data0_mv = 226.9, wnm_data1_mv = 227.8, wnm_mv = 226.9
+     - wnm_data0_mv = 243.9, wnm_data1_mv = 253.3, wnm_mv = 243.9
      - write_margin met
    * - wnm
      - sf_cold at 1.32 V
-     - wnm_data0_mv = 276.7, wnm_data1_mv = 306.3, wnm_mv = 276.7
+     - wnm_data0_mv = 253.6, wnm_data1_mv = 300.4, wnm_mv = 253.6
      - write_margin met
    * - wnm
      - ff_wcs
-     - wnm_data0_mv = 231.9, wnm_data1_mv = 234.5, wnm_mv = 231.9
+     - wnm_data0_mv = 243.3, wnm_data1_mv = 258.5, wnm_mv = 243.3
      - write_margin met
 
 The stability figures are the sense state of each loop and the worst of all six loop
@@ -251,7 +252,9 @@ The slowest condition of the specification's ranges is slow devices at 1.08 V an
 which no locked corner covers (ss_cold is cold, fs_hot has fast PMOS). We ran the pattern
 and the block benches there once, with ``--corner ss_cold --at temp=85`` (ss devices,
 1.08 V, 85 C, worst-case resistors and capacitors, ``tlogic`` at its 1.08 V figure of
-0.40 ns), without samples, on the schematic of the working tree after e95d8bc.
+0.40 ns), without samples, on the schematic of the working tree after e95d8bc. The
+read_margin and write_margin figures come from a later run of ``rnm`` and ``wnm`` on the present
+bitcell, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -277,11 +280,11 @@ and the block benches there once, with ``--corner ss_cold --at temp=85`` (ss dev
      - at most 0.05 ns
      - met
    * - read_margin
-     - 250.3 mV
+     - 244.3 mV
      - at least 150 mV
      - met
    * - write_margin
-     - 250.9 mV
+     - 232.8 mV
      - at least 100 mV
      - met
    * - bias_stability
