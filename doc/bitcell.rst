@@ -271,7 +271,7 @@ The read margin is worst at fs_hot (172.9 mV, stored 0), 15 % above the 150 mV l
 margin is worst at sf_cold (156.9 mV, data 0), where slow NMOS access and write devices meet fast
 pull-ups. A stored 0 on Q is the worse read case at every corner, because Q carries ports A and B while
 QB carries only port C (BLAB floats). The margin moves by about 1 mV for every mV by which the lines sit
-off VBL, higher lines giving more. Under the macro's activity the held lines sit 8 to 18 mV from VBL
+off VBL, higher lines giving more. Under the macro's activity the held lines sit 7 to 18 mV from VBL
 when a wordline rises (README), so the worst case keeps about 155 mV.
 
 Closed form against simulation

@@ -224,7 +224,7 @@ Run times in the clean-clone CI run of 2a8bb91, eight cores shared by eight runs
      - not run
      - 67 to 70 min
 
-The whole of CI took 80.7 minutes (4,842 s), against 89 minutes on b2ac78e. The pattern at five corners and the 90 mismatch samples of ``offset`` (about 75 s each under load, 38 minutes on three cores) fill the first round, the noise-margin benches at their 50 ps step follow in 13 minutes, and the own whole-macro runs start about 52 minutes in. The former hazards program, which ran 28 to 30 minutes as one run, now runs as three benches of 13 to 18 minutes. The last of them, ``wake`` at ff_hot, ended 79 minutes in, because the nine runs of the three benches, power and standby need eleven cores for their first 10 minutes. The own rows now queue the longest bench (``rwa``) first. The plan allows 20 minutes for the pattern and the specification aims CI at 30 minutes, and neither is met. The offset samples are the next share to shorten: each solves a 5 ns transient of two 16-cell columns and four amplifiers and three DC sweeps of the whole deck.
+The whole of CI took 80.7 minutes (4,842 s), against 89 minutes on b2ac78e. The pattern at five corners and the 90 mismatch samples of ``offset`` (about 75 s each under load, 38 minutes on three cores) fill the first round, the noise-margin benches at their 50 ps step follow in 13 minutes, and the own whole-macro runs start about 52 minutes in. The former hazards program, which ran 28 to 30 minutes as one run, now runs as three benches of 13 to 18 minutes. The last of them, ``wake`` at ff_hot, ended 79 minutes in, because the nine runs of the three benches, power and standby need eleven cores for their first 10 minutes. The own rows now queue the longest bench (``rwa``) first. The plan allows 20 minutes for the pattern and the specification aims CI at 30 minutes, and neither is met. The offset samples are the next share to shorten: each solves a 5 ns transient of two 16-cell columns and four amplifiers and three DC sweeps of the whole deck. The clean-clone CI run of 074abcc took 79.2 minutes (4,749 s) with nothing else on the machine. There the ``rnm`` bench, which now reads the cell in its 16-cell column after a restore phase, ran from 43 to 52 minutes and ``wnm`` from 51 to 58 minutes, and the last run (``hazards``) ended 79 minutes in (file times in the run folders).
 
 Standby current
 ---------------
