@@ -65,19 +65,26 @@ def level(name, node, value):
     return f"v{name} {name}_src 0 {'{vdd}' if value else '0'}\nxbuf_{name} {node} {name}_src VDD VSS sg13g2_buf_2\n"
 
 
+def amplifiers(out_wire):
+    """weiro_sense with its dummy and latch on BLA, RBLB and RBLC, and the line wires."""
+    text = ""
+    for line in ("bla", "rblb", "rblc"):
+        text += (f"xsa_{line} {line} ref_{line} out_{line} sen eq idle VBN VBP VDD VSS weiro_sense\n"
+                 f"xdm_{line} ref_{line} dwl VDD VSS weiro_dummy\n"
+                 f"xcw_{line} {line} VSS cparasitic C=8.3f\n")
+        if out_wire:
+            text += f"xcwo_{line} out_{line} VSS cparasitic C=10f\n"
+        text += f"xlatch_{line} outb_{line} out_{line} VDD VSS sg13g2_inv_1\n"
+    return text + "xcw_blab blab VSS cparasitic C=8.3f\n"
+
+
 def surroundings(mode, data):
     """Real periphery around the cell: bias, sense amplifiers with dummies, write driver, wordline drivers."""
     if mode == "rnm":
         return read_surroundings(data)
     text = "xbias en VBN VBP VDD VSS weiro_blbias\n" + level("en", "en", 1)
 
-    # SENSE AMPLIFIERS ON BLA, RBLB, RBLC
-    for line in ("bla", "rblb", "rblc"):
-        text += (f"xsa_{line} {line} ref_{line} out_{line} sen eq idle VBN VBP VDD VSS weiro_sense\n"
-                 f"xdm_{line} ref_{line} dwl VDD VSS weiro_dummy\n"
-                 f"xcw_{line} {line} VSS cparasitic C=8.3f\n"
-                 f"xlatch_{line} outb_{line} out_{line} VDD VSS sg13g2_inv_1\n")
-    text += "xcw_blab blab VSS cparasitic C=8.3f\n"
+    text += amplifiers(out_wire=False)
     text += "xidle idle sen eq VDD VSS sg13g2_nor2_1\n"
     text += pulse("sen", "sen", 0, 0.3) + pulse("dwl", "dwl", 0, 0.3) + level("eq", "eq", 0)
 
@@ -102,14 +109,7 @@ def read_surroundings(data):
     for row in range(1, ROWS):
         text += f"xrow{row} bla blab rblb rblc VSS VSS VSS VDD VSS weiro_bitcell\n"
 
-    # SENSE AMPLIFIERS ON BLA, RBLB, RBLC
-    for line in ("bla", "rblb", "rblc"):
-        text += (f"xsa_{line} {line} ref_{line} out_{line} sen eq idle VBN VBP VDD VSS weiro_sense\n"
-                 f"xdm_{line} ref_{line} dwl VDD VSS weiro_dummy\n"
-                 f"xcw_{line} {line} VSS cparasitic C=8.3f\n"
-                 f"xcwo_{line} out_{line} VSS cparasitic C=10f\n"
-                 f"xlatch_{line} outb_{line} out_{line} VDD VSS sg13g2_inv_1\n")
-    text += "xcw_blab blab VSS cparasitic C=8.3f\n"
+    text += amplifiers(out_wire=True)
     text += "xidle idle rda eq VDD VSS sg13g2_nor2_1\n"
 
     # PHASES

@@ -35,13 +35,13 @@ gate drive and, with its partner reader, lifts the node against the pull-down. O
 device sees only VDD - VBL of gate drive, near its threshold, and pulls the node toward the line. At the
 minimum width of 0.15 um the kit's NMOS has a markedly lower threshold than at 0.18 um and above. At fs,
 85 C and VDS = 0.05 V a 0.15 um device carries 12.9 uA at VGS = 1.08 V and 0.80 uA at 0.45 V, against
-11.9 uA and 0.59 uA for a 0.2 um device (operating points, scratch deck). A wider access device
+11.9 uA and 0.59 uA for a 0.2 um device (operating points of single devices on the kit's models, scratch deck). A wider access device
 therefore leaves I0 almost where it was and lets the 1 node sit higher. In static butterflies at fs_hot
 with every line 18 mV below VBL and 1.0 um pull-downs (scratch deck, schematic devices) the margin was
 131.9 mV at 0.15 um, 154.3 mV at 0.18 um, 154.5 mV at 0.2 um and 119.6 mV at 0.3 um, where the stronger
 device wins back the loss on the 0 node. Wider pull-downs lower the 0 node and raise I0, and the supply
 current row leaves almost no room for more I0 (1.1 um pull-downs with 0.18 um access devices keep I0
-within 0.6 % of the former cell at tt). A stronger pull-up keeps I0 as well, but 0.30 um cut the write
+within 0.6 % of the former cell at tt, ``rnm_cell_current``, schematic). A stronger pull-up keeps I0 as well, but 0.30 um cut the write
 margin at sf_cold to 95.4 mV (``wnm``, schematic).
 
 Beta ratios
@@ -231,7 +231,7 @@ both benches place weiro_sense on BLA, RBLB and RBLC (each reference line with a
 with an inverter, in ``rnm`` also with 10 fF of wire), weiro_blbias, weiro_wdrv and weiro_wldrv, driven
 from PWL sources with 50 ps edges through kit buffers. The table comes from the ``rnm`` and ``wnm``
 benches on the final cell (schematic, r = 6.1, 0.18 um access devices), one run at each corner outside
-CI.
+CI, with the same figures in the clean-clone CI run of 074abcc.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +272,7 @@ margin is worst at sf_cold (156.9 mV, data 0), where slow NMOS access and write 
 pull-ups. A stored 0 on Q is the worse read case at every corner, because Q carries ports A and B while
 QB carries only port C (BLAB floats). The margin moves by about 1 mV for every mV by which the lines sit
 off VBL, higher lines giving more. Under the macro's activity the held lines sit 7 to 18 mV from VBL
-when a wordline rises (README), so the worst case keeps about 155 mV.
+when a wordline rises (``hazards``, ``rwa`` and ``wake``, clean-clone CI run of 074abcc, schematic), so the worst case keeps about 155 mV.
 
 Closed form against simulation
 ------------------------------

@@ -6,14 +6,15 @@ Each design failure met while building Weiro is kept here with its cause and its
 Bitcell
 -------
 
-- The first cut (r = 2) read 140 mV of RNM at tt with every line held, against 207 mV from the closed form. The closed form leaves out the second node's readers and the body effect and reads 40 to 100 mV high, most at the hot corners. We set r from the ``rnm`` bench instead and ended at r = 6.7 (pull-downs 1.0/0.13 um), keeping pull-up over access at 0.46 for the write margin.
+- The first cut (r = 2) read 140 mV of RNM at tt with every line held, against 207 mV from the closed form. The closed form leaves out the second node's readers and the body effect and reads 40 to 100 mV high, most at the hot corners. We set r from the ``rnm`` bench instead and reached r = 6.7 (pull-downs 1.0/0.13 um), keeping pull-up over access at 0.46 for the write margin, before that bench was found to skip the restore phase (below).
 - At r = 5.3 the read margin was 142 mV at fs_hot with the real blocks and BLAB released. The pull-downs went from 0.8 um to 1.0 um, which gave 159.8 mV.
 - A wide long-channel dummy (0.6/1.0 um) drew 38 uA at tt and 33 uA at ss_cold against window centres of 15 and 9 uA, because the cell's narrow short devices slow down far more at ss_cold. The dummy is now built from minimum-width devices that track the cell.
 - A dummy stack of small devices with the DWL switch on top let the saturated switch set the current, with a sigma of 0.61 uA at tt. The switch moved to the VSS end, where it sits in triode (0.45 uA), and the lowest stack device was lengthened to centre the current, because lengthening the top one only made it a cascode.
 - The first write-margin search judged the cell while its wordline was still high and saw an intermediate state. A write is now judged after the wordline falls.
 - The ``rnm`` bench held EQ low and raised RDA, SEN and DWL with no restore phase, so every line rested on the weak holds 78 to 85 mV above VBL when the wordlines rose, and the bench read the worse stored value 14 to 22 mV high. The pull-downs (r = 6.7) had been sized on it. With the macro's restore phase and the cell in its 16-cell column the margin at fs_hot was 149.4 mV against 150 mV (179.4 mV on the former bench, ``rnm``, schematic). The bench now reads as the macro does.
 - Sizing attempts on the corrected bench (``rnm`` and ``wnm`` at fs_hot, ff_hot and sf_cold, ``power`` at tt, schematic, scratch trees). 1.4 um pull-downs gave 173.2 mV of read margin and 156.6 mV of write margin, but raised I0 with two readers by 7.6 % at tt and the supply current from 1.9942 to 2.0016 mA, before the dummy would have followed I0. 0.30 um pull-ups left I0 alone but cut the write margin at sf_cold to 95.4 mV. 0.25 um pull-ups with 1.2 um pull-downs gave 171.7 mV and 121.1 mV, with I0 up 4.8 %.
-- The minimum 0.15 um access device has a lower threshold than a wider one (narrow-width effect), so a stored 1's access device, which works near its threshold with VDD - VBL of gate drive, fed the line more current and pulled the 1 node down. 0.2 um access devices alone raised the margin at fs_hot to 166.2 mV with I0 unchanged. The cell now has 0.18 um access devices and 1.1 um pull-downs: 172.9 mV at fs_hot, 156.9 mV of write margin at sf_cold, I0 within 0.6 % of the former cell at tt and 1.9945 mA of supply current (``rnm``, ``wnm``, five corners, and ``power`` at tt, schematic). The dummy's switch follows the access width, so that DWL still carries one port-A cell's gate load.
+- The minimum 0.15 um access device has a lower threshold than a wider one (narrow-width effect), so a stored 1's access device, which works near its threshold with VDD - VBL of gate drive, fed the line more current and pulled the 1 node down. 0.2 um access devices alone raised the margin at fs_hot to 166.2 mV with I0 unchanged (``rnm`` at fs_hot and ``rnm_cell_current``, schematic, scratch tree). The cell now has 0.18 um access devices and 1.1 um pull-downs: 172.9 mV at fs_hot, 156.9 mV of write margin at sf_cold, I0 within 0.6 % of the former cell at tt and 1.9945 mA of supply current (``rnm``, ``wnm``, five corners, and ``power`` at tt, schematic). The dummy's switch follows the access width, so that DWL still carries one port-A cell's gate load.
+- The ``rnm_cell_current`` operating point lost the stored data of every cell at ss_cold, because gmin stepping ignored the ``.nodeset`` levels. The cells now start from ``.ic`` and are read at the end of a 4 ns settling transient.
 
 Sense amplifier and bias
 ------------------------
